@@ -1,0 +1,86 @@
+import argparse
+import sys
+import time
+from collections import Counter
+from pathlib import Path
+
+from virtloop import export, schematic
+from virtloop.primitives import hbt_array, hv_mirror
+from virtloop.primitives.common_centroid import PlacementError
+
+ROOT = Path(__file__).resolve().parent.parent
+PATH = "laygo2 placement, klayout.db export"
+
+
+def hbt_counts(sch, devices):
+    """Units of each device in the schematic, found by the emitter net of every npn13G2."""
+    units = Counter()
+    dummies = 0
+    for device in sch.devices:
+        if device.model != "npn13G2":
+            raise PlacementError(f"{sch.name}: {device.name} is a {device.model}, not an npn13G2")
+        emitter = device.nodes[2]
+        if emitter == "VSS":
+            dummies += 1
+        else:
+            units[emitter] += 1
+    expected = [f"E{d + 1}" for d in range(devices)]
+    if sorted(units) != expected:
+        raise PlacementError(f"{sch.name}: emitters {sorted(units)} are not {expected}")
+    return [units[name] for name in expected], dummies
+
+
+def build_hbt(name, rows, columns, devices):
+    sch = schematic.read(ROOT / "netlist" / f"{name}.spice", name)
+    counts, dummies = hbt_counts(sch, devices)
+    ring = 2 * (rows + columns) + 4
+    if dummies != ring:
+        raise PlacementError(f"{name}: {dummies} dummies in the schematic, the ring holds {ring}")
+    design, _ = hbt_array.generate(name, rows, columns, counts)
+    return design
+
+
+def build_mirror(name, fingers, cascode_fingers):
+    sch = schematic.read(ROOT / "netlist" / f"{name}.spice", name)
+    units = Counter((d.nodes[0], d.nodes[1], str(d.params.get("l"))) for d in sch.devices)
+    wanted = {("N1", "IN", "3u"): fingers, ("N2", "IN", "3u"): fingers,
+              ("IN", "VCAS", "1u"): cascode_fingers, ("OUT", "VCAS", "1u"): cascode_fingers,
+              ("VDD", "VDD", "3u"): 2, ("VDD", "VDD", "1u"): 2}
+    if dict(units) != wanted:
+        raise PlacementError(f"{name}: the schematic's fingers {dict(units)} are not the layout's {wanted}")
+    design, _ = hv_mirror.generate(name, fingers, cascode_fingers)
+    return design
+
+
+CELLS = {
+    "hbt_quad": lambda: build_hbt("hbt_quad", 2, 2, 2),
+    "hbt_loop": lambda: build_hbt("hbt_loop", 8, 8, 4),
+    "hv_mirror_p": lambda: build_mirror("hv_mirror_p", 6, 2),
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m virtloop.build")
+    parser.add_argument("cells", nargs="*", default=list(CELLS))
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "gds")
+    args = parser.parse_args(argv)
+    unknown = [c for c in args.cells if c not in CELLS]
+    if unknown:
+        parser.error(f"no cell {' '.join(unknown)}; cells are {' '.join(CELLS)}")
+
+    # generate every design before writing any file
+    designs = {}
+    for cell in args.cells:
+        start = time.perf_counter()
+        designs[cell] = CELLS[cell]()
+        print(f"{cell}: {PATH} ({time.perf_counter() - start:.1f} s)")
+
+    for cell, design in designs.items():
+        layout = export.new_layout()
+        top = export.Exporter(layout).design(design, cell)
+        export.write(layout, top, args.out / f"{cell}.gds")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
