@@ -30,8 +30,8 @@ def hbt_counts(sch, devices):
     return [units[name] for name in expected], dummies
 
 
-def build_hbt(name, rows, columns, devices):
-    sch = schematic.read(ROOT / "netlist" / f"{name}.spice", name)
+def build_hbt(netlist, name, rows, columns, devices):
+    sch = schematic.read(netlist / f"{name}.spice", name)
     counts, dummies = hbt_counts(sch, devices)
     ring = 2 * (rows + columns) + 4
     if dummies != ring:
@@ -40,8 +40,8 @@ def build_hbt(name, rows, columns, devices):
     return design
 
 
-def build_mirror(name, fingers, cascode_fingers):
-    sch = schematic.read(ROOT / "netlist" / f"{name}.spice", name)
+def build_mirror(netlist, name, fingers, cascode_fingers):
+    sch = schematic.read(netlist / f"{name}.spice", name)
     units = Counter((d.nodes[0], d.nodes[1], str(d.params.get("l"))) for d in sch.devices)
     wanted = {("N1", "IN", "3u"): fingers, ("N2", "IN", "3u"): fingers,
               ("IN", "VCAS", "1u"): cascode_fingers, ("OUT", "VCAS", "1u"): cascode_fingers,
@@ -53,9 +53,9 @@ def build_mirror(name, fingers, cascode_fingers):
 
 
 CELLS = {
-    "hbt_quad": lambda: build_hbt("hbt_quad", 2, 2, 2),
-    "hbt_loop": lambda: build_hbt("hbt_loop", 8, 8, 4),
-    "hv_mirror_p": lambda: build_mirror("hv_mirror_p", 6, 2),
+    "hbt_quad": lambda netlist: build_hbt(netlist, "hbt_quad", 2, 2, 2),
+    "hbt_loop": lambda netlist: build_hbt(netlist, "hbt_loop", 8, 8, 4),
+    "hv_mirror_p": lambda netlist: build_mirror(netlist, "hv_mirror_p", 6, 2),
 }
 
 
@@ -63,6 +63,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m virtloop.build")
     parser.add_argument("cells", nargs="*", default=list(CELLS))
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "gds")
+    parser.add_argument("--netlist", type=Path, default=ROOT / "netlist")
     args = parser.parse_args(argv)
     unknown = [c for c in args.cells if c not in CELLS]
     if unknown:
@@ -72,7 +73,7 @@ def main(argv=None):
     designs = {}
     for cell in args.cells:
         start = time.perf_counter()
-        designs[cell] = CELLS[cell]()
+        designs[cell] = CELLS[cell](args.netlist)
         print(f"{cell}: {PATH} ({time.perf_counter() - start:.1f} s)")
 
     for cell, design in designs.items():

@@ -215,10 +215,23 @@ def tap(kind, width, length):
 
 
 def mos(kind, width, length, fingers=1):
-    """An sg13_hv_nmos (nmosHV) or sg13_hv_pmos (pmosHV) of total width `width` nm."""
+    """An sg13_hv_nmos (nmosHV) or sg13_hv_pmos (pmosHV) of total width `width` nm.
+
+    The PCell marks only its first two strips as pins, so the strips of further fingers
+    are taken from its Metal1 and named on from there, sources even and drains odd.
+    """
     cellname = {"nmos": "nmosHV", "pmos": "pmosHV"}[kind]
     params = {"w": f"{width / 1000:.3f}u", "l": f"{length / 1000:.3f}u", "ng": fingers}
-    names = [f"S{i // 2}" if i % 2 == 0 else f"D{i // 2}" for i in range(fingers + 1)]
-    return PCellTemplate(f"{kind}_{width}_{length}_{fingers}", cellname, params,
-                         boundary_layers=["Activ"], pin_layers=["Metal1"],
-                         pin_names=[names])
+    template = PCellTemplate(f"{kind}_{width}_{length}_{fingers}", cellname, params,
+                             boundary_layers=["Activ"], pin_layers=["Metal1"],
+                             pin_names=[["S0", "D0"]])
+    strips = sorted(b for b in template.kit_boxes[tech.layer("Metal1")]
+                    if b[3] - b[1] > b[2] - b[0])
+    if len(strips) != fingers + 1:
+        raise TemplateError(f"{cellname} with {fingers} fingers draws {len(strips)} strips")
+    left, bottom = (-v for v in template.offset)
+    for i, b in enumerate(strips[2:], start=2):
+        pin_name = f"{'SD'[i % 2]}{i // 2}"
+        xy = [[b[0] - left, b[1] - bottom], [b[2] - left, b[3] - bottom]]
+        template._pins[pin_name] = Pin(xy=xy, layer=["Metal1", "pin"], netname=pin_name)
+    return template
