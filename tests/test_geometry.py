@@ -1,0 +1,146 @@
+import random
+
+import klayout.db as db
+import pytest
+
+from virtloop import build
+from virtloop.checks import geometry
+
+# emitter centres of the quad's core units in nm, from the unit pitch of 6.30 x 6.75 um
+# and the emitter at (3150, 3150) in the unit frame; device 1 sits at (1,1) and (2,2)
+QUAD_UNITS = {(1, 1): (9450, 9900), (1, 2): (15750, 9900), (2, 1): (9450, 16650), (2, 2): (15750, 16650)}
+
+
+@pytest.fixture(scope="module")
+def quad(tmp_path_factory):
+    out = tmp_path_factory.mktemp("gds")
+    build.main(["hbt_quad", "--out", str(out)])
+    return out / "hbt_quad.gds"
+
+
+def edited(source, target, change):
+    layout = db.Layout()
+    layout.read(str(source))
+    change(layout, layout.top_cell())
+    layout.write(str(target))
+    return target
+
+
+def only_failure(result, text):
+    assert not result.passed
+    assert any(text in failure for failure in result.failures), result.failures
+
+
+def test_the_quad_centroids_are_the_hand_computed_ones(quad):
+    x = (QUAD_UNITS[1, 1][0] + QUAD_UNITS[2, 2][0]) / 2
+    y = (QUAD_UNITS[1, 1][1] + QUAD_UNITS[2, 2][1]) / 2
+    assert (x, y) == (12600, 13275)
+
+    result = geometry.measure(quad)
+    assert result.passed, result.failures
+    assert [g.names for g in result.groups] == [["B1", "C1", "E1"], ["B2", "C2", "E2"]]
+    for group in result.groups:
+        assert len(group.devices) == 2
+        assert group.centroid == pytest.approx((12600, 13275), abs=1e-6)
+    assert result.greatest["npn13G2"] == pytest.approx(0, abs=1e-6)
+    assert result.inside == len(result.devices) == 16
+
+
+def test_the_command_passes_the_quad(quad, capsys):
+    assert geometry.main([str(quad)]) == 0
+    assert "1 of 1 files pass" in capsys.readouterr().out
+
+
+def test_a_quad_without_its_ring_fails(quad, tmp_path, capsys):
+    def delete_ring(layout, top):
+        for cell in [c for c in layout.each_cell() if c.name.startswith("ptap1")]:
+            layout.prune_cell(cell.cell_index(), -1)
+
+    copy = edited(quad, tmp_path / "hbt_quad.gds", delete_ring)
+    only_failure(geometry.measure(copy), "no ring")
+    assert geometry.main([str(copy)]) == 1
+    assert "no ring" in capsys.readouterr().out
+
+
+def test_a_quad_with_one_side_bar_gone_fails(quad, tmp_path):
+    def open_row(layout, top):
+        # the left side bar of the first core row, between the bars at y = 6750 and 13500 nm
+        bars = [i for i in top.each_inst()
+                if i.cell.name.startswith("ptap1") and i.bbox().right < 1000 and 7000 < i.bbox().center().y < 13000]
+        assert len(bars) == 1
+        bars[0].delete()
+
+    result = geometry.measure(edited(quad, tmp_path / "hbt_quad.gds", open_row))
+    only_failure(result, "lie in no closed hole")
+    assert result.inside == 12
+
+
+def test_a_unit_moved_by_one_pitch_fails(quad, tmp_path):
+    def move(layout, top):
+        units = [i for i in top.each_inst()
+                 if i.cell.name == "npn13G2" and (i.trans.disp.x, i.trans.disp.y) == QUAD_UNITS[1, 1]]
+        assert len(units) == 1
+        units[0].transform(db.Trans(450, 0))
+
+    result = geometry.measure(edited(quad, tmp_path / "hbt_quad.gds", move))
+    only_failure(result, "more than 5 nm")
+    assert result.greatest["npn13G2"] == pytest.approx(225)
+
+
+def test_unequal_centroids_fail_in_both_orders():
+    larger, smaller = ("E1", (12610.0, 13275.0)), ("E2", (12600.0, 13275.0))
+    for order in ([larger, smaller], [smaller, larger]):
+        greatest, failure = geometry.compare(dict(order))
+        assert greatest == pytest.approx(10)
+        assert "E1" in failure and "E2" in failure
+
+
+def test_the_greatest_of_three_centroids_is_reported():
+    centroids = {"A": (0.0, 0.0), "B": (0.0, 3.0), "C": (0.0, 7.0)}
+    greatest, failure = geometry.compare(centroids)
+    assert greatest == pytest.approx(7)
+    assert "A" in failure and "C" in failure and "1 of 3 pairs" in failure
+
+
+@pytest.mark.parametrize("offset, fails", [
+    ((5.001, 0.0), True),
+    ((4.999, 0.0), False),
+    ((3.0, 4.001), True),
+    ((3.0, 3.999), False),
+])
+def test_the_five_nm_limit(offset, fails):
+    greatest, failure = geometry.compare({"A": (12600.0, 13275.0), "B": (12600.0 + offset[0], 13275.0 + offset[1])})
+    assert (failure is not None) == fails
+    assert (greatest > geometry.LIMIT_NM) == fails
+
+
+def test_a_missing_file_fails(tmp_path, capsys):
+    missing = tmp_path / "hbt_quad.gds"
+    only_failure(geometry.measure(missing), "no such file")
+    assert geometry.main([str(missing)]) == 1
+    assert "no such file" in capsys.readouterr().out
+
+
+def test_a_garbled_gds_fails(tmp_path):
+    garbled = tmp_path / "hbt_quad.gds"
+    garbled.write_bytes(random.Random(7).randbytes(4096))
+    only_failure(geometry.measure(garbled), "cannot read the GDS")
+    assert geometry.main([str(garbled)]) == 1
+
+
+def test_a_gds_with_two_top_cells_fails(quad, tmp_path):
+    copy = edited(quad, tmp_path / "hbt_quad.gds", lambda layout, top: layout.create_cell("stray"))
+    only_failure(geometry.measure(copy), "2 top cells")
+
+
+def test_a_cell_with_one_device_group_fails(quad, tmp_path):
+    def drop_device_two(layout, top):
+        for inst in [i for i in top.each_inst() if i.cell.name == "npn13G2"]:
+            if (inst.trans.disp.x, inst.trans.disp.y) in (QUAD_UNITS[1, 2], QUAD_UNITS[2, 1]):
+                inst.delete()
+
+    only_failure(geometry.measure(edited(quad, tmp_path / "hbt_quad.gds", drop_device_two)), "fewer than two")
+
+
+def test_a_good_file_beside_a_bad_one_still_fails(quad, tmp_path):
+    assert geometry.main([str(quad), str(tmp_path / "absent.gds")]) == 1
