@@ -35,7 +35,7 @@ Findings
      - A 12/2 um sg13_hv_pmos pair has σΔV_th of 1.3 mV. With gm/I near 15/V at 1 uA and 6/V at 10 uA, a trim at 10 uA leaves 1.2 % per mirror at 1 uA, and I1 and I2 together reach about 5 % at 3σ against the row's 4 %.
      - high
      - Mirror devices of 60/3 um with matched centroids give about 0.5 % per mirror and 2.3 % at 3σ. The design target for the 40-sample run is 3.2 %. ``netlist/hv_mirror_p.spice`` draws each side as six 10/3 um units, which ``virtloop/primitives/hv_mirror.py`` interdigitates.
-     - ``test_the_mirror_pattern_is_symmetric`` in ``tests/test_generators.py`` checks that both sides' fingers share one mean position. ``benches/mirror.sp`` for mirror_mismatch in ``signoff/primitives.toml`` is not written yet, held by ``primitives:*``. The mc bench of ``muldiv.toml`` is not written yet, held by ``muldiv:*``. The 300-sample make mc run has not been run, held by ``virtloop:mc:muldiv_300``.
+     - ``test_the_mirror_pattern_is_symmetric`` in ``tests/test_generators.py`` checks that both sides' fingers share one mean position. ``benches/mirror.sp`` judges mirror_mismatch in ``signoff/primitives.toml``. In the primitives sign-off run of this page's revision (40 samples at the typical corner, extracted), the signed error at 10 uA has a mean ± 3σ of -1.44 % to +1.26 % against the row's 1.5 %. The mc bench of ``muldiv.toml`` is not written yet, held by ``muldiv:*``. The 300-sample make mc run has not been run, held by ``virtloop:mc:muldiv_300``.
    * - 4
      - Node X sat about 0.2 V above the plan.
      - The sg13_hv_nmos follower from node X has its body at VSS. At ss and -40 C its V_GS rises from 0.90 V to 1.14 V at 1 V of source voltage, node X reaches 2.2 V, and the cascoded I1 copy at 20 uA leaves saturation at 2.7 V.
@@ -65,13 +65,59 @@ Findings
      - muldiv alone needs about 175 simulator runs beside DRC, LVS and extraction, and the bandgap's 1 ms start-up ramps and klayout-pex had no allowance.
      - medium
      - Every signoff run is timed on one core on its first layout, sweeps are thinned before corners are dropped, and klayout-pex gets 5 minutes. The plan's split comes to about 45 minutes (the plan, section Build, sign-off and CI).
-     - ``.ci/run`` prints the duration of each step it runs. The one-core timing of the first layouts has not been run, and no pending row holds it.
+     - ``.ci/run`` prints the duration of each step it runs. The primitives sign-off run of this page's revision took 52 s on one core (``taskset -c 0``). The muldiv, loops and bandgap runs are not timed, because their cells are not built (``muldiv:*``, ``loops:*``, ``bandgap:*``).
    * - 9
      - A merged extraction would multiply the HBT mismatch.
      - If extraction merges a junction's 16 units into one device, that junction takes a single 10 % area draw in place of 16, and loop_scale_spread no longer reflects the layout.
      - medium
      - Each loop unit stays its own npn13G2 instance in every simulated netlist, and a tool that merges them gets a ``tool:`` row. ``netlist/hbt_loop.spice`` holds the 64 loop units and 36 dummies as separate instances without m=.
-     - ``test_every_loop_unit_stays_its_own_instance`` in ``tests/test_extraction.py`` runs signoff extract on hbt_loop and counts 16 npn13G2 instances per emitter and 36 dummies. The same count on the muldiv and loop netlists is not written yet, because those cells do not exist (``muldiv:*``, ``loops:*``). ``benches/hbtloop.sp`` for loop_scale_spread is not written yet, held by ``primitives:*``.
+     - ``test_every_loop_unit_stays_its_own_instance`` in ``tests/test_extraction.py`` runs signoff extract on hbt_loop and counts 16 npn13G2 instances per emitter and 36 dummies. The same count on the muldiv and loop netlists is not written yet, because those cells do not exist (``muldiv:*``, ``loops:*``). ``benches/hbtloop.sp`` judges loop_scale_spread in ``signoff/primitives.toml``. In the primitives sign-off run of this page's revision, σ over 40 samples of the extracted hbt_loop is 4.67 %, beside 5 % by hand for 16 separate units per device (2 · 10 %/√16) and about 20 % for merged junctions.
+
+Second review
+-------------
+
+A second reading of the plan and the specification, without simulation, gave the five cases below. The plan now carries each fix. None of the blocks they concern is built yet, so none of the cases has been run on the project's own benches. The ``muldiv:*`` and ``bandgap:*`` rows of ``signoff/pending`` name them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 28 7 26 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 10
+     - The step figure stopped where the node X loop is slowest.
+     - The node X loop crosses over near gm_tail·I1/(I1 + I4)/C, so it is fastest when Q1 carries most of the tail. A step of I1 at 20 uA with I2 = 1 uA nearly doubles the crossover against the 10 uA case, and the plan's feasibility deck overshot 31 % on a 50 to 100 uA step at the typical corner. Transfer and wide are DC benches, so ringing there passes them.
+     - high
+     - The step figure takes the greatest overshoot over I1 steps of 5 to 10, 10 to 20 and 50 to 100 uA at I2 = 1, 10 and 20 uA, and node X is compensated for the 100 uA step.
+     - The step bench of ``muldiv.toml`` is not written yet, held by ``muldiv:*``.
+   * - 11
+     - A bandgap that stays off, or gives the wrong current, met its rows.
+     - A Brokaw core left in its zero-current state already sits at its final value when VDD crosses 2.7 V, so its settling time is near zero. Tempco and PSRR are relative, so 6 uA in place of 10 uA passes them too.
+     - high
+     - After each start-up ramp, and at every DC corner, the I3 and IBIAS outputs must lie within 20 % of 10 uA and 5 uA.
+     - The bandgap and its benches are not built yet, held by ``bandgap:*``.
+   * - 12
+     - Division was never tested away from I3 = 10 uA.
+     - I1 = I2 = 20 uA with I3 = 1 uA asks for 400 uA at I4 and 420 uA in the tail. The feasibility deck gave -8.1 % at the typical corner and -56 % at fast_hot, because a Q4 clamp sized for 40 uA let Q4 saturate. At I3 = 20 uA and 125 C, collector-substrate leakage of the 50 nA output gave +2.7 %.
+     - high
+     - Q4's clamp, the replica, the tail and node X are sized for 420 uA with V_CE of Q4 at least 0.3 V at every corner. The unit's Nx is chosen from both divide points. The transfer bench adds divide_error_pct over I1, I2 in {1, 20} uA at I3 = 1 and 20 uA, a row of the project's own configuration.
+     - The transfer bench of ``muldiv.toml`` is not written yet, held by ``muldiv:*``.
+   * - 13
+     - No bench excited node F.
+     - The flipped voltage follower at node F has a fixed bias while its loop gain rises with I2 + I3. Only I1 was ever stepped, and I1 reaches node F only through Q1's base current.
+     - medium
+     - The step bench also steps I2 and I3, from 5 to 20 uA and from 20 to 100 uA, and takes the greatest overshoot of I4.
+     - The step bench of ``muldiv.toml`` is not written yet, held by ``muldiv:*``.
+   * - 14
+     - The IBIAS range of the port table was never run.
+     - All inner bias comes from IBIAS, rated from 4 to 6 uA, yet every bench ran at 5 uA. A cell drawing 55 uA at 5 uA draws about 66 uA at 6 uA, and the node X follower loses a fifth of its bias at 4 uA.
+     - medium
+     - The bias, vce, step and transfer benches report their worst value over IBIAS = 4, 5 and 6 uA in CI, and make crossings runs every bench of the cell at both limits.
+     - The benches of ``muldiv.toml`` and make crossings are not written yet, held by ``muldiv:*`` and ``virtloop:crossings:muldiv``.
 
 Findings inside the budgets
 ---------------------------

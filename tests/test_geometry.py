@@ -26,7 +26,7 @@ def edited(source, target, change):
     return target
 
 
-def only_failure(result, text):
+def fails_with(result, text):
     assert not result.passed
     assert any(text in failure for failure in result.failures), result.failures
 
@@ -57,7 +57,7 @@ def test_a_quad_without_its_ring_fails(quad, tmp_path, capsys):
             layout.prune_cell(cell.cell_index(), -1)
 
     copy = edited(quad, tmp_path / "hbt_quad.gds", delete_ring)
-    only_failure(geometry.measure(copy), "no ring")
+    fails_with(geometry.measure(copy), "no ring")
     assert geometry.main([str(copy)]) == 1
     assert "no ring" in capsys.readouterr().out
 
@@ -71,7 +71,7 @@ def test_a_quad_with_one_side_bar_gone_fails(quad, tmp_path):
         bars[0].delete()
 
     result = geometry.measure(edited(quad, tmp_path / "hbt_quad.gds", open_row))
-    only_failure(result, "lie in no closed hole")
+    fails_with(result, "lie in no closed hole")
     assert result.inside == 12
 
 
@@ -83,7 +83,7 @@ def test_a_unit_moved_by_one_pitch_fails(quad, tmp_path):
         units[0].transform(db.Trans(450, 0))
 
     result = geometry.measure(edited(quad, tmp_path / "hbt_quad.gds", move))
-    only_failure(result, "more than 5 nm")
+    fails_with(result, "more than 5 nm")
     assert result.greatest["npn13G2"] == pytest.approx(225)
 
 
@@ -116,7 +116,7 @@ def test_the_five_nm_limit(offset, fails):
 
 def test_a_missing_file_fails(tmp_path, capsys):
     missing = tmp_path / "hbt_quad.gds"
-    only_failure(geometry.measure(missing), "no such file")
+    fails_with(geometry.measure(missing), "no such file")
     assert geometry.main([str(missing)]) == 1
     assert "no such file" in capsys.readouterr().out
 
@@ -124,13 +124,13 @@ def test_a_missing_file_fails(tmp_path, capsys):
 def test_a_garbled_gds_fails(tmp_path):
     garbled = tmp_path / "hbt_quad.gds"
     garbled.write_bytes(random.Random(7).randbytes(4096))
-    only_failure(geometry.measure(garbled), "cannot read the GDS")
+    fails_with(geometry.measure(garbled), "cannot read the GDS")
     assert geometry.main([str(garbled)]) == 1
 
 
 def test_a_gds_with_two_top_cells_fails(quad, tmp_path):
     copy = edited(quad, tmp_path / "hbt_quad.gds", lambda layout, top: layout.create_cell("stray"))
-    only_failure(geometry.measure(copy), "2 top cells")
+    fails_with(geometry.measure(copy), "2 top cells")
 
 
 def test_a_cell_with_one_device_group_fails(quad, tmp_path):
@@ -139,8 +139,22 @@ def test_a_cell_with_one_device_group_fails(quad, tmp_path):
             if (inst.trans.disp.x, inst.trans.disp.y) in (QUAD_UNITS[1, 2], QUAD_UNITS[2, 1]):
                 inst.delete()
 
-    only_failure(geometry.measure(edited(quad, tmp_path / "hbt_quad.gds", drop_device_two)), "fewer than two")
+    fails_with(geometry.measure(edited(quad, tmp_path / "hbt_quad.gds", drop_device_two)), "fewer than two")
 
 
 def test_a_good_file_beside_a_bad_one_still_fails(quad, tmp_path):
     assert geometry.main([str(quad), str(tmp_path / "absent.gds")]) == 1
+
+
+@pytest.fixture(scope="module")
+def every_cell(tmp_path_factory):
+    out = tmp_path_factory.mktemp("cells")
+    build.main(["--out", str(out)])
+    return out
+
+
+@pytest.mark.parametrize("cell", list(build.CELLS))
+def test_every_built_primitive_passes(every_cell, cell):
+    result = geometry.measure(every_cell / f"{cell}.gds")
+    assert result.passed, f"{cell} fails the geometry check: {result.failures}"
+    assert result.inside == len(result.devices) > 0, f"{cell}: {result.inside} of {len(result.devices)} devices in a ring"

@@ -29,6 +29,15 @@ The specification is the set of `signoff/*.limits.toml` files, equal copies of t
 | hbt_loop | 8 x 8 npn13G2 units of four devices of 16 units in common centroid, dummies and a ptap1 guard ring | signoff/primitives.toml | laygo2 placement and routing, klayout.db export |
 | hv_mirror_p | a 1:1 low-voltage cascode sg13_hv_pmos mirror, 6 fingers of 10/3 um per side interdigitated with end dummies, cascodes of 2 fingers of 10/1 um, an ntap1 guard ring | signoff/primitives.toml | laygo2 placement, klayout.db export |
 
+The plan's other primitives are not built yet. Each has a row in `signoff/pending` until it is built, signed off and passes the geometry check.
+
+| Primitive | Contents | Pending row |
+|---|---|---|
+| hv_mirror_n | a cascoded sg13_hv_nmos mirror | `virtloop:primitives:hv_mirror_n` |
+| rppd_array | unit rppd resistors in a row with dummies at both ends | `virtloop:primitives:rppd_array` |
+| cmim_array | unit cap_cmim in a common-centroid grid | `virtloop:primitives:cmim_array` |
+| guard_ring | a stand-alone ptap1 or ntap1 ring around a given box | `virtloop:primitives:guard_ring` |
+
 `python -m virtloop.build` prints the path that ran for each cell. Every template is placed on the laygo2 placement grid. The hbt arrays route their terminals on the laygo2 routing grid of Metal2 and Metal3. The mirror's wires are drawn as laygo2 rectangles at computed positions, because its source and drain strips sit off the routing tracks. In every cell, the side bars of a ring that do not start on the placement grid are positioned directly. klayout.db writes all GDS, with the kit's PCells stored as static cells.
 
 ### Ports
@@ -40,6 +49,15 @@ The specification is the set of `signoff/*.limits.toml` files, equal copies of t
 | hv_mirror_p | IN OUT VCAS VDD |
 
 In hv_mirror_p, IN is the diode side. The input current flows out of IN into its driver, OUT sources the copy, and VCAS biases both cascode gates.
+
+### Benches
+
+| Bench | Cell | Figures | Row |
+|---|---|---|---|
+| benches/mirror.sp | hv_mirror_p | ratio_error_pct, the greatest magnitude of Iout/Iin - 1 at 1, 10 and 20 uA with OUT at VDD - 1.2 V, and mc_error_pct, the signed error at 10 uA | mirror_ratio, mirror_mismatch |
+| benches/hbtloop.sp | hbt_loop | is_ratio_pct, the signed I_S3·I_S4/(I_S1·I_S2) - 1 with each device a diode at 10 uA | loop_scale_spread |
+
+The geometry check, `python -m virtloop.checks.geometry build/gds/*.gds`, reads each GDS and fails when a guard ring is open or misses a device, or when the centroids of matched devices differ by more than 5 nm. `make test` runs it on every built cell.
 
 ## Layout of the repository
 
