@@ -91,3 +91,10 @@ def test_the_loop_figure_has_its_sign(tmp_path, areas, expected):
 def test_the_loop_bench_without_its_cell_fails(tmp_path):
     run, figures = simulate(tmp_path, "hbtloop.sp", "absent.spice", {"is1": 1e-16})
     assert "is_ratio_pct" not in figures
+
+
+def test_the_loop_bench_on_a_garbled_cell_fails(tmp_path):
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(".subckt hbt_loop C1 B1\nD1 B1 diode1 is=\n.ends hbt_loop extra\n")
+    run, figures = simulate(tmp_path, "hbtloop.sp", garbled, {"is1": 1e-16})
+    assert "is_ratio_pct" not in figures
