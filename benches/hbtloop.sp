@@ -16,10 +16,10 @@ I4 0 f4 10u
 set num_threads=1
 
 op
-let v1 = v(c1)
-let v2 = v(c2)
-let v3 = v(c3)
-let v4 = v(c4)
+let vbe1 = v(c1)
+let vbe2 = v(c2)
+let vbe3 = v(c3)
+let vbe4 = v(c4)
 let i1_ua = 1e6*i(v1)
 let i4_ua = 1e6*i(v4)
 
@@ -30,18 +30,18 @@ alter I3 dc = 12u
 alter I4 dc = 12u
 op
 let step = ln(12/10)
-let slope1 = (v(c1) - op1.v1)/step
-let slope2 = (v(c2) - op1.v2)/step
-let slope3 = (v(c3) - op1.v3)/step
-let slope4 = (v(c4) - op1.v4)/step
+let slope1 = (v(c1) - op1.vbe1)/step
+let slope2 = (v(c2) - op1.vbe2)/step
+let slope3 = (v(c3) - op1.vbe3)/step
+let slope4 = (v(c4) - op1.vbe4)/step
 
 * Divide by the mean slope rather than each device's own, because the area draw leaves the
 * slope alone and a per-device slope would carry its convergence noise into each term.
 let slope = (slope1 + slope2 + slope3 + slope4)/4
-let is_ratio_pct = 100*(exp((op1.v1 + op1.v2 - op1.v3 - op1.v4)/slope) - 1)
+let is_ratio_pct = 100*(exp((op1.vbe1 + op1.vbe2 - op1.vbe3 - op1.vbe4)/slope) - 1)
 let slope_mv = 1000*slope
-let vbe1_mv = 1000*op1.v1
-let vbe4_mv = 1000*op1.v4
+let vbe1_mv = 1000*op1.vbe1
+let vbe4_mv = 1000*op1.vbe4
 let i1_ua = op1.i1_ua
 let i4_ua = op1.i4_ua
 

@@ -58,6 +58,7 @@ def test_the_mirror_ratio_error_is_the_greatest_magnitude(tmp_path, low, mid, hi
 
 def test_the_mirror_bench_without_its_cell_fails(tmp_path):
     run, figures = simulate(tmp_path, "mirror.sp", "absent.spice", {"low": 0, "mid": 0, "high": 0})
+    assert run.returncode != 0
     assert "ratio_error_pct" not in figures
 
 
@@ -90,6 +91,7 @@ def test_the_loop_figure_has_its_sign(tmp_path, areas, expected):
 
 def test_the_loop_bench_without_its_cell_fails(tmp_path):
     run, figures = simulate(tmp_path, "hbtloop.sp", "absent.spice", {"is1": 1e-16})
+    assert run.returncode != 0
     assert "is_ratio_pct" not in figures
 
 
@@ -97,4 +99,5 @@ def test_the_loop_bench_on_a_garbled_cell_fails(tmp_path):
     garbled = tmp_path / "garbled.spice"
     garbled.write_text(".subckt hbt_loop C1 B1\nD1 B1 diode1 is=\n.ends hbt_loop extra\n")
     run, figures = simulate(tmp_path, "hbtloop.sp", garbled, {"is1": 1e-16})
+    assert run.returncode != 0
     assert "is_ratio_pct" not in figures

@@ -12,10 +12,15 @@ QUAD_UNITS = {(1, 1): (9450, 9900), (1, 2): (15750, 9900), (2, 1): (9450, 16650)
 
 
 @pytest.fixture(scope="module")
-def quad(tmp_path_factory):
-    out = tmp_path_factory.mktemp("gds")
-    build.main(["hbt_quad", "--out", str(out)])
-    return out / "hbt_quad.gds"
+def every_cell(tmp_path_factory):
+    out = tmp_path_factory.mktemp("cells")
+    build.main(["--out", str(out)])
+    return out
+
+
+@pytest.fixture(scope="module")
+def quad(every_cell):
+    return every_cell / "hbt_quad.gds"
 
 
 def edited(source, target, change):
@@ -144,13 +149,6 @@ def test_a_cell_with_one_device_group_fails(quad, tmp_path):
 
 def test_a_good_file_beside_a_bad_one_still_fails(quad, tmp_path):
     assert geometry.main([str(quad), str(tmp_path / "absent.gds")]) == 1
-
-
-@pytest.fixture(scope="module")
-def every_cell(tmp_path_factory):
-    out = tmp_path_factory.mktemp("cells")
-    build.main(["--out", str(out)])
-    return out
 
 
 @pytest.mark.parametrize("cell", list(build.CELLS))
