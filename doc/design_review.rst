@@ -23,31 +23,31 @@ Findings
      - Behind pmos loads the Brokaw core collectors sit about 1 V below VDD and the emitters near 0.5 V, so V_CE reaches 1.8 V at 3.3 V and 2.1 V at 3.6 V and 125 C, beyond the 1.6 V breakdown. Only muldiv carried a vce_max row, and signoff judges no device voltage by itself.
      - high
      - Both core collectors get sg13_hv_nmos cascode clamps. The bandgap and loops specifications gain a binding vce_max row, judged at every DC point and through the start-up ramps.
-     - The vce command bench for ``muldiv.toml``, ``loops.toml`` and ``bandgap.toml`` and its tests are not written yet, held by pending rows ``muldiv:*``, ``loops:*`` and ``bandgap:*``.
+     - ``virtloop.checks.vce`` is the vce command bench of ``muldiv.toml``, with its tests in ``tests/test_vce.py`` (1.49 V and 1.51 V in both orders, a netlist without HBTs, a garbled line, a missing file, and one operating point of the cell against a hand sum of V_BE values). In the muldiv sign-off run of this page's revision, on the schematic, the greatest V_CE is 1.13 V at slow_cold_high. The loops and bandgap configurations do not exist yet, held by ``loops:*`` and ``bandgap:*``.
    * - 2
      - The ideal-law reference could never disagree with the simulation.
      - With each junction's I_S taken from its own I_C and V_BE and I4 predicted from the loop currents, Kirchhoff's voltage law around the loop makes the prediction equal the simulated I_C4 for any area, corner or fault. The double_area fault and the 0.05 % recomputation would pass whatever the cell did.
      - high
      - Predict I4 from the pin currents that the bench applies, and compare each extracted I_S with the model card's saturation current times the unit count (the plan, section Independent reference).
-     - virtloop.checks.reference and its test (halved I_S4 gives 100 % predicted error, i3_mirror_2to1 off by a factor of 2, double_area agreeing with its own prediction) are not written yet, held by pending row ``virtloop:reference:muldiv``. The fault patches in ``tests/faults`` are not written yet, held by ``muldiv:*``.
+     - ``virtloop.checks.reference`` runs after every transfer run and ``tests/test_reference.py`` tests it on committed raw output. The recomputed figures equal the printed ones, a halved I_S4 gives a predicted error of 100 %, and the i3_mirror_2to1 run lies a factor of 1.99 to 2.00 from its prediction. Two of its tests stay in as expected failures, held by ``virtloop:reference:muldiv``: each junction's I_S lies 9 to 12 % below the card's saturation current times 16 instead of within 2 %, because the kit's VBIC card divides the collector current by q_b, and the double_area run agrees with its own prediction within 0.40 % on the grid but only within 2.8 % at the divide points, where Q4's doubled base current is no longer cancelled. Both faults are caught by transfer_error in the muldiv sign-off run.
    * - 3
      - Input mirror mismatch left after a one-point trim breaks mismatch_3sigma.
      - A 12/2 um sg13_hv_pmos pair has σΔV_th of 1.3 mV. With gm/I near 15/V at 1 uA and 6/V at 10 uA, a trim at 10 uA leaves 1.2 % per mirror at 1 uA, and I1 and I2 together reach about 5 % at 3σ against the row's 4 %.
      - high
      - Mirror devices of 60/3 um with matched centroids give about 0.5 % per mirror and 2.3 % at 3σ. The design target for the 40-sample run is 3.2 %. ``netlist/hv_mirror_p.spice`` draws each side as six 10/3 um units, which ``virtloop/primitives/hv_mirror.py`` interdigitates.
-     - ``test_the_mirror_pattern_is_symmetric`` in ``tests/test_generators.py`` checks that both sides' fingers share one mean position. ``benches/mirror.sp`` judges mirror_mismatch in ``signoff/primitives.toml``. In the primitives sign-off run of this page's revision (40 samples at the typical corner, extracted), the signed error at 10 uA has a mean ± 3σ of -1.44 % to +1.26 % against the row's 1.5 %. The mc bench of ``muldiv.toml`` is not written yet, held by ``muldiv:*``. The 300-sample make mc run has not been run, held by ``virtloop:mc:muldiv_300``.
+     - ``test_the_mirror_pattern_is_symmetric`` in ``tests/test_generators.py`` checks that both sides' fingers share one mean position. ``benches/mirror.sp`` judges mirror_mismatch in ``signoff/primitives.toml``. In the primitives sign-off run of this page's revision (40 samples at the typical corner, extracted), the signed error at 10 uA has a mean ± 3σ of -1.44 % to +1.26 % against the row's 1.5 %. The I1, I2 and I3 copies of ``netlist/muldiv.spice`` use the same 60/3 um devices. ``benches/mc.sp`` prints the error at each point, trimmed and at the default code. In the muldiv sign-off run of this page's revision (40 samples at the typical corner, schematic), mismatch_3sigma is -2.58 % to +2.38 % after the trim, inside the 3.2 % design target. The 300-sample make mc run has not been run, held by ``virtloop:mc:muldiv_300``.
    * - 4
      - Node X sat about 0.2 V above the plan.
      - The sg13_hv_nmos follower from node X has its body at VSS. At ss and -40 C its V_GS rises from 0.90 V to 1.14 V at 1 V of source voltage, node X reaches 2.2 V, and the cascoded I1 copy at 20 uA leaves saturation at 2.7 V.
      - high
      - Driving the tail from node X directly was simulated and rejected, because V_CE of Q1 then follows the tail's V_GS and reached 1.7 V at I1 = I2 = 20 uA. The follower stays, the tail is wide so that its V_GS stays near 0.7 V, and Q1 and Q4 are clamped from one replica bias. Node X is then at most 1.9 V at slow_cold (the plan, section Loop).
-     - The transfer and line benches at slow_cold (transfer_error, line_sensitivity) are not written yet, held by ``muldiv:*``. The crossings run printing VDD - V(X) at 20 and 100 uA has not been run, held by ``virtloop:crossings:muldiv``.
+     - The transfer bench prints x_headroom_v, the least VDD - V(X) over its points. In the muldiv sign-off run of this page's revision, on the schematic, it is 0.63 V at slow_cold and -40 C, where node X reaches 2.07 V, and transfer_error and line_sensitivity are met at every corner (1.57 % and 0.020 %/V at worst). The crossings run has not been run, held by ``virtloop:crossings:muldiv``.
    * - 5
      - The mismatch row did not say that the trim is searched.
      - The mc bench searched the trim in every sample while the locked row was silent about it. Untrimmed, 16 units per junction give about 15 % at 3σ.
      - medium
      - mismatch_3sigma names the one-point trim at I1 = I2 = I3 = 10 uA. The stretch row mismatch_untrimmed holds the figure at the default code, and the datasheet gives the procedure and both figures.
-     - The mc bench printing error_pct and untrimmed_error_pct is not written yet, held by ``muldiv:*``. The datasheet is not written yet, held by ``virtloop:views:muldiv_datasheet``.
+     - ``benches/mc.sp`` reads the scale error at the default code, computes the code that the nominal segment weights call for, keeps the best of the five codes around it, and prints error_pct and untrimmed_error_pct. In the muldiv sign-off run of this page's revision the untrimmed figure is -14.6 % to +17.2 % at 3σ, a miss of the stretch row listed as ``muldiv:spec:mismatch_untrimmed``. The datasheet is not written yet, held by ``virtloop:views:muldiv_datasheet``.
    * - 6
      - Binding loop rows had no layout to be judged on.
      - signoff judges rows on extracted netlists, and the plan drew the loops only in the next release, so geomean_error, sqrecip_error and vce_max of loops would have failed every release.
@@ -59,24 +59,24 @@ Findings
      - An I4 wire on Metal2 or Metal3 crossing a VSS strap on Metal4 touches nothing, and a cut in a meshed node B leaves the net whole.
      - low
      - layout_short is a Metal3 shape overlapping both the I4 wire and a VSS wire on Metal3. layout_open cuts node B's single spine to the Q4 bases.
-     - signoff's faults check, whose LVS log must name both nets. The patches in ``tests/faults`` are not written yet, held by ``muldiv:*``.
+     - signoff's faults check, whose LVS log must name both nets. The two layout patches are not written yet, because the cell has no layout, held by ``muldiv:faults:layout_short`` and ``muldiv:faults:layout_open``.
    * - 8
      - The CI time budget did not hold on one core.
      - muldiv alone needs about 175 simulator runs beside DRC, LVS and extraction, and the bandgap's 1 ms start-up ramps and klayout-pex had no allowance.
      - medium
      - Every signoff run is timed on one core on its first layout, sweeps are thinned before corners are dropped, and klayout-pex gets 5 minutes. The plan's split comes to about 45 minutes (the plan, section Build, sign-off and CI).
-     - ``.ci/run`` prints the duration of each step it runs. The primitives sign-off run of this page's revision took 52 s on one core (``taskset -c 0``). The muldiv, loops and bandgap runs are not timed, because their cells are not built (``muldiv:*``, ``loops:*``, ``bandgap:*``).
+     - ``.ci/run`` prints the duration of each step it runs. The primitives sign-off run of this page's revision took 52 s on one core (``taskset -c 0``). The muldiv run on the schematic took 946 s on two cores, of which 323 s were the two faults. The loops and bandgap runs are not timed, because their cells are not built (``loops:*``, ``bandgap:*``).
    * - 9
      - A merged extraction would multiply the HBT mismatch.
      - If extraction merges a junction's 16 units into one device, that junction takes a single 10 % area draw in place of 16, and loop_scale_spread no longer reflects the layout.
      - medium
      - Each loop unit stays its own npn13G2 instance in every simulated netlist, and a tool that merges them gets a ``tool:`` row. ``netlist/hbt_loop.spice`` holds the 64 loop units and 36 dummies as separate instances without m=.
-     - ``test_every_loop_unit_stays_its_own_instance`` in ``tests/test_extraction.py`` runs signoff extract on hbt_loop and counts 16 npn13G2 instances per emitter and 36 dummies. The same count on the muldiv and loop netlists is not written yet, because those cells do not exist (``muldiv:*``, ``loops:*``). ``benches/hbtloop.sp`` judges loop_scale_spread in ``signoff/primitives.toml``. In the primitives sign-off run of this page's revision, σ over 40 samples of the extracted hbt_loop is 4.76 %, beside 5 % by hand for 16 separate units per device (2 · 10 %/√16) and about 20 % for merged junctions.
+     - ``test_every_loop_unit_stays_its_own_instance`` in ``tests/test_extraction.py`` runs signoff extract on hbt_loop and counts 16 npn13G2 instances per emitter and 36 dummies. The same count on the muldiv and loop netlists is not written yet, because neither cell has a layout (``muldiv:spec:*`` rows, ``loops:*``). ``benches/hbtloop.sp`` judges loop_scale_spread in ``signoff/primitives.toml``. In the primitives sign-off run of this page's revision, σ over 40 samples of the extracted hbt_loop is 4.76 %, beside 5 % by hand for 16 separate units per device (2 · 10 %/√16) and about 20 % for merged junctions.
 
 Second review
 -------------
 
-A second reading of the plan and the specification, without simulation, gave the five cases below. The plan now carries each fix. None of the blocks they concern is built yet, so none of the cases has been run on the project's own benches. The ``muldiv:*`` and ``bandgap:*`` rows of ``signoff/pending`` name them.
+A second reading of the plan and the specification, without simulation, gave the five cases below. The plan now carries each fix. The cases of the multiply-divide cell run on its schematic in the muldiv sign-off run of this page's revision. The bandgap is not built yet, and the ``bandgap:*`` row of ``signoff/pending`` names its case.
 
 .. list-table::
    :header-rows: 1
@@ -93,7 +93,7 @@ A second reading of the plan and the specification, without simulation, gave the
      - The node X loop crosses over near gm_tail·I1/(I1 + I4)/C, so it is fastest when Q1 carries most of the tail. A step of I1 at 20 uA with I2 = 1 uA nearly doubles the crossover against the 10 uA case, and the plan's feasibility deck overshot 31 % on a 50 to 100 uA step at the typical corner. Transfer and wide are DC benches, so ringing there passes them.
      - high
      - The step figure takes the greatest overshoot over I1 steps of 5 to 10, 10 to 20 and 50 to 100 uA at I2 = 1, 10 and 20 uA, and node X is compensated for the 100 uA step.
-     - The step bench of ``muldiv.toml`` is not written yet, held by ``muldiv:*``.
+     - ``benches/step.sp`` plays the I1 steps of 5 to 10 uA at I2 = I3 = 10 and 1 uA, and of 10 to 20 and 50 to 100 uA at I2 = 1, 10 and 20 uA, at every corner and IBIAS = 4, 5 and 6 uA. The greatest overshoot on the schematic is 3.83 % at slow_cold_high.
    * - 11
      - A bandgap that stays off, or gives the wrong current, met its rows.
      - A Brokaw core left in its zero-current state already sits at its final value when VDD crosses 2.7 V, so its settling time is near zero. Tempco and PSRR are relative, so 6 uA in place of 10 uA passes them too.
@@ -105,24 +105,64 @@ A second reading of the plan and the specification, without simulation, gave the
      - I1 = I2 = 20 uA with I3 = 1 uA asks for 400 uA at I4 and 420 uA in the tail. The feasibility deck gave -8.1 % at the typical corner and -56 % at fast_hot, because a Q4 clamp sized for 40 uA let Q4 saturate. At I3 = 20 uA and 125 C, collector-substrate leakage of the 50 nA output gave +2.7 %.
      - high
      - Q4's clamp, the replica, the tail and node X are sized for 420 uA with V_CE of Q4 at least 0.3 V at every corner. The unit's Nx is chosen from both divide points. The transfer bench adds divide_error_pct over I1, I2 in {1, 20} uA at I3 = 1 and 20 uA, a row of the project's own configuration.
-     - The transfer bench of ``muldiv.toml`` is not written yet, held by ``muldiv:*``.
+     - ``benches/transfer.sp`` prints divide_error_pct, held by the divide_error row of ``signoff/muldiv.toml``. On the schematic it is met at every corner and temperature, 3.69 % at worst (slow_devices_fast_passives, -40 C). The Q4 clamp is 400/1 um, and the vce bench reads at least 0.41 V on every loop unit at the divide points.
    * - 13
      - No bench excited node F.
      - The flipped voltage follower at node F has a fixed bias while its loop gain rises with I2 + I3. Only I1 was ever stepped, and I1 reaches node F only through Q1's base current.
      - medium
      - The step bench also steps I2 and I3, from 5 to 20 uA and from 20 to 100 uA, and takes the greatest overshoot of I4.
-     - The step bench of ``muldiv.toml`` is not written yet, held by ``muldiv:*``.
+     - ``benches/step.sp`` steps I2 and I3 from 5 to 20 uA and from 20 to 100 uA. No ringing showed on the schematic. The greatest overshoot of any case is 3.83 %, and at slow_cold the greatest is 3.69 % on case 11, I3 stepped from 20 to 100 uA.
    * - 14
      - The IBIAS range of the port table was never run.
      - All inner bias comes from IBIAS, rated from 4 to 6 uA, yet every bench ran at 5 uA. A cell drawing 55 uA at 5 uA draws about 66 uA at 6 uA, and the node X follower loses a fifth of its bias at 4 uA.
      - medium
      - The bias, vce, step and transfer benches report their worst value over IBIAS = 4, 5 and 6 uA in CI, and make crossings runs every bench of the cell at both limits.
-     - The benches of ``muldiv.toml`` and make crossings are not written yet, held by ``muldiv:*`` and ``virtloop:crossings:muldiv``.
+     - The transfer, bias, ac, step and vce benches take their worst value over IBIAS = 4, 5 and 6 uA. On the schematic the supply current is 43.8 uA at worst, at IBIAS = 6 uA. make crossings is not written yet, held by ``virtloop:crossings:muldiv``.
+
+Review of the second review's fixes
+-----------------------------------
+
+The fixes of rows 10 to 14 were run again on the plan's feasibility deck, and four more cases turned up. Each was run on the cell's schematic with the project's own bench, in the muldiv sign-off run of this page's revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 28 7 26 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 15
+     - A larger capacitor at node X cannot settle the 100 uA step inside the rows.
+     - With a capacitor alone, 4 pF overshot 20.2 % on the 50 to 100 uA step at IBIAS = 4 uA and left 5.05 MHz at fast_hot. The follower's bias alone discharges the tail gate on the falling edge.
+     - high
+     - Node X has 10 kOhm of rppd in series with 2 pF of cap_cmim, and the follower runs at 0.8·IBIAS, 3.2 uA at IBIAS = 4 uA, counted in the bias row.
+     - The step and ac benches at every corner and IBIAS = 4, 5 and 6 uA. The greatest overshoot is 3.83 % (slow_cold_high) and the least bandwidth 6.30 MHz (fast_hot_high). The stretch row bandwidth_low is missed at 1.26 MHz and listed as ``muldiv:spec:bandwidth_low``.
+   * - 16
+     - The transfer row failed at IBIAS = 4 uA, and no bench read the smallest V_CE.
+     - With the replica of the feasibility deck, fast_hot at IBIAS = 4 uA gave -5.35 % at I1 = I2 = 20 uA, I3 = 10 uA, with V_CE of Q4 at 0.10 V, because the clamp gates fell with IBIAS while node F rose.
+     - high
+     - The clamp gates come from a replica of one clamp-like nmos diode over one npn13G2 diode standing on node F, so each clamped collector follows its base and node F. The transfer bench runs at IBIAS = 4, 5 and 6 uA, and the vce bench prints loop_min_v, held by the loop_min_vce row of ``signoff/muldiv.toml`` at 0.3 V or more.
+     - On the schematic, transfer_error is 1.57 % at worst and the point of the case gives -0.02 % at fast_hot, 125 C and IBIAS = 4 uA. loop_min_v is 0.41 V at worst (fast_hot). The row holds where every input is from 1 to 100 uA and the I4 pin from 1.2 V to VDD. Over the whole vce range the least loop V_CE, loop_min_wide_v, is 0.15 V, because a diode-connected junction at 10 nA and a clamped one with the pin at 1.0 V sit below 0.3 V whatever the replica does.
+   * - 17
+     - The CI budget had not been recounted for the larger benches.
+     - One ten-step sequence took 17 to 24 s on one core on the ideal deck, so 27 of them would cost 8 to 11 minutes before the real mirrors were added.
+     - medium
+     - The step sequence was timed on the first schematic. Holds of 0.5 us gave the same overshoot as holds of 1 us at slow_cold, so the holds are 0.5 us, and no case or corner was dropped.
+     - One step bench run of three sequences took 32.8 s at slow_cold on one core (``taskset -c 1``). The whole step row took 281 s of simulation over the nine corners. ``.ci/run`` prints each sign-off run's duration.
+   * - 18
+     - The step sequence had dropped the specification's own case and the worst measured one.
+     - The row names I1 from 5 to 10 uA at I2 = I3 = 1 uA, and the 50 to 100 uA step overshot most at I2 = 20 uA in the feasibility deck, yet neither was in the sequence.
+     - low
+     - The sequence holds both cases of the row and the I1 steps at I2 = 1, 10 and 20 uA.
+     - ``benches/step.sp``, cases 0 to 7, and ``tests/test_muldiv_benches.py`` for the overshoot arithmetic on both edges.
 
 Findings inside the budgets
 ---------------------------
 
-Eight further effects stay inside their rows of the specification. The figures below are the review's hand estimates. The benches named replace them once they run, and none of those benches is written yet (pending row ``muldiv:*``).
+Eight further effects stay inside their rows of the specification. The figures below are the review's hand estimates. The benches named now run on the schematic. In the muldiv sign-off run of this page's revision, transfer_error is 1.57 % at worst, the supply current 36.5 uA at IBIAS = 5 uA and 43.8 uA at 6 uA (fast_devices_slow_passives), and node X is compensated by 2 pF with 10 kOhm in series (row 15). The area waits for the layout.
 
 ===========================  =================================  ==============  ================
 Effect                       Hand estimate                      Row             Replaced by

@@ -28,6 +28,7 @@ The specification is the set of `signoff/*.limits.toml` files, equal copies of t
 | hbt_quad | 2 x 2 npn13G2 units of two devices in common centroid, a ring of dummies and a ptap1 guard ring | signoff/primitives.toml | laygo2 placement and routing, klayout.db export |
 | hbt_loop | 8 x 8 npn13G2 units of four devices of 16 units in common centroid, dummies and a ptap1 guard ring | signoff/primitives.toml | laygo2 placement and routing, klayout.db export |
 | hv_mirror_p | a 1:1 low-voltage cascode sg13_hv_pmos mirror, 6 fingers of 10/3 um per side interdigitated with end dummies, cascodes of 2 fingers of 10/1 um, an ntap1 guard ring | signoff/primitives.toml | laygo2 placement, klayout.db export |
+| muldiv | the multiply-divide cell, I4 = I1·I2/I3, built on hbt_loop and two hv_mirror_p | signoff/muldiv.toml | schematic only, no layout yet |
 
 The plan's other primitives are not built yet. Each has a row in `signoff/pending` until it is built, signed off and passes the geometry check.
 
@@ -47,8 +48,17 @@ The plan's other primitives are not built yet. Each has a row in `signoff/pendin
 | hbt_quad | C1 B1 E1 C2 B2 E2 VSS |
 | hbt_loop | C1 B1 E1 C2 B2 E2 C3 B3 E3 C4 B4 E4 VSS |
 | hv_mirror_p | IN OUT VCAS VDD |
+| muldiv | I1 I2 I3 I4 IBIAS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS |
 
 In hv_mirror_p, IN is the diode side. The input current flows out of IN into its driver, OUT sources the copy, and VCAS biases both cascode gates.
+
+In muldiv, I1, I2, I3 and IBIAS are the diode sides of sg13_hv_pmos mirrors. Each input current flows out of its pin into the driver, and the pin sits about 1.3 V below VDD. I4 sinks the output current and works from 1.2 V to VDD. TRIM[5:0] are static levels at 0 or VDD, and the default code is 100000.
+
+### The multiply-divide cell
+
+Q1 to Q4 of hbt_loop form an emitter-coupled loop. Q2 and Q3 are diodes on node F, which a flipped voltage follower holds near 0.4 to 0.7 V. Q1 and Q4 share node E, the drain of an 80/1 um tail. Q1's collector current meets the I1 copy at node X, and node X drives the tail gate through an sg13_hv_nmos follower, which forces Q1's current to equal I1. A 10 kOhm rppd resistor in series with 2 pF of cap_cmim compensates node X.
+
+Both collectors of Q1 and Q4 have sg13_hv_nmos clamps of 100/1 and 400/1 um. Their common gate comes from a replica stack of one clamp-like nmos diode over one npn13G2 diode standing on node F, so each clamped collector sits near the base voltage of its device whatever node X and the I4 pin do. The I3 copy is a fixed segment of 0.8 and six switched segments from 0.2 down to 0.00625, each behind its own pmos switch, so that λ runs from 1/1.2 to 1/0.8. A small current of 0.4·IBIAS into node E keeps the tail near its threshold at the smallest inputs. All bias comes from IBIAS through sg13_hv_pmos and sg13_hv_nmos copies.
 
 ### Benches
 
@@ -56,6 +66,18 @@ In hv_mirror_p, IN is the diode side. The input current flows out of IN into its
 |---|---|---|---|
 | benches/mirror.sp | hv_mirror_p | ratio_error_pct, the greatest magnitude of Iout/Iin - 1 at 1, 10 and 20 uA with OUT at VDD - 1.2 V, and mc_error_pct, the signed error at 10 uA | mirror_ratio, mirror_mismatch |
 | benches/hbtloop.sp | hbt_loop | is_ratio_pct, the signed I_S3·I_S4/(I_S1·I_S2) - 1 with each device a diode at 10 uA | loop_scale_spread |
+| benches/transfer.sp | muldiv | error_pct over I1, I2 in {1, 2, 4.5, 10, 20} uA at I3 = 10 uA, divide_error_pct over I1, I2 in {1, 20} uA at I3 = 1 and 20 uA, both over IBIAS = 4, 5 and 6 uA, and x_headroom_v, the least VDD - V(X) | transfer_error, divide_error |
+| benches/mc.sp | muldiv | error_pct after a trim search at I1 = I2 = I3 = 10 uA and untrimmed_error_pct at the default code, each the signed error of largest magnitude over I1, I2 in {1, 4.5, 20} uA | mismatch_3sigma, mismatch_untrimmed |
+| benches/line.sp | muldiv | sens_pct_per_v over VDD from 2.7 to 3.6 V in 0.1 V steps | line_sensitivity |
+| benches/bias.sp | muldiv | iq_ua, (20·I(1 uA) - I(20 uA))/19 of the supply current, worst over IBIAS | bias_current |
+| benches/ac.sp | muldiv | bw_mhz and bw_low_mhz, the least -3 dB frequency of I4 over IBIAS for a small signal on I1 | bandwidth, bandwidth_low |
+| benches/step.sp | muldiv | overshoot_pct, the greatest overshoot of I4 over twelve step cases and IBIAS | stability |
+| benches/wide.sp | muldiv | error_pct with I1, then I2, from 10 nA to 100 uA | wide_range |
+| `python -m virtloop.checks.vce` | muldiv | max_v, the greatest V_CE of any HBT, and loop_min_v, the least V_CE of the loop units where every input is from 1 to 100 uA and the I4 pin from 1.2 V to VDD, over IBIAS | vce_max, loop_min_vce |
+
+The vce command bench finds every HBT of the netlist that signoff simulates with `virtloop.checks.hbts`, sweeps each input from 10 nA to 100 uA with the others at 10 uA, the divide points, the I4 pin at 1.0, 1.2 and 1.5 V and VDD, and IBIAS at 4, 5 and 6 uA, and reads V_CE from the node voltages. It also prints loop_min_wide_v, the least loop V_CE over all of these points, which no row holds. A diode-connected Q3 at 10 nA and 125 C sits near 0.24 V, so only the rated range can hold 0.3 V.
+
+After each transfer run, `virtloop.checks.reference` reads `transfer.raw` and the netlist, takes I_S of each junction from its units' collector currents and its V_BE, predicts I4 from the pin currents with the ideal law, and prints the recomputed figures beside predicted_error_pct, the greatest gap between the simulated and the predicted I4.
 
 The geometry check, `python -m virtloop.checks.geometry build/gds/*.gds`, reads each GDS and fails when a guard ring is open or misses a device, or when the centroids of matched devices differ by more than 5 nm. `make test` runs it on every built cell.
 
@@ -63,7 +85,7 @@ The geometry check, `python -m virtloop.checks.geometry build/gds/*.gds`, reads 
 
 | Folder | Contents |
 |---|---|
-| virtloop/ | the library: `tech` (layers, rules, grids), `templates`, `export`, `schematic`, `build`, `primitives/`, `checks/` |
+| virtloop/ | the library: `tech` (layers, rules, grids), `templates`, `export`, `schematic`, `build`, `primitives/`, `checks/` (`geometry`, `hbts`, `vce`, `reference`) |
 | netlist/ | the schematic of every cell in SPICE, each unit its own instance |
 | benches/ | the ngspice benches that print the figures of the specification |
 | signoff/ | sign-off configurations, limits and the pending list |
