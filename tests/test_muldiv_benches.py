@@ -3,8 +3,9 @@ import re
 import tomllib
 
 import pytest
-
 from test_benches import ROOT, simulate
+
+from virtloop.checks import raw
 
 POINT = re.compile(r"^point (\d+) at IBIAS \S+: I1 \S+ I2 \S+ I3 \S+ error (\S+) %$")
 LIMITS = {row["figure"]: row for row in tomllib.loads((ROOT / "signoff" / "muldiv.limits.toml").read_text())["spec"]}
@@ -58,25 +59,6 @@ def test_the_transfer_error_is_the_greatest_magnitude_over_the_grid(tmp_path, ea
     assert figures["error_pct"] == pytest.approx(worst, abs=1e-6)
 
 
-def raw_plots(path):
-    plots = []
-    lines = iter(path.read_text().splitlines())
-    for line in lines:
-        if line.startswith("No. Variables:"):
-            count = int(line.split(":")[1])
-        elif line.startswith("No. Points:"):
-            points = int(line.split(":")[1])
-        elif line == "Variables:":
-            names = [next(lines).split()[1] for _ in range(count)]
-        elif line == "Values:":
-            tokens = []
-            while len(tokens) < (count + 1) * points:
-                tokens += next(lines).split()
-            rows = [tokens[start + 1:start + 1 + count] for start in range(0, len(tokens), count + 1)]
-            plots.append({name: [float(row[index]) for row in rows] for index, name in enumerate(names)})
-    return plots
-
-
 def test_the_transfer_error_skips_the_ramps_between_points(tmp_path):
     # halfway between 2 and 4.5 uA on the geometric ramps
     first = point(3e-6, 1e-6, 10e-6, 0.05)
@@ -85,7 +67,7 @@ def test_the_transfer_error_skips_the_ramps_between_points(tmp_path):
     assert figures["error_pct"] == pytest.approx(0, abs=1e-6)
 
     # both errors in the raw file
-    plots = raw_plots(tmp_path / "transfer.raw")
+    plots = raw.read(tmp_path / "transfer.raw")
     assert len(plots) == 3
     for plot in plots:
         errors = [100 * (-i4 * i3 / (i1 * i2) - 1)

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 import sympy
 
-from virtloop.checks import hbts, reference
+from virtloop.checks import hbts, raw, reference
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -35,8 +35,8 @@ def case(name):
 
 
 def evaluated(name, **options):
-    raw, netlist = case(name)
-    return reference.run(raw, netlist, TEMP, **options)
+    transfer, netlist = case(name)
+    return reference.run(transfer, netlist, TEMP, **options)
 
 
 def model():
@@ -112,13 +112,13 @@ def test_each_saturation_current_is_the_card_value_times_the_unit_count(typical,
 
 
 def test_halving_the_saturation_current_of_q4_gives_a_predicted_error_of_100_percent(tmp_path, typical):
-    raw, netlist = case("typical")
-    plots = reference.read_raw(raw)
+    transfer, netlist = case("typical")
+    plots = raw.read(transfer)
     for plot in plots:
         for name in reference.junctions(netlist)["q4"].collectors(model().element):
             plot.values[:, plot.names.index(name)] *= 0.5
     halved = tmp_path / "halved.raw"
-    reference.write_raw(halved, plots)
+    raw.write(halved, plots)
 
     _, before = typical
     _, after = reference.run(halved, netlist, TEMP)
@@ -163,59 +163,25 @@ def test_the_doubled_q4_follows_its_own_prediction(where):
             f"I3 = {point.i3 * 1e6:.3g} uA")
 
 
-def test_a_missing_raw_file_fails(tmp_path):
-    with pytest.raises(reference.ReferenceCheckError, match="no raw file"):
-        reference.run(tmp_path / "transfer.raw", case("typical")[1], TEMP)
-
-
 def test_a_missing_netlist_fails(tmp_path):
     with pytest.raises(hbts.NetlistError):
         reference.run(case("typical")[0], tmp_path / "cells.spice", TEMP)
 
 
-def test_a_truncated_raw_fails(tmp_path):
-    lines = case("typical")[0].read_text().splitlines(keepends=True)
-    values = [n for n, line in enumerate(lines) if line.startswith("Values:")]
-    cut = tmp_path / "cut.raw"
-    cut.write_text("".join(lines[:values[1] + 100]))
-    with pytest.raises(reference.ReferenceCheckError, match="plot 2 is truncated"):
-        reference.read_raw(cut)
-
-
-def test_a_plot_cut_before_the_next_plot_fails(tmp_path):
-    lines = case("typical")[0].read_text().splitlines(keepends=True)
-    titles = [n for n, line in enumerate(lines) if line.startswith("Title:")]
-    cut = tmp_path / "cut.raw"
-    cut.write_text("".join(lines[:titles[1] - 30] + lines[titles[1]:]))
-    with pytest.raises(reference.ReferenceCheckError, match="plot 1 is truncated"):
-        reference.read_raw(cut)
-
-
-@pytest.mark.parametrize("garble", ["4.5e-O6", "nan", "1.0e-06x", ""])
-def test_a_garbled_value_fails(tmp_path, garble):
-    text = case("typical")[0].read_text()
-    line = re.search(r"^\t-?\d\.\d+e[-+]\d+$", text[text.index("Values:"):], re.MULTILINE)
-    start = text.index("Values:") + line.start()
-    garbled = tmp_path / "garbled.raw"
-    garbled.write_text(text[:start] + f"\t{garble}" + text[start + len(line.group(0)):])
-    with pytest.raises(reference.ReferenceCheckError, match="cannot read|truncated|numbered"):
-        reference.read_raw(garbled)
-
-
 @pytest.mark.parametrize("absent", ["v(xdut.e)", "i(vin3)", "i(vout)", "i(@q.xdut.xloop.xq4_2_2.qnpn13g2[ic])"])
 def test_a_raw_without_a_needed_vector_fails(tmp_path, absent):
-    raw, netlist = case("typical")
-    plots = reference.read_raw(raw)
+    transfer, netlist = case("typical")
+    plots = raw.read(transfer)
     short = tmp_path / "short.raw"
-    reference.write_raw(short, plots, [name for name in plots[0].names if name != absent])
-    with pytest.raises(reference.ReferenceCheckError, match=re.escape(f"has no vector {absent}")):
+    raw.write(short, plots, [name for name in plots[0].names if name != absent])
+    with pytest.raises(raw.RawError, match=re.escape(f"plot 1 has no vector {absent}")):
         reference.run(short, netlist, TEMP)
 
 
 def test_units_that_the_raw_lacks_fail():
-    raw, _ = case("typical")
-    with pytest.raises(reference.ReferenceCheckError, match=r"has no vector i\(@q\.xdut\.xq4x1\."):
-        reference.run(raw, case("double_area")[1], TEMP)
+    transfer, _ = case("typical")
+    with pytest.raises(raw.RawError, match=r"plot 1 has no vector i\(@q\.xdut\.xq4x1\."):
+        reference.run(transfer, case("double_area")[1], TEMP)
 
 
 def test_a_named_point_that_the_raw_lacks_fails():
@@ -231,9 +197,9 @@ def command(*args, env=None):
 
 
 def test_the_command_prints_the_figures_and_writes_a_trimmed_raw(tmp_path, typical):
-    raw, netlist = case("typical")
+    transfer, netlist = case("typical")
     trimmed = tmp_path / "trimmed.raw"
-    run = command(raw, netlist, "--trim", trimmed, env={"SIGNOFF_TEMP": "27"})
+    run = command(transfer, netlist, "--trim", trimmed, env={"SIGNOFF_TEMP": "27"})
     assert run.returncode == 0, run.stderr
     figures = {}
     for line in run.stdout.splitlines():
@@ -245,8 +211,8 @@ def test_the_command_prints_the_figures_and_writes_a_trimmed_raw(tmp_path, typic
     for name, value in typical[0].items():
         assert figures[name] == pytest.approx(value, rel=1e-9)
 
-    again = reference.read_raw(trimmed)
-    assert [p.names for p in again] == [p.names for p in reference.read_raw(raw)]
+    again = raw.read(trimmed)
+    assert [p.names for p in again] == [p.names for p in raw.read(transfer)]
     assert reference.run(trimmed, netlist, TEMP)[0] == pytest.approx(typical[0], rel=1e-12)
 
 
@@ -262,6 +228,20 @@ def test_the_command_fails_without_its_inputs(args, message):
     assert run.returncode != 0
     assert message in run.stderr
     assert not FIGURE.search(run.stdout)
+
+
+def test_the_command_fails_on_a_truncated_raw(tmp_path):
+    transfer, netlist = case("typical")
+    lines = transfer.read_text().splitlines(keepends=True)
+    values = [n for n, line in enumerate(lines) if line.startswith("Values:")]
+    cut = tmp_path / "cut.raw"
+    cut.write_text("".join(lines[:values[1] + 100]))
+    trimmed = tmp_path / "trimmed.raw"
+    run = command(cut, netlist, "--temp", "27", "--trim", trimmed)
+    assert run.returncode == 1
+    assert re.match(r"reference: \S+cut\.raw: plot 2 is truncated", run.stderr), run.stderr
+    assert run.stdout == ""
+    assert not trimmed.exists()
 
 
 def synthetic(tmp_path, grid_errors, divide_errors, ramp_error=None):
@@ -298,18 +278,18 @@ def synthetic(tmp_path, grid_errors, divide_errors, ramp_error=None):
                          saturation * scale, saturation * scale, saturation * scale, q4 * scale])
         header = [("Title", "synthetic"), ("Plotname", "DC transfer characteristic"), ("Flags", "real"),
                   ("No. Variables", 0), ("No. Points", 0)]
-        plots.append(reference.Plot(header, names, ["voltage"] * len(names), np.array(rows), number, "synthetic"))
-    raw = tmp_path / "transfer.raw"
-    reference.write_raw(raw, plots)
-    return raw, netlist
+        plots.append(raw.Plot(header, names, ["voltage"] * len(names), np.array(rows), number, "synthetic"))
+    transfer = tmp_path / "transfer.raw"
+    raw.write(transfer, plots)
+    return transfer, netlist
 
 
 @pytest.mark.parametrize("first, second", [(0.003, 0.005), (0.005, 0.003), (-0.005, 0.003), (0.003, -0.005)])
 def test_each_figure_is_the_greatest_magnitude(tmp_path, first, second):
     grid = [(first, 0.4 * second), (second, 0.4 * first)]
     divide = [(2 * first, 0.8 * second), (2 * second, 0.8 * first)]
-    raw, netlist = synthetic(tmp_path, grid, divide)
-    figures, points = reference.run(raw, netlist, TEMP)
+    transfer, netlist = synthetic(tmp_path, grid, divide)
+    figures, points = reference.run(transfer, netlist, TEMP)
     assert [p.grid for p in points] == [True, True, False, False]
     assert figures["reference_error_pct"] == pytest.approx(0.5, rel=1e-9)
     assert figures["predicted_error_pct"] == pytest.approx(0.2, rel=1e-9)
@@ -319,9 +299,9 @@ def test_each_figure_is_the_greatest_magnitude(tmp_path, first, second):
 
 
 def test_rows_between_whole_sweep_values_are_not_points(tmp_path):
-    raw, netlist = synthetic(tmp_path, [(0.001, 0.001), (0.002, 0.002)], [(0.001, 0.001), (0.002, 0.002)], 0.5)
-    assert reference.read_raw(raw)[0].points == 3
-    figures, points = reference.run(raw, netlist, TEMP)
+    transfer, netlist = synthetic(tmp_path, [(0.001, 0.001), (0.002, 0.002)], [(0.001, 0.001), (0.002, 0.002)], 0.5)
+    assert raw.read(transfer)[0].points == 3
+    figures, points = reference.run(transfer, netlist, TEMP)
     assert len(points) == 4
     assert figures["reference_error_pct"] == pytest.approx(0.2, rel=1e-9)
     assert figures["predicted_error_pct"] == pytest.approx(0.2, rel=1e-9)

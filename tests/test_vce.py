@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from virtloop import build
-from virtloop.checks import hbts, vce
+from virtloop.checks import hbts, raw, vce
 
 ROOT = Path(build.ROOT)
 CASES = Path(__file__).parent / "cases"
@@ -20,7 +20,7 @@ def find(case):
     return hbts.find(CASES / case, "muldiv", "xdut", vce.PORTS)
 
 
-def raw(path, plots):
+def write_plots(path, plots):
     """Writes plots, each a dict of vectors by name, as ngspice writes an ascii raw file."""
     lines = []
     for vectors in plots:
@@ -102,7 +102,7 @@ def test_loop_units_that_cannot_be_told_apart_fail():
     (1.49, 1.51, "xdut.xloop.xq4_1"),
 ])
 def test_max_v_is_the_greatest_vce_of_any_hbt(tmp_path, replica, q4, device):
-    plots = vce.read_raw(raw(tmp_path / "vce.raw", [cell_plot([1.0], [q4], [replica])]))
+    plots = raw.read(write_plots(tmp_path / "vce.raw", [cell_plot([1.0], [q4], [replica])]))
     greatest = vce.extreme(find("vce_cell.spice"), plots, greatest=True)
     assert greatest.value == pytest.approx(1.51, abs=1e-12)
     assert greatest.device == device
@@ -110,7 +110,8 @@ def test_max_v_is_the_greatest_vce_of_any_hbt(tmp_path, replica, q4, device):
 
 @pytest.mark.parametrize("first, second, plot", [(1.49, 1.51, 1), (1.51, 1.49, 0)])
 def test_max_v_is_the_greatest_over_every_sweep(tmp_path, first, second, plot):
-    plots = vce.read_raw(raw(tmp_path / "vce.raw", [cell_plot([1.0], [first], [1.0]), cell_plot([1.0], [second], [1.0])]))
+    plots = raw.read(write_plots(tmp_path / "vce.raw", [cell_plot([1.0], [first], [1.0]),
+                                                        cell_plot([1.0], [second], [1.0])]))
     greatest = vce.extreme(find("vce_cell.spice"), plots, greatest=True)
     assert (greatest.value, greatest.plot) == (pytest.approx(1.51, abs=1e-12), plot)
 
@@ -121,7 +122,7 @@ def test_max_v_is_the_greatest_over_every_sweep(tmp_path, first, second, plot):
 ])
 def test_loop_min_v_is_the_least_vce_of_the_loop_units(tmp_path, q1, q4, device):
     # the replica at 0.1 V and the dummy at 0 V lie below both and must not be taken
-    plots = vce.read_raw(raw(tmp_path / "vce.raw", [cell_plot(q1, q4, [0.1, 0.1])]))
+    plots = raw.read(write_plots(tmp_path / "vce.raw", [cell_plot(q1, q4, [0.1, 0.1])]))
     units = vce.loop_units(find("vce_cell.spice"))
     least = vce.extreme([d for found in units.values() for d in found], plots, greatest=False)
     assert least.value == pytest.approx(0.29, abs=1e-12)
@@ -129,7 +130,7 @@ def test_loop_min_v_is_the_least_vce_of_the_loop_units(tmp_path, q1, q4, device)
 
 
 def test_loop_min_v_leaves_out_the_rows_outside_the_rated_range(tmp_path):
-    plots = vce.read_raw(raw(tmp_path / "vce.raw", [cell_plot([0.29, 0.31], [0.5, 0.5], [0.1, 0.1])]))
+    plots = raw.read(write_plots(tmp_path / "vce.raw", [cell_plot([0.29, 0.31], [0.5, 0.5], [0.1, 0.1])]))
     units = vce.loop_units(find("vce_cell.spice"))
     loop = [d for found in units.values() for d in found]
     least = vce.extreme(loop, plots, greatest=False, rows=[vce.np.array([False, True])])
@@ -138,38 +139,12 @@ def test_loop_min_v_leaves_out_the_rows_outside_the_rated_range(tmp_path):
         vce.extreme(loop, plots, greatest=False, rows=[vce.np.array([False, False])])
 
 
-def test_a_garbled_value_fails(tmp_path):
-    path = raw(tmp_path / "vce.raw", [cell_plot([0.3], [0.3], [0.3])])
-    path.write_text(path.read_text().replace("2.000000000000000e-01", "2.0000000x0000000e-01", 1))
-    with pytest.raises(vce.CheckError, match="cannot read the values of point 0"):
-        vce.read_raw(path)
-
-
-def test_a_garbled_header_fails(tmp_path):
-    path = raw(tmp_path / "vce.raw", [cell_plot([0.3], [0.3], [0.3])])
-    path.write_text(path.read_text().replace("No. Points: 1", "No. Points: one"))
-    with pytest.raises(vce.CheckError, match="numbers of variables and points"):
-        vce.read_raw(path)
-
-
-def test_a_cut_off_output_fails(tmp_path):
-    path = raw(tmp_path / "vce.raw", [cell_plot([0.3, 0.4], [0.3, 0.4], [0.3, 0.4])])
-    path.write_text(path.read_text().rsplit(" 1\t", 1)[0])
-    with pytest.raises(vce.CheckError, match="ends after 1 of 2 points"):
-        vce.read_raw(path)
-
-
 def test_a_missing_vector_fails(tmp_path):
     vectors = cell_plot([0.3], [0.3], [0.3])
     del vectors["v(xdut.c4n)"]
-    plots = vce.read_raw(raw(tmp_path / "vce.raw", [vectors]))
-    with pytest.raises(vce.CheckError, match="no vector v\\(xdut.c4n\\)"):
+    plots = raw.read(write_plots(tmp_path / "vce.raw", [vectors]))
+    with pytest.raises(raw.RawError, match="plot 1 has no vector v\\(xdut.c4n\\)"):
         vce.extreme(find("vce_cell.spice"), plots, greatest=True)
-
-
-def test_a_missing_output_fails(tmp_path):
-    with pytest.raises(vce.CheckError, match="no simulator output"):
-        vce.read_raw(tmp_path / "vce.raw")
 
 
 def check(tmp_path, netlist, vdd="3.0"):
@@ -218,6 +193,25 @@ def test_the_check_fails_on_an_unreadable_supply(tmp_path):
     assert figures == {}
 
 
+def test_the_check_fails_on_a_cut_off_raw_file(tmp_path, monkeypatch, capsys):
+    header = tmp_path / "header.spice"
+    header.write_text("* stand-in header\n.temp 27\n")
+    for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", header),
+                        ("SIGNOFF_NETLIST", CASES / "vce_standin.spice"), ("SIGNOFF_VDD", "3.0")):
+        monkeypatch.setenv(name, str(value))
+
+    # ngspice replaced by a run whose vce.raw ends one point short
+    def simulate(deck):
+        path = write_plots(deck.parent / "vce.raw", [{"v(k)": [0.0, 0.0625], "v(m)": [0.0, 0.0]}])
+        path.write_text(path.read_text().rsplit(" 1\t", 1)[0])
+
+    monkeypatch.setattr(vce, "simulate", simulate)
+    assert vce.main() == 1
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert re.match(r"vce: \S+vce\.raw: plot 1 is truncated: 3 of 6 entries", err), err
+
+
 def test_vce_of_the_real_cell_is_the_sum_of_its_junction_voltages(tmp_path, monkeypatch):
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
     if not kit.is_dir():
@@ -255,10 +249,10 @@ write op.raw {vectors} vbe3
 .end
 """)
     vce.simulate(deck, timeout=120)
-    plot = vce.read_raw(tmp_path / "op.raw")[0]
-    v = {name[2:-1].removeprefix("xdut."): value[0] for name, value in plot.vectors.items() if name.startswith("v(")}
+    plot = raw.read(tmp_path / "op.raw")[0]
+    v = {name[2:-1].removeprefix("xdut."): plot[name][0] for name in plot.names if name.startswith("v(")}
 
     assert vce.collector_emitter(q3, plot)[0] == pytest.approx(v["a"] - v["f"], abs=1e-3)
-    assert vce.collector_emitter(q3, plot)[0] == pytest.approx(plot.vectors["vbe3"][0], abs=1e-3)
+    assert vce.collector_emitter(q3, plot)[0] == pytest.approx(plot["vbe3"][0], abs=1e-3)
     expected = v["c1n"] - v["f"] - (v["a"] - v["f"]) + (v["a"] - v["e"])
     assert vce.collector_emitter(q1, plot)[0] == pytest.approx(expected, abs=1e-3)

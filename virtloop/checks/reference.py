@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from virtloop.checks import hbts
+from virtloop.checks import hbts, raw
 
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "transfer.sp"
@@ -34,26 +34,6 @@ POINT = (1e-6, 1e-6, 10e-6, 5e-6)
 
 class ReferenceCheckError(Exception):
     pass
-
-
-@dataclass
-class Plot:
-    header: list
-    names: list
-    kinds: list
-    values: np.ndarray
-    number: int
-    source: str
-
-    @property
-    def points(self):
-        return self.values.shape[0]
-
-    def __getitem__(self, name):
-        name = name.lower()
-        if name not in self.names:
-            raise ReferenceCheckError(f"{self.source}: plot {self.number} has no vector {name}")
-        return self.values[:, self.names.index(name)]
 
 
 @dataclass
@@ -107,127 +87,6 @@ class Point:
     @property
     def grid(self):
         return math.isclose(self.i3, GRID_I3, rel_tol=1e-6)
-
-
-def read_raw(path):
-    """Reads every plot of an ngspice ascii raw file, as written with appendwrite."""
-    path = Path(path)
-    if not path.is_file():
-        raise ReferenceCheckError(f"no raw file at {path}")
-    lines = path.read_text(errors="replace").splitlines()
-    plots = []
-    at = 0
-    while at < len(lines):
-        if not lines[at].strip():
-            at += 1
-            continue
-        plot, at = read_plot(path, lines, at, len(plots) + 1)
-        plots.append(plot)
-    if not plots:
-        raise ReferenceCheckError(f"{path} holds no plot")
-    return plots
-
-
-def read_plot(path, lines, at, number):
-    where = f"{path}: plot {number}"
-
-    header = []
-    while True:
-        if at >= len(lines):
-            raise ReferenceCheckError(f"{where} ends inside its header")
-        key, colon, value = lines[at].partition(":")
-        if not colon:
-            raise ReferenceCheckError(f"{path}:{at + 1}: cannot read '{lines[at].strip()}' as a header line")
-        at += 1
-        key = key.strip()
-        if key == "Variables":
-            break
-        if key == "Binary":
-            raise ReferenceCheckError(f"{where} is binary; the bench writes ascii")
-        header.append((key, value.strip()))
-    fields = dict(header)
-    if "real" not in fields.get("Flags", "").split():
-        raise ReferenceCheckError(f"{where} is not a real plot (flags '{fields.get('Flags', '')}')")
-    count = header_integer(fields, "No. Variables", where)
-    points = header_integer(fields, "No. Points", where)
-
-    names, kinds = [], []
-    for index in range(count):
-        if at >= len(lines):
-            raise ReferenceCheckError(f"{where} ends inside its list of variables")
-        words = lines[at].split()
-        if len(words) < 3 or words[0] != str(index):
-            raise ReferenceCheckError(f"{path}:{at + 1}: cannot read '{lines[at].strip()}' as variable {index}")
-        names.append(words[1].lower())
-        kinds.append(words[2])
-        at += 1
-    if at >= len(lines) or lines[at].strip() != "Values:":
-        raise ReferenceCheckError(f"{where} has no 'Values:' line after its {count} variables")
-    at += 1
-
-    # stop at the next plot's title, so that a short plot is not filled from the next one
-    need = points * (count + 1)
-    words = []
-    while len(words) < need and at < len(lines) and not lines[at][:1].isalpha():
-        words.extend((at + 1, word) for word in lines[at].split())
-        at += 1
-    if len(words) < need:
-        raise ReferenceCheckError(f"{where} is truncated: {len(words)} of {need} entries "
-                                  f"for {points} points of {count} vectors")
-
-    values = np.empty((points, count))
-    for point in range(points):
-        line, word = words[point * (count + 1)]
-        if word != str(point):
-            raise ReferenceCheckError(f"{path}:{line}: point {point} is numbered '{word}'")
-        for index in range(count):
-            line, word = words[point * (count + 1) + 1 + index]
-            try:
-                value = float(word)
-            except ValueError:
-                value = math.nan
-            if not math.isfinite(value):
-                raise ReferenceCheckError(f"{path}:{line}: cannot read '{word}' as the value of "
-                                          f"{names[index]} at point {point}")
-            values[point, index] = value
-    return Plot(header, names, kinds, values, number, str(path)), at
-
-
-def header_integer(fields, key, where):
-    try:
-        value = int(fields[key])
-    except (KeyError, ValueError):
-        raise ReferenceCheckError(f"{where} has no readable '{key}' line") from None
-    if value < 1:
-        raise ReferenceCheckError(f"{where} has {key.lower()[4:]} {value}")
-    return value
-
-
-def write_raw(path, plots, names=None):
-    """Writes plots in ngspice's ascii raw format, with only the named vectors after each plot's scale."""
-    with open(path, "w") as out:
-        for plot in plots:
-            keep = [plot.names[0]] + [n for n in plot.names[1:] if names is None or n in names]
-            if names is not None:
-                absent = sorted(set(names) - set(plot.names))
-                if absent:
-                    raise ReferenceCheckError(f"{plot.source}: plot {plot.number} has no vector {absent[0]}")
-            columns = [plot.names.index(n) for n in keep]
-            for key, value in plot.header:
-                if key == "No. Variables":
-                    value = len(keep)
-                elif key == "No. Points":
-                    value = plot.points
-                out.write(f"{key}: {value}\n")
-            out.write("Variables:\n")
-            for index, column in enumerate(columns):
-                out.write(f"\t{index}\t{plot.names[column]}\t{plot.kinds[column]}\n")
-            out.write("Values:\n")
-            for point in range(plot.points):
-                row = plot.values[point, columns]
-                out.write(f" {point}\t{row[0]:.15e}\n")
-                out.write("".join(f"\t{value:.15e}\n" for value in row[1:]))
-                out.write("\n")
 
 
 def card(path):
@@ -401,7 +260,7 @@ def whole_points(plot):
     if not whole.any():
         raise ReferenceCheckError(f"{plot.source}: plot {plot.number} has no row at a whole value of "
                                   f"{plot.names[0]}")
-    return Plot(plot.header, plot.names, plot.kinds, plot.values[whole], plot.number, plot.source)
+    return raw.Plot(plot.header, plot.names, plot.kinds, plot.values[whole], plot.number, plot.source)
 
 
 def select(plots, numbers):
@@ -413,17 +272,17 @@ def select(plots, numbers):
     return [plots[n - 1] for n in numbers]
 
 
-def run(raw, netlist, temp, model=None, deck=DECK, plots=(), point=POINT, trim=None):
+def run(transfer, netlist, temp, model=None, deck=DECK, plots=(), point=POINT, trim=None):
     """Recomputes the transfer figures of one transfer run; returns the figures and the points."""
     kit = card(model_path(model))
     n = emission(kit)
     vt = thermal_voltage(temp)
     loop = junctions(netlist, deck)
-    chosen = [whole_points(plot) for plot in select(read_raw(raw), plots)]
+    chosen = [whole_points(plot) for plot in select(raw.read(transfer), plots)]
     points = evaluate(chosen, loop, kit.element, n, vt)
     result = figures(points, point)
     if trim is not None:
-        write_raw(trim, chosen, vectors(loop, kit.element))
+        raw.write(trim, chosen, vectors(loop, kit.element))
     return result, points
 
 
@@ -445,11 +304,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        raw = args.raw or in_run_folder("transfer.raw")
+        transfer = args.raw or in_run_folder("transfer.raw")
         netlist = args.netlist or in_run_folder("cells.spice")
-        result, _ = run(raw, netlist, temperature(args.temp), args.model, args.deck, args.plot,
+        result, _ = run(transfer, netlist, temperature(args.temp), args.model, args.deck, args.plot,
                         tuple(v * 1e-6 for v in args.point), args.trim)
-    except (ReferenceCheckError, hbts.NetlistError) as error:
+    except (ReferenceCheckError, raw.RawError, hbts.NetlistError) as error:
         print(f"reference: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from virtloop.checks import hbts
+from virtloop.checks import hbts, raw
 
 CELL = "muldiv"
 PREFIX = "xdut"
@@ -38,13 +38,6 @@ ERRORS = re.compile(r"error|abort|not available|no such|can't|cannot|could not",
 
 class CheckError(Exception):
     pass
-
-
-@dataclass
-class Plot:
-    name: str
-    points: int
-    vectors: dict
 
 
 @dataclass(frozen=True)
@@ -87,86 +80,10 @@ def loop_units(devices, prefix=PREFIX):
     return units
 
 
-def read_raw(path):
-    """Reads an ngspice ascii raw file into its plots, each a dict of numpy vectors by lower-case name."""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"no simulator output at {path}")
-    lines = path.read_text(errors="replace").splitlines()
-    plots = []
-    at = 0
-
-    def fail(message):
-        raise CheckError(f"{path}:{at + 1}: {message}")
-
-    while at < len(lines):
-        if not lines[at].strip():
-            at += 1
-            continue
-        header = {}
-        while at < len(lines) and not lines[at].startswith("Variables:"):
-            key, colon, value = lines[at].partition(":")
-            if not colon:
-                fail(f"cannot read the header line '{lines[at]}'")
-            if key == "Binary":
-                fail("holds binary values; the deck must set filetype=ascii")
-            header[key.strip()] = value.strip()
-            at += 1
-        if at == len(lines):
-            fail("ends in a header")
-        try:
-            count = int(header["No. Variables"])
-            points = int(header["No. Points"])
-        except (KeyError, ValueError):
-            fail("has a header without its numbers of variables and points")
-        if count < 1 or points < 1:
-            fail(f"holds {count} variables over {points} points")
-
-        names = []
-        for index in range(count):
-            at += 1
-            words = lines[at].split() if at < len(lines) else []
-            if len(words) < 3 or words[0] != str(index):
-                fail(f"cannot read variable {index}")
-            names.append(words[1].lower())
-        at += 1
-        if at >= len(lines) or lines[at].strip() != "Values:":
-            fail("has no Values: line after its variables")
-
-        values = np.empty((points, count))
-        words = []
-        for point in range(points):
-            while len(words) < count + 1:
-                at += 1
-                if at >= len(lines):
-                    fail(f"ends after {point} of {points} points")
-                if lines[at].strip():
-                    words.extend(lines[at].split())
-            if words[0] != str(point):
-                fail(f"point {point} has the index '{words[0]}'")
-            try:
-                values[point] = [float(w) for w in words[1:count + 1]]
-            except ValueError:
-                fail(f"cannot read the values of point {point}")
-            if not np.all(np.isfinite(values[point])):
-                fail(f"point {point} holds a value that is not finite")
-            words = words[count + 1:]
-        if words:
-            fail(f"has {len(words)} values past its last point")
-        at += 1
-        plots.append(Plot(header.get("Plotname", ""), points, dict(zip(names, values.T))))
-    if not plots:
-        raise CheckError(f"{path} holds no plot")
-    return plots
-
-
 def voltage(plot, net):
     if net == hbts.GROUND:
         return np.zeros(plot.points)
-    name = f"v({net})"
-    if name not in plot.vectors:
-        raise CheckError(f"the simulator output has no vector {name}")
-    return plot.vectors[name]
+    return plot[f"v({net})"]
 
 
 def collector_emitter(device, plot):
@@ -309,7 +226,7 @@ def grid(plots):
         if not (np.allclose(voltage(plot, "k"), k, atol=1e-9) and np.allclose(voltage(plot, "m"), m, atol=1e-9)):
             raise CheckError(f"sweep {number + 1} does not step through the points in order")
         rows = k == np.round(k)
-        kept.append(Plot(plot.name, int(rows.sum()), {name: v[rows] for name, v in plot.vectors.items()}))
+        kept.append(raw.Plot(plot.header, plot.names, plot.kinds, plot.values[rows], plot.number, plot.source))
     return kept
 
 
@@ -358,12 +275,12 @@ def measure():
 
     # remove the last run's results, which appendwrite would otherwise extend
     deck_path = directory / "vce.sp"
-    raw = directory / "vce.raw"
-    raw.unlink(missing_ok=True)
+    output = directory / "vce.raw"
+    output.unlink(missing_ok=True)
     deck_path.write_text(deck(header.resolve(), netlist.resolve(), vdd, nets_of(devices)))
     simulate(deck_path)
 
-    plots = grid(read_raw(raw))
+    plots = grid(raw.read(output))
     greatest = extreme(devices, plots, greatest=True)
     least = extreme(loop, plots, greatest=False, rows=rated(plots, vdd))
     widest = extreme(loop, plots, greatest=False)
@@ -381,7 +298,7 @@ def measure():
 def main():
     try:
         lines = measure()
-    except (CheckError, hbts.NetlistError) as error:
+    except (CheckError, raw.RawError, hbts.NetlistError) as error:
         print(f"vce: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

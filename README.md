@@ -79,13 +79,15 @@ The vce command bench finds every HBT of the netlist that signoff simulates with
 
 After each transfer run, `virtloop.checks.reference` reads `transfer.raw` and the netlist, takes I_S of each junction from its units' collector currents and its V_BE, predicts I4 from the pin currents with the ideal law, and prints the recomputed figures beside predicted_error_pct, the greatest gap between the simulated and the predicted I4.
 
+Both checks read ngspice's ascii raw files through `virtloop.checks.raw`, which fails on a binary or complex plot, a header, variable or value it cannot read, a plot that ends early or runs on past its No. Points, and a vector that a check asks for and the plot lacks.
+
 The geometry check, `python -m virtloop.checks.geometry build/gds/*.gds`, reads each GDS and fails when a guard ring is open or misses a device, or when the centroids of matched devices differ by more than 5 nm. `make test` runs it on every built cell.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| virtloop/ | the library: `tech` (layers, rules, grids), `templates`, `export`, `schematic`, `build`, `primitives/`, `checks/` (`geometry`, `hbts`, `vce`, `reference`) |
+| virtloop/ | the library: `tech` (layers, rules, grids), `templates`, `export`, `schematic`, `build`, `primitives/`, `checks/` (`geometry`, `hbts`, `raw`, `vce`, `reference`) |
 | netlist/ | the schematic of every cell in SPICE, each unit its own instance |
 | benches/ | the ngspice benches that print the figures of the specification |
 | signoff/ | sign-off configurations, limits and the pending list |
