@@ -47,7 +47,7 @@ Findings
      - The mc bench searched the trim in every sample while the locked row was silent about it. Untrimmed, 16 units per junction give about 15 % at 3σ.
      - medium
      - mismatch_3sigma names the one-point trim at I1 = I2 = I3 = 10 uA. The stretch row mismatch_untrimmed holds the figure at the default code, and the datasheet gives the procedure and both figures.
-     - ``benches/mc.sp`` reads the scale error at the default code, computes the code that the nominal segment weights call for, keeps the best of the five codes around it, and prints error_pct and untrimmed_error_pct. In the muldiv sign-off run of this page's revision the untrimmed figure is -14.6 % to +17.2 % at 3σ, a miss of the stretch row listed as ``muldiv:spec:mismatch_untrimmed``. The datasheet is not written yet, held by ``virtloop:views:muldiv_datasheet``.
+     - ``benches/mc.sp`` reads the scale error at the default code, computes the code that the nominal segment weights call for, keeps the best of the five codes around it, and prints error_pct and untrimmed_error_pct. In the muldiv sign-off run of this page's revision the untrimmed figure is -14.6 % to +17.2 % at 3σ, a miss of the stretch row named in the pending row ``muldiv:spec:mismatch_3sigma``. The datasheet is not written yet, held by ``virtloop:views:muldiv_datasheet``.
    * - 6
      - Binding loop rows had no layout to be judged on.
      - signoff judges rows on extracted netlists, and the plan drew the loops only in the next release, so geomean_error, sqrecip_error and vce_max of loops would have failed every release.
@@ -59,7 +59,7 @@ Findings
      - An I4 wire on Metal2 or Metal3 crossing a VSS strap on Metal4 touches nothing, and a cut in a meshed node B leaves the net whole.
      - low
      - layout_short is a Metal3 shape overlapping both the I4 wire and a VSS wire on Metal3. layout_open cuts node B's single spine to the Q4 bases.
-     - signoff's faults check, whose LVS log must name both nets. The two layout patches are not written yet, because the cell has no layout, held by ``muldiv:faults:layout_short`` and ``muldiv:faults:layout_open``.
+     - signoff's faults check, whose LVS log must name both nets. The two layout patches are not written yet, because the cell has no layout, named in the pending row ``muldiv:spec:area``.
    * - 8
      - The CI time budget did not hold on one core.
      - muldiv alone needs about 175 simulator runs beside DRC, LVS and extraction, and the bandgap's 1 ms start-up ramps and klayout-pex had no allowance.
@@ -139,7 +139,7 @@ The fixes of rows 10 to 14 were run again on the plan's feasibility deck, and fo
      - With a capacitor alone, 4 pF overshot 20.2 % on the 50 to 100 uA step at IBIAS = 4 uA and left 5.05 MHz at fast_hot. The follower's bias alone discharges the tail gate on the falling edge.
      - high
      - Node X has 10 kOhm of rppd in series with 2 pF of cap_cmim, and the follower runs at 0.8·IBIAS, 3.2 uA at IBIAS = 4 uA, counted in the bias row.
-     - The step and ac benches at every corner and IBIAS = 4, 5 and 6 uA. The greatest overshoot is 3.83 % (slow_cold_high) and the least bandwidth 6.30 MHz (fast_hot_high). The stretch row bandwidth_low is missed at 1.26 MHz and listed as ``muldiv:spec:bandwidth_low``.
+     - The step and ac benches at every corner and IBIAS = 4, 5 and 6 uA. The greatest overshoot is 3.83 % (slow_cold_high) and the least bandwidth 6.30 MHz (fast_hot_high). The stretch row bandwidth_low is missed at 1.26 MHz and named in the pending row ``muldiv:spec:bandwidth``.
    * - 16
      - The transfer row failed at IBIAS = 4 uA, and no bench read the smallest V_CE.
      - With the replica of the feasibility deck, fast_hot at IBIAS = 4 uA gave -5.35 % at I1 = I2 = 20 uA, I3 = 10 uA, with V_CE of Q4 at 0.10 V, because the clamp gates fell with IBIAS while node F rose.
