@@ -1,10 +1,11 @@
 import shutil
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-from virtloop import build, schematic
-from virtloop.primitives import hv_mirror
+from virtloop import build, export, schematic, tech
+from virtloop.primitives import cmim_array, hv_mirror
 from virtloop.primitives.common_centroid import PlacementError, centroid, paired_rows
 
 NETLIST = Path(build.ROOT) / "netlist"
@@ -49,6 +50,35 @@ def test_a_mirror_schematic_that_differs_raises(tmp_path):
                                                  "XB6 N2 IN VDD VDD sg13_hv_pmos w=10u l=2u"))
     with pytest.raises(PlacementError, match="fingers"):
         build.main(["hv_mirror_p", "--out", str(tmp_path / "gds"), "--netlist", str(netlist)])
+
+
+def test_capacitor_units_of_two_sizes_raise(tmp_path):
+    netlist = tmp_path / "netlist"
+    shutil.copytree(NETLIST, netlist)
+    capacitor = netlist / "cmim_array.spice"
+    capacitor.write_text(capacitor.read_text().replace("XC2 T VSS cap_cmim w=25.88u l=25.88u",
+                                                       "XC2 T VSS cap_cmim w=20u l=20u"))
+    with pytest.raises(PlacementError, match="differ in size"):
+        build.main(["cmim_array", "--out", str(tmp_path / "gds"), "--netlist", str(netlist)])
+
+
+def test_the_capacitor_ports_end_below_every_other_shape():
+    design, ports = cmim_array.generate("cmim_array", 2, 1, 25880)
+    layout = export.new_layout()
+    top = export.Exporter(layout).design(design, "cmim_array")
+    metal3 = db.Region(top.begin_shapes_rec(layout.layer(*tech.layer("Metal3")))).merged()
+    others = db.Region()
+    for index in layout.layer_indexes():
+        if layout.get_info(index).layer != tech.layer("Metal3")[0]:
+            others += db.Region(top.begin_shapes_rec(index))
+
+    assert sorted(ports) == ["T", "VSS"]
+    for x, y in ports.values():
+        assert x % tech.PITCH == 0
+        assert y == top.bbox().bottom < others.bbox().bottom
+        segment = metal3.interacting(db.Region(db.Box(x - 1, y, x + 1, y + 1))).bbox()
+        assert (segment.left, segment.bottom, segment.width()) == (x - 100, y, 200)
+        assert segment.height() >= 1000
 
 
 @pytest.mark.parametrize("rows, columns, counts, message", [

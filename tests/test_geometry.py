@@ -10,6 +10,10 @@ from virtloop.checks import geometry
 # and the emitter at (3150, 3150) in the unit frame; device 1 sits at (1,1) and (2,2)
 QUAD_UNITS = {(1, 1): (9450, 9900), (1, 2): (15750, 9900), (2, 1): (9450, 16650), (2, 2): (15750, 16650)}
 
+# the capacitor's two MIM units of 25.88 um sit at a pitch of 27 um from (450, 450) nm, and its
+# bottom plate reaches 600 nm past them on every side
+CAPACITOR_CENTRE = (450 + 25880 / 2, (450 + 27450 + 25880) / 2)
+
 
 @pytest.fixture(scope="module")
 def every_cell(tmp_path_factory):
@@ -21,6 +25,11 @@ def every_cell(tmp_path_factory):
 @pytest.fixture(scope="module")
 def quad(every_cell):
     return every_cell / "hbt_quad.gds"
+
+
+@pytest.fixture(scope="module")
+def capacitor(every_cell):
+    return every_cell / "cmim_array.gds"
 
 
 def edited(source, target, change):
@@ -92,6 +101,29 @@ def test_a_unit_moved_by_one_pitch_fails(quad, tmp_path):
     assert result.greatest["npn13G2"] == pytest.approx(225)
 
 
+def test_the_capacitor_units_centre_on_their_plate(capacitor):
+    plate = ((-150 + 26930) / 2, (-150 + 53930) / 2)
+    assert plate == CAPACITOR_CENTRE == (13390, 26890)
+
+    result = geometry.measure(capacitor)
+    assert result.passed, result.failures
+    assert [g.names for g in result.groups] == [["T", "VSS"]]
+    assert len(result.groups[0].devices) == 2
+    assert result.groups[0].centroid == pytest.approx(CAPACITOR_CENTRE, abs=1e-6)
+    assert result.greatest["cmim"] == pytest.approx(0, abs=1e-6)
+
+
+def test_a_capacitor_unit_moved_by_one_pitch_fails(capacitor, tmp_path):
+    def move(layout, top):
+        units = [i for i in top.each_inst() if i.cell.name == "cmim"]
+        assert len(units) == 2
+        max(units, key=lambda i: i.trans.disp.y).transform(db.Trans(450, 0))
+
+    result = geometry.measure(edited(capacitor, tmp_path / "cmim_array.gds", move))
+    fails_with(result, "more than 5 nm")
+    assert result.greatest["cmim"] == pytest.approx(225)
+
+
 def test_unequal_centroids_fail_in_both_orders():
     larger, smaller = ("E1", (12610.0, 13275.0)), ("E2", (12600.0, 13275.0))
     for order in ([larger, smaller], [smaller, larger]):
@@ -151,8 +183,10 @@ def test_a_good_file_beside_a_bad_one_still_fails(quad, tmp_path):
     assert geometry.main([str(quad), str(tmp_path / "absent.gds")]) == 1
 
 
-@pytest.mark.parametrize("cell", list(build.CELLS))
+@pytest.mark.parametrize("cell", list(build.PRIMITIVES))
 def test_every_built_primitive_passes(every_cell, cell):
     result = geometry.measure(every_cell / f"{cell}.gds")
     assert result.passed, f"{cell} fails the geometry check: {result.failures}"
-    assert result.inside == len(result.devices) > 0, f"{cell}: {result.inside} of {len(result.devices)} devices in a ring"
+    ringed = [d for d in result.devices if d.kind != "mim"]
+    assert result.devices
+    assert result.inside == len(ringed), f"{cell}: {result.inside} of {len(ringed)} devices in a ring"

@@ -31,7 +31,8 @@ def test_rule_values_match_the_kit(rule):
     if rule in DECK_ONLY:
         kit = deck_value(rule)
     else:
-        kit = kit_rules()[rule.replace(".", "_")]
+        # the rule values file spells the layout rules document's MIM.c as Mim_c
+        kit = kit_rules()[rule.replace(".", "_").replace("MIM_", "Mim_")]
     scale = 1e6 if rule in AREAS else 1e3
     assert value == round(kit * scale)
 

@@ -4,8 +4,10 @@ import time
 from collections import Counter
 from pathlib import Path
 
+from spicelib.utils.float_unit import scan_eng
+
 from virtloop import export, schematic
-from virtloop.primitives import hbt_array, hv_mirror
+from virtloop.primitives import cmim_array, hbt_array, hv_mirror
 from virtloop.primitives.common_centroid import PlacementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -52,11 +54,35 @@ def build_mirror(netlist, name, fingers, cascode_fingers):
     return design
 
 
-CELLS = {
+def build_cmim(netlist, name, rows):
+    """An array of equal square cap_cmim units from T to VSS, in `rows` rows."""
+    sch = schematic.read(netlist / f"{name}.spice", name)
+    sizes = Counter()
+    for device in sch.devices:
+        if device.model != "cap_cmim" or device.nodes != ["T", "VSS"]:
+            raise PlacementError(f"{name}: {device.name} is not a cap_cmim with its top plate on T and its bottom on VSS")
+        try:
+            size = tuple(round(scan_eng(str(device.params[key])) * 1e9) for key in ("w", "l"))
+        except (KeyError, ValueError) as error:
+            raise PlacementError(f"{name}: {device.name} has no readable w and l ({error})") from None
+        sizes[size] += 1
+    if len(sizes) != 1:
+        raise PlacementError(f"{name}: the units differ in size, {dict(sizes)} (w, l in nm)")
+    (width, length), units = sizes.popitem()
+    if width != length:
+        raise PlacementError(f"{name}: units of {width} x {length} nm are not square")
+    if units % rows:
+        raise PlacementError(f"{name}: {units} units do not fill {rows} rows")
+    return cmim_array.generate(name, rows, units // rows, width)
+
+
+PRIMITIVES = {
     "hbt_quad": lambda netlist: build_hbt(netlist, "hbt_quad", 2, 2, 2),
     "hbt_loop": lambda netlist: build_hbt(netlist, "hbt_loop", 8, 8, 4),
     "hv_mirror_p": lambda netlist: build_mirror(netlist, "hv_mirror_p", 6, 2),
+    "cmim_array": lambda netlist: build_cmim(netlist, "cmim_array", 2)[0],
 }
+CELLS = PRIMITIVES
 
 
 def main(argv=None):

@@ -11,10 +11,11 @@ from virtloop import tech
 
 LIMIT_NM = 5.0
 
-DEVICES = {"npn13G2": "npn", "pmosHV": "mos", "nmosHV": "mos"}
+DEVICES = {"npn13G2": "npn", "pmosHV": "mos", "nmosHV": "mos", "cmim": "mim"}
 TAPS = ("ptap1", "ntap1")
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4"]
-VIAS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"), "Via3": ("Metal3", "Metal4")}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+VIAS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"), "Via3": ("Metal3", "Metal4"),
+        "Via4": ("Metal4", "Metal5"), "TopVia1": ("Metal5", "TopMetal1")}
 
 
 class GeometryError(Exception):
@@ -23,6 +24,7 @@ class GeometryError(Exception):
 
 @dataclass
 class Device:
+    kind: str
     variant: str
     core: db.Region
     centre: tuple
@@ -32,6 +34,7 @@ class Device:
 
 @dataclass
 class Group:
+    kind: str
     variant: str
     nets: frozenset
     names: list
@@ -77,12 +80,14 @@ def compare(centroids, limit=LIMIT_NM):
 
 
 def kind_of(name):
-    for prefix, kind in DEVICES.items():
-        if name.startswith(prefix):
-            return kind
-    if name.startswith(TAPS):
+    """The kind of a kit PCell variant such as cmim or cmim$2, or None for any other cell.
+
+    The whole name before the $ must match, because cmim_array begins like cmim.
+    """
+    base = name.split("$")[0]
+    if base in TAPS:
         return "tap"
-    return None
+    return DEVICES.get(base)
 
 
 def placed(layout, cell, trans):
@@ -103,6 +108,16 @@ def shapes(layout, cell, trans, name, purpose="drawing"):
     if index is None:
         return db.Region()
     return db.Region(cell.begin_shapes_rec(index)).transformed(trans)
+
+
+def drawn(layout, top, name):
+    """Shapes of one layer in the top cell and its own subcells, leaving out the kit's devices and taps."""
+    index = layout.find_layer(*tech.layer(name))
+    if index is None:
+        return db.Region()
+    iterator = db.RecursiveShapeIterator(layout, top, index)
+    iterator.unselect_cells([cell.cell_index() for cell in layout.each_cell() if kind_of(cell.name)])
+    return db.Region(iterator)
 
 
 def nm(layout, value):
@@ -197,34 +212,43 @@ def measure(path):
             continue
         if kind == "npn":
             core, core_name = shapes(layout, cell, trans, "EmWind"), "EmWind"
+        elif kind == "mim":
+            core, core_name = shapes(layout, cell, trans, "MIM"), "MIM"
         else:
             core, core_name = shapes(layout, cell, trans, "GatPoly") & shapes(layout, cell, trans, "Activ"), "gate"
         origin = f"{cell.name} placed at ({nm(layout, trans.disp.x):.0f}, {nm(layout, trans.disp.y):.0f}) nm"
         if core.is_empty():
             result.failures.append(f"{origin} has no {core_name}")
             continue
-        pins = [(metal, p) for metal in METALS for p in shapes(layout, cell, trans, metal, "pin").each()]
+        # The kit's cmim draws no pin shapes, so its two plates stand for its terminals.
+        if kind == "mim":
+            pins = [(metal, "drawing", p) for metal in ("Metal5", "TopMetal1")
+                    for p in shapes(layout, cell, trans, metal).each()]
+        else:
+            pins = [(metal, "pin", p) for metal in METALS for p in shapes(layout, cell, trans, metal, "pin").each()]
         if not pins:
-            result.failures.append(f"{origin} has no pin shape on Metal1 to Metal4")
+            result.failures.append(f"{origin} has no terminal shape on Metal1 to TopMetal1")
             continue
         centre = core.bbox().center()
-        result.devices.append(Device(cell.name, core, (nm(layout, centre.x), nm(layout, centre.y)), pins))
+        result.devices.append(Device(kind, cell.name, core, (nm(layout, centre.x), nm(layout, centre.y)), pins))
     if not result.devices:
-        result.failures.append("no npn13G2, pmosHV or nmosHV device in the cell")
+        result.failures.append("no npn13G2, pmosHV, nmosHV or cmim device in the cell")
         return result
 
-    # ring
+    # ring, around every device but the capacitors on the top metals
+    ringed = [d for d in result.devices if d.kind != "mim"]
     holes = holes_of(tap_active)
     result.holes = holes.count()
-    outside = [d for d in result.devices if not (d.core - holes).is_empty()]
-    result.inside = len(result.devices) - len(outside)
-    if tap_active.is_empty():
+    outside = [d for d in ringed if not (d.core - holes).is_empty()]
+    result.inside = len(ringed) - len(outside)
+    if ringed and tap_active.is_empty():
         result.failures.append("no ring: the cell has no ptap1 or ntap1 active area")
     elif outside:
         first = outside[0]
         result.failures.append(
-            f"ring: {len(outside)} of {len(result.devices)} devices lie in no closed hole of the tap active area "
+            f"ring: {len(outside)} of {len(ringed)} devices lie in no closed hole of the tap active area "
             f"({result.holes} holes), the first {first.variant} at ({first.centre[0]:.0f}, {first.centre[1]:.0f}) nm")
+    plates = drawn(layout, top, "Metal5").merged()
 
     # nets
     top.flatten(True)
@@ -232,8 +256,8 @@ def measure(path):
     names = {}
     for device in result.devices:
         nets = set()
-        for metal, polygon in device.pins:
-            net, name = net_at(l2n, conductors, metal, "pin", polygon)
+        for metal, purpose, polygon in device.pins:
+            net, name = net_at(l2n, conductors, metal, purpose, polygon)
             if net is None:
                 result.failures.append(f"a {metal} pin of {device.variant} at ({device.centre[0]:.0f}, "
                                        f"{device.centre[1]:.0f}) nm is on no net")
@@ -252,17 +276,37 @@ def measure(path):
     keyed = {}
     for device in result.devices:
         if device.nets and not device.nets <= ring_nets:
-            keyed.setdefault((device.variant, device.nets), []).append(device)
-    for (variant, nets), devices in keyed.items():
-        result.groups.append(Group(variant, nets, sorted(names[n] for n in nets), devices))
+            keyed.setdefault((device.kind, device.variant, device.nets), []).append(device)
+    for (kind, variant, nets), devices in keyed.items():
+        result.groups.append(Group(kind, variant, nets, sorted(names[n] for n in nets), devices))
     result.groups.sort(key=lambda g: (g.variant, g.names))
-    if len(result.groups) < 2:
-        result.failures.append(f"{len(result.groups)} matched device groups in the cell, fewer than two")
+    paired = [g for g in result.groups if g.kind != "mim"]
+    if len(paired) == 1 or not result.groups:
+        result.failures.append(f"{len(paired)} matched device groups in the cell, fewer than two")
+
+    # each capacitor's centroid on the centre of its array
+    for group in result.groups:
+        if group.kind != "mim":
+            continue
+        label = f"{group.variant} {' '.join(group.names)}"
+        core = db.Region()
+        for device in group.devices:
+            core += device.core
+        plate = plates.interacting(core)
+        if plate.is_empty():
+            result.failures.append(f"{label}: no bottom plate is drawn over its units outside the kit's cells")
+            continue
+        centre = plate.bbox().center()
+        greatest, failure = compare({label: group.centroid,
+                                     "the array centre": (nm(layout, centre.x), nm(layout, centre.y))})
+        result.greatest[group.variant] = max(greatest, result.greatest.get(group.variant, 0.0))
+        if failure:
+            result.failures.append(f"{group.variant}: {failure}")
 
     # centroids, within each variant
-    variants = sorted({g.variant for g in result.groups})
+    variants = sorted({g.variant for g in paired})
     for variant in variants:
-        groups = [g for g in result.groups if g.variant == variant]
+        groups = [g for g in paired if g.variant == variant]
         if len(groups) < 2:
             result.failures.append(f"{variant} holds the single group {' '.join(groups[0].names)}, "
                                    "with no partner to match")

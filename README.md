@@ -28,6 +28,7 @@ The specification is the set of `signoff/*.limits.toml` files, equal copies of t
 | hbt_quad | 2 x 2 npn13G2 units of two devices in common centroid, a ring of dummies and a ptap1 guard ring | signoff/primitives.toml | laygo2 placement and routing, klayout.db export |
 | hbt_loop | 8 x 8 npn13G2 units of four devices of 16 units in common centroid, dummies and a ptap1 guard ring | signoff/primitives.toml | laygo2 placement and routing, klayout.db export |
 | hv_mirror_p | a 1:1 low-voltage cascode sg13_hv_pmos mirror, 6 fingers of 10/3 um per side interdigitated with end dummies, cascodes of 2 fingers of 10/1 um, an ntap1 guard ring | signoff/primitives.toml | laygo2 placement, klayout.db export |
+| cmim_array | 2 x 1 cap_cmim units of 25.88 x 25.88 um on one Metal5 bottom plate, their top plates joined on TopMetal1, both plates brought down to Metal3 under the array | signoff/primitives.toml | laygo2 placement, klayout.db export |
 | muldiv | the multiply-divide cell, I4 = I1·I2/I3, built on hbt_loop and two hv_mirror_p | signoff/muldiv.toml | schematic only, no layout yet |
 
 The plan's other primitives are not built yet. Each has a row in `signoff/pending` until it is built, signed off and passes the geometry check.
@@ -36,10 +37,9 @@ The plan's other primitives are not built yet. Each has a row in `signoff/pendin
 |---|---|---|
 | hv_mirror_n | a cascoded sg13_hv_nmos mirror | `virtloop:primitives:hv_mirror_n` |
 | rppd_array | unit rppd resistors in a row with dummies at both ends | `virtloop:primitives:rppd_array` |
-| cmim_array | unit cap_cmim in a common-centroid grid | `virtloop:primitives:cmim_array` |
 | guard_ring | a stand-alone ptap1 or ntap1 ring around a given box | `virtloop:primitives:guard_ring` |
 
-`python -m virtloop.build` prints the path that ran for each cell. Every template is placed on the laygo2 placement grid. The hbt arrays route their terminals on the laygo2 routing grid of Metal2 and Metal3. The mirror's wires are drawn as laygo2 rectangles at computed positions, because its source and drain strips sit off the routing tracks. In every cell, the side bars of a ring that do not start on the placement grid are positioned directly. klayout.db writes all GDS, with the kit's PCells stored as static cells.
+`python -m virtloop.build` prints the path that ran for each cell. Every template is placed on the laygo2 placement grid. The hbt arrays route their terminals on the laygo2 routing grid of Metal2 and Metal3. The mirror's wires are drawn as laygo2 rectangles at computed positions, because its source and drain strips sit off the routing tracks. In every cell, the side bars of a ring that do not start on the placement grid are positioned directly. The cmim array's plates, tab and via stacks are drawn as laygo2 rectangles at computed positions, because they follow the kit's plates, which lie off the grid, and the via templates hold no Via4 or TopVia1. klayout.db writes all GDS, with the kit's PCells stored as static cells.
 
 ### Ports
 
@@ -48,9 +48,19 @@ The plan's other primitives are not built yet. Each has a row in `signoff/pendin
 | hbt_quad | C1 B1 E1 C2 B2 E2 VSS |
 | hbt_loop | C1 B1 E1 C2 B2 E2 C3 B3 E3 C4 B4 E4 VSS |
 | hv_mirror_p | IN OUT VCAS VDD |
+| cmim_array | T VSS |
 | muldiv | I1 I2 I3 I4 IBIAS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS |
 
 In hv_mirror_p, IN is the diode side. The input current flows out of IN into its driver, OUT sources the copy, and VCAS biases both cascode gates.
+
+In cmim_array, T is the top plate of every unit and VSS the bottom plate. Each port is a vertical Metal3 segment, 200 nm wide and at least 1 um long, whose lower end is the lowest point of the cell, so that a router can take it straight down on Metal3. `cmim_array.generate` returns these lower ends with the design. For the built cell they are the following, in nm in the cell's frame, whose bounding box runs from (-150, -2700) to (26930, 53930).
+
+| Port | Plate | Reached through | Lower end (x, y) |
+|---|---|---|---|
+| T | TopMetal1 | a TopMetal1 tab past the bottom edge, TopVia1, a Metal5 island, Via4, Metal4, Via3 | (12150, -2700) |
+| VSS | Metal5 | Via4 in the plate's margin under the bottom unit, Metal4, Via3 | (13950, -2700) |
+
+The units sit on the placement grid at a pitch of 27 um, the largest whole number of tracks that a unit's Metal5 spans, so that neighbouring bottom plates overlap. The generator also draws the bottom plate over all units as one rectangle, and the geometry check takes the array's centre from it.
 
 In muldiv, I1, I2, I3 and IBIAS are the diode sides of sg13_hv_pmos mirrors. Each input current flows out of its pin into the driver, and the pin sits about 1.3 V below VDD. I4 sinks the output current and works from 1.2 V to VDD. TRIM[5:0] are static levels at 0 or VDD, and the default code is 100000.
 
@@ -81,7 +91,7 @@ After each transfer run, `virtloop.checks.reference` reads `transfer.raw` and th
 
 Both checks read ngspice's ascii raw files through `virtloop.checks.raw`, which fails on a binary or complex plot, a header, variable or value it cannot read, a plot that ends early or runs on past its No. Points, and a vector that a check asks for and the plot lacks.
 
-The geometry check, `python -m virtloop.checks.geometry build/gds/*.gds`, reads each GDS and fails when a guard ring is open or misses a device, or when the centroids of matched devices differ by more than 5 nm. `make test` runs it on every built cell.
+The geometry check, `python -m virtloop.checks.geometry build/gds/*.gds`, reads each GDS and fails when a guard ring is open or misses a transistor or HBT, or when the centroids of matched devices differ by more than 5 nm. A cmim device, whose units all share T and VSS, is matched against its array instead. The centroid of its MIM units must lie within the same limit of the centre of the bottom plate that the generator draws over them. Capacitors need no guard ring. `make test` runs the check on every built cell.
 
 ## Layout of the repository
 
