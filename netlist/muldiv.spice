@@ -82,10 +82,7 @@ XTAIL E G VSS VSS sg13_hv_nmos w=80u l=1u ng=8
 
 * series R-C compensation at node X
 XRC X XC VSS rppd w=1u l=38u
-XCC1 XC VSS cap_cmim w=18.3u l=18.3u
-XCC2 XC VSS cap_cmim w=18.3u l=18.3u
-XCC3 XC VSS cap_cmim w=18.3u l=18.3u
-XCC4 XC VSS cap_cmim w=18.3u l=18.3u
+Xcomp XC VSS cmim_array
 
 * flipped voltage follower holding node F
 XFV1 D VBF F VSS sg13_hv_nmos w=10u l=1u ng=1

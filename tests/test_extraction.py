@@ -11,14 +11,14 @@ from virtloop import build
 ROOT = Path(build.ROOT)
 
 
-def extract(tmp_path, cell):
+def extract(tmp_path, cell, config="signoff/primitives.toml"):
     """Runs `signoff extract` on a copy of the project and reads back the cell's devices."""
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
     for folder in ("signoff", "netlist"):
         shutil.copytree(ROOT / folder, tmp_path / folder)
     build.main([cell, "--out", str(tmp_path / "build" / "gds")])
-    run = subprocess.run(["signoff", "extract", "signoff/primitives.toml", cell], cwd=tmp_path,
+    run = subprocess.run(["signoff", "extract", config, cell], cwd=tmp_path,
                          capture_output=True, text=True, timeout=600, env=dict(os.environ))
     assert run.returncode == 0, run.stdout + run.stderr
     netlist = tmp_path / "build" / "extracted" / f"{cell}.spice"
@@ -26,7 +26,7 @@ def extract(tmp_path, cell):
     for line in netlist.read_text().splitlines():
         words = line.split()
         if words and words[0][0] in "Xx" and "=" not in words[0]:
-            model = next(w for w in words[1:] if "=" not in w and w.lower().startswith(("npn", "sg13")))
+            model = [w for w in words[1:] if "=" not in w][-1]
             nodes = words[1:words.index(model)]
             devices.append((model.lower(), tuple(nodes)))
     if not devices:
@@ -49,3 +49,12 @@ def test_every_mirror_finger_stays_its_own_instance(tmp_path):
     assert drains[("sg13_hv_pmos", "IN", "VCAS")] == 2
     assert drains[("sg13_hv_pmos", "OUT", "VCAS")] == 2
     assert sum(drains.values()) == 20
+
+
+def test_every_loop_unit_of_the_cell_stays_its_own_instance(tmp_path):
+    # rc extraction names a net's other pieces NET__..., so nets are compared by their stem
+    devices = extract(tmp_path, "muldiv", "signoff/muldiv.toml")
+    npn = Counter(tuple(node.split("__")[0].lower() for node in nodes[:3])
+                  for model, nodes in devices if model == "npn13g2")
+    assert npn == {("c1n", "a", "e"): 16, ("b", "b", "f"): 16, ("a", "a", "f"): 16,
+                   ("c4n", "b", "e"): 16, ("rpb", "rpb", "f"): 1, ("vss", "vss", "vss"): 36}

@@ -12,7 +12,8 @@ from virtloop.checks import hbts, raw, vce
 
 ROOT = Path(build.ROOT)
 CASES = Path(__file__).parent / "cases"
-SCHEMATIC = [ROOT / "netlist" / name for name in ("muldiv.spice", "hbt_loop.spice", "hv_mirror_p.spice")]
+SCHEMATIC = [ROOT / "netlist" / name for name in ("muldiv.spice", "hbt_loop.spice", "hv_mirror_p.spice",
+                                                  "cmim_array.spice")]
 FIGURE = re.compile(r"^(\w+)\s+=\s+(\S+)\s*$")
 
 

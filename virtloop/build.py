@@ -7,6 +7,7 @@ from pathlib import Path
 from spicelib.utils.float_unit import scan_eng
 
 from virtloop import export, schematic
+from virtloop.cells import muldiv
 from virtloop.primitives import cmim_array, hbt_array, hv_mirror
 from virtloop.primitives.common_centroid import PlacementError
 
@@ -76,13 +77,21 @@ def build_cmim(netlist, name, rows):
     return cmim_array.generate(name, rows, units // rows, width)
 
 
+def build_muldiv(netlist):
+    loop = build_hbt(netlist, "hbt_loop", 8, 8, 4)
+    mirror = build_mirror(netlist, "hv_mirror_p", 6, 2)
+    caps = build_cmim(netlist, "cmim_array", 2)
+    design, _ = muldiv.generate(netlist, loop, mirror, caps)
+    return design
+
+
 PRIMITIVES = {
     "hbt_quad": lambda netlist: build_hbt(netlist, "hbt_quad", 2, 2, 2),
     "hbt_loop": lambda netlist: build_hbt(netlist, "hbt_loop", 8, 8, 4),
     "hv_mirror_p": lambda netlist: build_mirror(netlist, "hv_mirror_p", 6, 2),
     "cmim_array": lambda netlist: build_cmim(netlist, "cmim_array", 2)[0],
 }
-CELLS = PRIMITIVES
+CELLS = PRIMITIVES | {"muldiv": build_muldiv}
 
 
 def main(argv=None):
