@@ -6,7 +6,7 @@ from spicelib.utils.float_unit import scan_eng
 
 from virtloop import schematic, tech, templates
 from virtloop.cells import channels
-from virtloop.cells.rows import (TAP_GAP, TAP_HEIGHT, Block, Mos, Terminal, grid_up, row)
+from virtloop.cells.rows import (ISLAND, TAP_GAP, TAP_HEIGHT, Block, Mos, Terminal, grid_up, row)
 from virtloop.primitives import hbt_array, hv_mirror
 from virtloop.primitives.common_centroid import PlacementError
 
@@ -188,6 +188,52 @@ def mirror_block(design, x, input_net, output_net):
     return block
 
 
+def straps(terminals, corridor, mirrors, shared, island, clamps, width):
+    """Metal4 straps over the tap bars and the mirrors' source bands, joined at the cell's edges.
+
+    VDD runs down the left edge, VSS down the right edge. Via stacks take each tap bar up to
+    its strap every 20 tracks at most, in columns that no Metal3 wire crosses.
+    """
+    block = Block()
+    busy = {t.column for t in terminals} | set(corridor)
+    half = 400
+    left, right = MARGIN, width - MARGIN
+
+    def along(tap, x0, x1):
+        y = (tap[1] + tap[3]) // 2
+        block.box("Metal4", x0, y - half, x1, y + half)
+        last = None
+        for k in range(-(-(tap[0] + 2 * tech.PITCH) // tech.PITCH), (tap[2] - 2 * tech.PITCH) // tech.PITCH + 1):
+            x = k * tech.PITCH
+            if x in busy or (last is not None and x - last < 20 * tech.PITCH):
+                continue
+            # the Metal3 piece between the cuts is drawn long enough for its area rule (Mn.d)
+            block.via("via123", x, y)
+            block.via("via34", x, y)
+            block.box("Metal3", x - 100, y - ISLAND, x + 100, y + ISLAND)
+            last = x
+        if last is None:
+            raise PlacementError(f"no free column for a via stack on the tap at y = {y}")
+        return y
+
+    # VDD: the shared ntap, the mirrors' source bands and the left edge
+    low = along(shared, left, shared[2])
+    anchors = [t for t in terminals if t.net == "VDD" and t in mirrors]
+    high = anchors[0].y
+    block.box("Metal4", left, high - half, max(t.column for t in anchors) + half, high + half)
+    for t in anchors:
+        block.via("via34", t.column, t.y)
+    block.box("Metal4", left, low - half, left + 2 * half, high + half)
+    block.labels.append(("VDD", "Metal4", left, low - half, left + 2 * half, low + half))
+
+    # VSS: the clamps' ptap, the island's ptap and the right edge
+    low = along(clamps, clamps[0], right)
+    high = along(island, island[0], right)
+    block.box("Metal4", right - 2 * half, low - half, right, high + half)
+    block.labels.append(("VSS", "Metal4", right - 2 * half, low - half, right, low + half))
+    return block
+
+
 def tap_anchor(block, net, channel, inset=2 * tech.PITCH):
     x0, y0, x1, y1 = block.tap
     block.terminals.append(Terminal(net, channel, (y0 + y1) // 2, x0=x0 + inset, x1=x1 - inset, via="via123"))
@@ -308,9 +354,12 @@ def generate(netlist, loop_design, mirror_design, caps):
 
     wiring = Block()
     channels.draw(wiring, terminals, trunk_of, assignment,
-                  lambda channel, k: low[channel] + tech.PITCH * (k + 1), ORDER, ports=PORTS)
+                  lambda channel, k: low[channel] + tech.PITCH * (k + 1), ORDER,
+                  ports=[p for p in PORTS if p not in ("VDD", "VSS")])
+    supplies = straps(terminals, corridor, mirror1.terminals + mirror2.terminals, taps.tap, island.tap,
+                      clamps.tap, width)
 
     design = laygo2.object.database.Design(name="muldiv", libname="virtloop")
-    for block in placed + [wells, wiring]:
+    for block in placed + [wells, wiring, supplies]:
         block.emit(design)
     return design, {"width": width, "height": height, "tracks": count, "trunks": trunk_of}
