@@ -23,6 +23,15 @@ ABOVE_TRACKS = {"B": [1125, 1575]}
 STRAP = 900
 TRUNK_MARGIN = 2
 
+# emitter straps and bars
+CUT = tech.RULES["Vn.a"]
+CUT_PITCH = CUT + tech.RULES["Vn.b"]
+# Via4 cuts stand in arrays of more than 3 x 3, so their rows keep the array space (Vn.b1).
+ARRAY_PITCH = CUT + tech.RULES["Vn.b1"]
+WIDE_SPACE = tech.RULES["Mn.e"]
+# the kit's drawing grid
+GRID = 5
+
 
 def terminal_nets(devices):
     return [f"{t}{d + 1}" for d in range(devices) for t in ("C", "B", "E")]
@@ -32,7 +41,9 @@ def generate(name, rows, columns, counts):
     """An R x C array of npn13G2 units in common centroid, ringed by dummies and a ptap1 ring.
 
     Units of device d are joined into nets C{d+1}, B{d+1} and E{d+1}, each carried to a
-    Metal3 trunk beside the array and labelled at its top. Every dummy has its three
+    Metal3 trunk beside the array and labelled at its top. Each emitter net also has a Metal4
+    strap over each of its rows, and the straps meet on a Metal5 bar over a dummy column
+    (`emitter_bars`), a low-resistance path beside the trunk. Every dummy has its three
     terminals on VSS. A ptap1 bar runs along every row boundary and round the array, so that
     each unit has a substrate tie on two sides and the dummies tie to the bar above them.
     Returns the laygo2 design and the assignment of the core (bottom row first).
@@ -160,7 +171,113 @@ def generate(name, rows, columns, counts):
                           layer=["Metal3", "pin"], netname=net))
     design.append(Pin(xy=[[-half + 200, half], [half - 200, height - half]],
                       layer=["Metal1", "pin"], netname="VSS"))
+
+    # emitter straps and bars, in parallel with the channel tracks and trunks
+    _emitter_layer(design, device_at, total_rows, total_columns, devices)
     return design, assignment
+
+
+def emitter_cuts(slot):
+    """Centres of the Via3 cuts on the emitter tap of a row's first (0) or second (1) device.
+
+    They are given in nm from the unit's lower edge. The second device takes the lower strap,
+    so its cuts rise from the emitter's own Via2 and its current skips the Metal3 tap. The
+    first device's cuts come down from its channel via at the top of its shorter tap.
+    """
+    low = EMITTER[1]
+    high = UNIT_ROWS * tech.PITCH + BELOW_TRACKS["E"][0]
+    room = high - low - CUT - WIDE_SPACE - 2 * tech.RULES["Vn.c"]
+    count = room // (2 * CUT_PITCH) + 1
+    if slot == 1:
+        return [low + k * CUT_PITCH for k in range(count)]
+    return [high - k * CUT_PITCH for k in range(count)]
+
+
+def emitter_straps():
+    """Lower and upper edge of each slot's Metal4 strap, in nm from the row's lower edge.
+
+    A row's two straps and the next row's lower strap share the row's height with the
+    wide-metal space between them, and the gap between a row's own straps is centred between
+    their cuts. The upper strap reaches into the row above.
+    """
+    lower = emitter_cuts(1)[-1] + CUT // 2
+    upper = emitter_cuts(0)[-1] - CUT // 2
+    gap = (lower + upper) // 2 - WIDE_SPACE // 2
+    height = UNIT_ROWS * tech.PITCH // 2 - WIDE_SPACE
+    return {1: (gap - height, gap), 0: (gap + WIDE_SPACE, gap + WIDE_SPACE + height)}
+
+
+def emitter_bars(total_columns, devices):
+    """x0 and x1 of the Metal5 bar of every emitter net, in nm in the array's frame.
+
+    The bars stand over the dummy columns, E1 beside E4 on the left and E2 beside E3 on the
+    right, each side's bars from the outside in by device, so that a cell above can bridge
+    E1 to E4 and E2 to E3 with a short Metal5 piece.
+    """
+    unit_width = UNIT_COLUMNS * tech.PITCH
+    width = total_columns * unit_width
+    sides = ([], [])
+    for d in range(devices):
+        sides[(d + d // 2) % 2].append(f"E{d + 1}")
+    bars = {}
+    for side, nets in enumerate(sides):
+        bar = (unit_width - (len(nets) - 1) * WIDE_SPACE) // len(nets) // GRID * GRID
+        for k, net in enumerate(nets):
+            outer = k * (bar + WIDE_SPACE)
+            bars[net] = (outer, outer + bar) if side == 0 else (width - outer - bar, width - outer)
+    return bars
+
+
+def _emitter_layer(design, device_at, total_rows, total_columns, devices):
+    unit_width = UNIT_COLUMNS * tech.PITCH
+    unit_height = UNIT_ROWS * tech.PITCH
+    margin = tech.RULES["Vn.c1"]
+    bars = emitter_bars(total_columns, devices)
+    straps = emitter_straps()
+    drawn = []
+
+    # straps, Via3 on the taps, Via4 under the bars
+    for r in range(total_rows):
+        units = [(c, device_at(r, c)) for c in range(total_columns)]
+        units = [(c, d) for c, d in units if d is not None]
+        pair_in_row = sorted({d for _, d in units})
+        for d in pair_in_row:
+            net = f"E{d + 1}"
+            slot = pair_in_row.index(d)
+            taps = [c * unit_width + EMITTER[0] for c, unit_device in units if unit_device == d]
+            bottom, top = (r * unit_height + y for y in straps[slot])
+            left, right = bars[net]
+            x0, x1 = min(left, min(taps) - tech.END), max(right, max(taps) + tech.END)
+            design.append(Rect(xy=[[x0, bottom], [x1, top]], layer=["Metal4", "drawing"], netname=net))
+            for x in taps:
+                for y in emitter_cuts(slot):
+                    _cut(design, "Via3", x, r * unit_height + y, net)
+            _cut_array(design, "Via4", [left + margin, bottom + margin, right - margin, top - margin], net)
+            drawn.append((bottom, top))
+
+    # bars, each over the height of all straps
+    low, high = min(b for b, _ in drawn), max(t for _, t in drawn)
+    for net, (left, right) in bars.items():
+        design.append(Rect(xy=[[left, low], [right, high]], layer=["Metal5", "drawing"], netname=net))
+
+
+def _cut(design, layer, x, y, net):
+    half = CUT // 2
+    design.append(Rect(xy=[[x - half, y - half], [x + half, y + half]], layer=[layer, "drawing"], netname=net))
+
+
+def _cut_array(design, layer, box, net):
+    """Cuts centred in a box, Vn.b apart along x and Vn.b1 apart along y."""
+    x0, y0, x1, y1 = box
+    centres = []
+    for low, high, pitch in ((x0, x1, CUT_PITCH), (y0, y1, ARRAY_PITCH)):
+        count = (high - low - CUT) // pitch + 1
+        slack = high - low - CUT - (count - 1) * pitch
+        start = low + slack // 2 // GRID * GRID + CUT // 2
+        centres.append([start + k * pitch for k in range(count)])
+    for x in centres[0]:
+        for y in centres[1]:
+            _cut(design, layer, x, y, net)
 
 
 def _row(y):

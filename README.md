@@ -29,7 +29,7 @@ The specification is the set of `signoff/*.limits.toml` files, equal copies of t
 | hbt_loop | 8 x 8 npn13G2 units of four devices of 16 units in common centroid, dummies and a ptap1 guard ring | signoff/primitives.toml | laygo2 placement and routing, klayout.db export |
 | hv_mirror_p | a 1:1 low-voltage cascode sg13_hv_pmos mirror, 6 fingers of 10/3 um per side interdigitated with end dummies, cascodes of 2 fingers of 10/1 um, an ntap1 guard ring | signoff/primitives.toml | laygo2 placement, klayout.db export |
 | cmim_array | 2 x 1 cap_cmim units of 25.88 x 25.88 um on one Metal5 bottom plate, their top plates joined on TopMetal1, both plates brought down to Metal3 under the array | signoff/primitives.toml | laygo2 placement, klayout.db export |
-| muldiv | the multiply-divide cell, I4 = I1·I2/I3, built on hbt_loop and two hv_mirror_p | signoff/muldiv.toml | schematic only, no layout yet |
+| muldiv | the multiply-divide cell, I4 = I1·I2/I3, built on hbt_loop, two hv_mirror_p and cmim_array | signoff/muldiv.toml | templates placed at computed positions, wired by the cell's own channel router, klayout.db export |
 
 The plan's other primitives are not built yet. Each has a row in `signoff/pending` until it is built, signed off and passes the geometry check.
 
@@ -39,7 +39,7 @@ The plan's other primitives are not built yet. Each has a row in `signoff/pendin
 | rppd_array | unit rppd resistors in a row with dummies at both ends | `virtloop:primitives:rppd_array` |
 | guard_ring | a stand-alone ptap1 or ntap1 ring around a given box | `virtloop:primitives:guard_ring` |
 
-`python -m virtloop.build` prints the path that ran for each cell. Every template is placed on the laygo2 placement grid. The hbt arrays route their terminals on the laygo2 routing grid of Metal2 and Metal3. The mirror's wires are drawn as laygo2 rectangles at computed positions, because its source and drain strips sit off the routing tracks. In every cell, the side bars of a ring that do not start on the placement grid are positioned directly. The cmim array's plates, tab and via stacks are drawn as laygo2 rectangles at computed positions, because they follow the kit's plates, which lie off the grid, and the via templates hold no Via4 or TopVia1. klayout.db writes all GDS, with the kit's PCells stored as static cells.
+`python -m virtloop.build` prints the path that ran for each cell. Every template is placed on the laygo2 placement grid. The hbt arrays route their terminals on the laygo2 routing grid of Metal2 and Metal3. Their emitter straps, bars and cuts are laygo2 rectangles at computed positions, because they are wider than any wire of the routing grids. The mirror's wires are drawn as laygo2 rectangles at computed positions, because its source and drain strips sit off the routing tracks. In every cell, the side bars of a ring that do not start on the placement grid are positioned directly. The cmim array's plates, tab and via stacks are drawn as laygo2 rectangles at computed positions, because they follow the kit's plates, which lie off the grid, and the via templates hold no Via4 or TopVia1. klayout.db writes all GDS, with the kit's PCells stored as static cells.
 
 ### Ports
 
@@ -64,11 +64,53 @@ The units sit on the placement grid at a pitch of 27 um, the largest whole numbe
 
 In muldiv, I1, I2, I3 and IBIAS are the diode sides of sg13_hv_pmos mirrors. Each input current flows out of its pin into the driver, and the pin sits about 1.3 V below VDD. I4 sinks the output current and works from 1.2 V to VDD. TRIM[5:0] are static levels at 0 or VDD, and the default code is 100000.
 
+### Emitter straps of the hbt arrays
+
+Each emitter net of hbt_quad and hbt_loop has a path on Metal4 and Metal5 in parallel with its Metal3 trunk, because the 200 nm wires of Metal2 and Metal3 give a far unit some tens of ohms. Over every unit row each of the row's two devices has a Metal4 strap, 3.135 um tall, that runs from its net's bar past the last unit of that net in the row. Neighbouring straps keep 240 nm (Mn.e). The row's second device (Q2, Q4) takes the lower strap, from 1.245 to 4.38 um above the row's lower edge, and the first device (Q1, Q3) takes the upper one, from 4.62 to 7.755 um. Each unit's Metal3 emitter tap meets its strap through three Via3 cuts in a column, stacked on the emitter's Via2 under the lower strap and on the channel via under the upper one. The straps of a net end on a Metal5 bar over a dummy column through an array of Via4 cuts, E1 beside E4 on the left and E2 beside E3 on the right, so that a cell above can join E1 to E4 and E2 to E3 with a short Metal5 piece. The bars are not ports, and the Metal3 pins stay the only ones.
+
+| Cell | Bars, x in nm in the cell's frame | y in nm |
+|---|---|---|
+| hbt_loop | E1 0 to 3030, E4 3270 to 6300, E3 56700 to 59730, E2 59970 to 63000 | 7995 to 61755 |
+| hbt_quad | E1 0 to 6300, E2 18900 to 25200 | 7995 to 21255 |
+
 ### The multiply-divide cell
 
 Q1 to Q4 of hbt_loop form an emitter-coupled loop. Q2 and Q3 are diodes on node F, which a flipped voltage follower holds near 0.4 to 0.7 V. Q1 and Q4 share node E, the drain of an 80/1 um tail. Q1's collector current meets the I1 copy at node X, and node X drives the tail gate through an sg13_hv_nmos follower, which forces Q1's current to equal I1. A 10 kOhm rppd resistor in series with 2 pF of cap_cmim compensates node X.
 
 Both collectors of Q1 and Q4 have sg13_hv_nmos clamps of 100/1 and 400/1 um. Their common gate comes from a replica stack of one clamp-like nmos diode over one npn13G2 diode standing on node F, so each clamped collector sits near the base voltage of its device whatever node X and the I4 pin do. The I3 copy is a fixed segment of 0.8 and six switched segments from 0.2 down to 0.00625, each behind its own pmos switch, so that λ runs from 1/1.2 to 1/0.8. A small current of 0.4·IBIAS into node E keeps the tail near its threshold at the smallest inputs. All bias comes from IBIAS through sg13_hv_pmos and sg13_hv_nmos copies.
+
+### Layout of the multiply-divide cell
+
+`virtloop.cells.muldiv` draws the cell from its schematic. It reads every sg13_hv device of netlist/muldiv.spice, turns each group of parallel instances into one PCell with a finger per instance and each series chain into one PCell whose inner strips are the chain's nodes, and refuses a schematic device that no row holds. The loop array, the input mirrors and the capacitors come from their own generators, each checked against its own schematic by `virtloop.build`. The bands of the floorplan, from the top, are these.
+
+| Band | Contents |
+|---|---|
+| mirrors | Xin1 and Xin2, two hv_mirror_p side by side |
+| trim row | the trim segments XT5 to XT0, their switches XSW5 to XSW0 and the inverter pmos XGP5 to XGP0, gates up; the inverter nmos XGN5 to XGN0 on their own ptap1 bar right of the n-well |
+| shared tap | one ntap1 bar under both pmos rows, in one n-well |
+| input row | the bias pmos XBPC and XBP0 to XBP5, the I3 input XI3A with its cascode XI3CA, the I3 copy's cascode XI3CB, its switch XSWF and fixed segment XI3F, gates down |
+| middle | cmim_array at the left, a trunk corridor, hbt_loop, the replica diode XRPQ in its own ptap1 ring, a second trunk corridor, and the rppd XRC upright at the right |
+| nmos row | XBN0, XBN2, XBN1, XFOL, XTAIL, XCL1, XCL4, XRP1, XVB1, XVB2, XFV1 and XFV2, gates up, over a ptap1 bar |
+
+Three routing channels lie under the mirrors, under the input row and under the middle band. Each row device has a gate bar of poly, contacts and Metal1 facing its channel. Strips on the row's supply reach its tap bar on Metal1, and every other strip that a net needs gets a local Metal2 wire over the device. Each terminal leaves on one Metal3 tap, at a free grid column, to its net's Metal2 track in the channel, and the tracks are packed by the left-edge rule. A net that reaches two or three channels gets a Metal3 trunk in one of the two corridors beside the loop array. VDD has Metal4 straps over the shared tap and the mirrors' source bands, joined down the left edge, and VSS straps over the two ptap1 bars, joined down the right edge. I1, I2, I3, IBIAS, TRIM5 to TRIM0 and I4 are labelled on their Metal2 tracks, VDD and VSS on their Metal4 straps.
+
+The plan asks for interdigitated rows with dummies at both ends and an n-well guard ring round each pmos row. The rows here have neither: the matched devices of the cell sit in the mirror and loop primitives, and the pmos rows share one ntap1 bar. The cell is 131.4 um wide and 150.2 um tall, 19,735 um2 as `signoff run signoff/muldiv.toml --only drc,lvs` reports it (`muldiv.area_um2`), against the area row's 20,000 um2.
+
+The loop array's emitter bars of Q1 and Q4 are joined on Metal5 into one bar for node E, and those of Q2 and Q3 into one for node F. By a hand count over the kit's Magic extraction values (88 mOhm per square on Metal2 to Metal5, 9 ohm per Via2, Via3 or Via4 cut), the path from the farthest Q4 unit's emitter to the far end of its bar is 14.8 ohm, of which the unit's single Via2 is 9 ohm and the strap, bar and their cuts 2.7 ohm. Along the Metal3 trunk alone it was 53 ohm, and 67 ohm for the worst unit.
+
+signoff extracts the cell with capacitance only. Magic gives the wires to an npn13G2 no resistance, and signoff says so in its pex note, so the emitter wires of the loop, the reason the plan gave for "rc", are not in any simulated netlist, while "rc" doubled the time of each run (42 s against 90 s for the three transfer runs at the typical corner on one core).
+
+### Faults of the cell
+
+Each fault is a patch in tests/faults whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project, rebuilds the cell with `python -m virtloop.build muldiv`, and expects the named check to fail.
+
+| Fault | Patch | Check that must fail |
+|---|---|---|
+| double_area | Q4 also takes the 16 inner units of the loop array's outer dummy rows, in hbt_loop's schematic and in the array generator | spec:transfer_error |
+| i3_mirror_2to1 | ten more fingers on the I3 copy's fixed segment, XI3F9 to XI3F18 | spec:transfer_error |
+| layout_short | a Metal3 bar from the I4 wire to the nearest VSS wire of its channel | lvs |
+| layout_open | the Metal3 spine of the Q4 bases in the loop array cut between its last channel track and its pin | lvs |
+| spacing_cut | two Metal2 wires 100 nm apart under the replica diode | drc |
 
 ### Benches
 
@@ -97,7 +139,7 @@ The geometry check, `python -m virtloop.checks.geometry build/gds/*.gds`, reads 
 
 | Folder | Contents |
 |---|---|
-| virtloop/ | the library: `tech` (layers, rules, grids), `templates`, `export`, `schematic`, `build`, `primitives/`, `checks/` (`geometry`, `hbts`, `raw`, `vce`, `reference`) |
+| virtloop/ | the library: `tech` (layers, rules, grids), `templates`, `export`, `schematic`, `build`, `primitives/`, `cells/` (`rows`, `channels`, `muldiv`), `checks/` (`geometry`, `hbts`, `raw`, `vce`, `reference`) |
 | netlist/ | the schematic of every cell in SPICE, each unit its own instance |
 | benches/ | the ngspice benches that print the figures of the specification |
 | signoff/ | sign-off configurations, limits and the pending list |
