@@ -84,11 +84,14 @@ XTAIL E G VSS VSS sg13_hv_nmos w=80u l=1u ng=8
 XRC X XC VSS rppd w=1u l=38u
 Xcomp XC VSS cmim_array
 
-* flipped voltage follower holding node F
-XFV1 D VBF F VSS sg13_hv_nmos w=10u l=1u ng=1
+* flipped voltage follower holding node F, at 3 IBIAS so that F and D slew fast enough on a
+* step of I3 with the wiring that the layout hangs on them
+XFV1A D VBF F VSS sg13_hv_nmos w=10u l=1u ng=1
+XFV1B D VBF F VSS sg13_hv_nmos w=10u l=1u ng=1
+XFV1C D VBF F VSS sg13_hv_nmos w=10u l=1u ng=1
 XFV2 F D VSS VSS sg13_hv_nmos w=40u l=1u ng=4
 
-* gate of the flipped voltage follower: a replica of its upper device over a wide diode
+* gate of the flipped voltage follower: its upper device scaled to IBIAS, over a wide diode
 XVB1 VBF VBF VBL VSS sg13_hv_nmos w=10u l=1u ng=1
 XVB2 VBL VBL VSS VSS sg13_hv_nmos w=40u l=1u ng=4
 
@@ -98,7 +101,9 @@ XRPQ RPB RPB F VSS npn13G2 Nx=1
 
 * bias from IBIAS: pmos diode and its copies
 XBP0 IBIAS IBIAS VDD VDD sg13_hv_pmos w=10u l=2u ng=1
-XBP1 D IBIAS VDD VDD sg13_hv_pmos w=10u l=2u ng=1
+XBP1A D IBIAS VDD VDD sg13_hv_pmos w=10u l=2u ng=1
+XBP1B D IBIAS VDD VDD sg13_hv_pmos w=10u l=2u ng=1
+XBP1C D IBIAS VDD VDD sg13_hv_pmos w=10u l=2u ng=1
 XBP2 VBF IBIAS VDD VDD sg13_hv_pmos w=10u l=2u ng=1
 XBP3 VC IBIAS VDD VDD sg13_hv_pmos w=10u l=2u ng=1
 XBP4 NB IBIAS VDD VDD sg13_hv_pmos w=10u l=2u ng=1

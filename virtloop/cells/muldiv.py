@@ -20,10 +20,10 @@ TRIM_ROW = [["XT5A", "XT5B"], ["XSW5"], ["XT4A"], ["XSW4"], ["XT3A", "XT3B"], ["
             ["XT2A"], ["XSW2"], ("XT1A", "XT1B"), ["XSW1"], ("XT0A", "XT0B", "XT0C", "XT0D"),
             ["XSW0"], ["XGP5"], ["XGP4"], ["XGP3"], ["XGP2"], ["XGP1"], ["XGP0"]]
 TRIM_ISLAND = [["XGN5"], ["XGN4"], ["XGN3"], ["XGN2"], ["XGN1"], ["XGN0"]]
-INPUT_ROW = [["XBPC"], ["XBP0"], ["XBP1"], ["XBP2"], ["XBP3"], ["XBP4"], ["XBP5"],
+INPUT_ROW = [["XBPC"], ["XBP0"], ["XBP1A", "XBP1B", "XBP1C"], ["XBP2"], ["XBP3"], ["XBP4"], ["XBP5"],
              ["XI3CA*"], ["XI3A*"], ["XI3CB*"], ["XSWF"], ["XI3F*"]]
 NMOS_ROW = [["XBN0"], ["XBN2"], ["XBN1"], ["XFOL"], ["XTAIL"], ["XCL1"], ["XCL4"], ["XRP1"],
-            ["XVB1"], ["XVB2"], ["XFV1"], ["XFV2"]]
+            ["XVB1"], ["XVB2"], ["XFV1A", "XFV1B", "XFV1C"], ["XFV2"]]
 
 # channels from the top: under the input mirrors, under the input row, under the loop
 ORDER = ["mirrors", "loop", "clamps"]
@@ -291,6 +291,15 @@ def generate(netlist, loop_design, mirror_design, caps):
     loop_x = left_corridor[-1] + 4 * tech.PITCH
     loop = Block()
     loop.absorb(loop_design, loop_x, 0)
+
+    # Q1 and Q4 share node E, Q2 and Q3 node F: join each pair's emitter bars on Metal5
+    bars = [b for b in loop.boxes if b[0] == "Metal5"]
+    for side in (lambda b: b[2] < loop_x + loop_width // 2, lambda b: b[2] >= loop_x + loop_width // 2):
+        pair = [b for b in bars if side(b)]
+        if len(pair) < 2:
+            raise PlacementError("the loop array has no pair of emitter bars on each side")
+        loop.box("Metal5", min(b[2] for b in pair), max(b[3] for b in pair),
+                 max(b[4] for b in pair), min(b[5] for b in pair))
     for pin in loop_design.pins.values():
         if pin.layer[0] != "Metal3":
             continue
