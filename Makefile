@@ -26,3 +26,22 @@ signoff: build
 
 clean:
 	rm -rf build
+
+CELL ?= muldiv
+PEX_NET ?= X
+PEX_SIGNOFF ?= signoff/muldiv.toml
+PEX_BENCHES ?= transfer ac
+
+.PHONY: pex
+
+# klayout-pex extraction of one cell, its capacitance against signoff's and its benches at the typical corner
+pex: $(VENV)/installed
+	$(PYTHON) -m virtloop.build $(CELL)
+	PDK=ihp-sg13g2 $(PYTHON) -m virtloop.pex $(CELL)
+	PDK=ihp-sg13g2 signoff extract $(PEX_SIGNOFF) $(CELL)
+	@status=0; \
+	$(PYTHON) -m virtloop.pex $(CELL) --compare $(PEX_NET) || status=1; \
+	for bench in $(PEX_BENCHES); do \
+		PDK=ihp-sg13g2 $(PYTHON) -m virtloop.pex $(CELL) --simulate $$bench || status=1; \
+	done; \
+	exit $$status
