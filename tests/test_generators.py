@@ -6,6 +6,7 @@ import klayout.db as db
 import pytest
 
 from virtloop import build, export, schematic, tech
+from virtloop.cells import muldiv
 from virtloop.primitives import cmim_array, hv_mirror
 from virtloop.primitives.common_centroid import PlacementError, centroid, paired_rows
 
@@ -132,3 +133,50 @@ def test_every_fault_patch_applies_to_the_sources(patch):
                          capture_output=True, text=True, timeout=60)
     assert run.returncode == 0, run.stdout + run.stderr
     assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
+
+
+def muldiv_with(tmp_path, old, new):
+    netlist = tmp_path / "netlist"
+    shutil.copytree(NETLIST, netlist)
+    cell = netlist / "muldiv.spice"
+    text = cell.read_text()
+    assert old in text
+    cell.write_text(text.replace(old, new))
+    return ["muldiv", "--out", str(tmp_path / "gds"), "--netlist", str(netlist)]
+
+
+def test_a_cell_device_that_no_row_holds_raises(tmp_path):
+    argv = muldiv_with(tmp_path, "XFOL VDD X G VSS", "XFOLLOWER VDD X G VSS")
+    with pytest.raises(PlacementError, match="no instance XFOL"):
+        build.main(argv)
+
+
+def test_a_cell_device_outside_every_row_raises(tmp_path):
+    argv = muldiv_with(tmp_path, "XFOL VDD X G VSS sg13_hv_nmos w=4u l=1u ng=1\n",
+                       "XFOL VDD X G VSS sg13_hv_nmos w=4u l=1u ng=1\nXSPARE VDD X G VSS sg13_hv_nmos w=4u l=1u ng=1\n")
+    with pytest.raises(PlacementError, match="no row holds XSPARE"):
+        build.main(argv)
+
+
+def test_parallel_fingers_of_unequal_size_raise(tmp_path):
+    argv = muldiv_with(tmp_path, "XI3A10 N3I I3 VDD VDD sg13_hv_pmos w=6u", "XI3A10 N3I I3 VDD VDD sg13_hv_pmos w=5u")
+    with pytest.raises(PlacementError, match="unequal sizes"):
+        build.main(argv)
+
+
+def test_a_broken_series_chain_raises(tmp_path):
+    argv = muldiv_with(tmp_path, "XT0C T0M3 I3 T0M2 VDD", "XT0C T0M3 I3 T0M1 VDD")
+    with pytest.raises(PlacementError, match="does not continue the chain"):
+        build.main(argv)
+
+
+def test_the_cell_holds_every_schematic_device_once():
+    sch = schematic.read(NETLIST / "muldiv.spice", "muldiv")
+    design, _ = muldiv.generate(NETLIST, build.build_hbt(NETLIST, "hbt_loop", 8, 8, 4),
+                                   build.build_mirror(NETLIST, "hv_mirror_p", 6, 2),
+                                   build.build_cmim(NETLIST, "cmim_array", 2))
+    fingers = sum(int(inst.params["pcell"]["ng"]) for inst in design.instances.values()
+                  if inst.cellname in ("nmosHV", "pmosHV") and "pcell" in inst.params)
+    mirrors = 2 * len(schematic.read(NETLIST / "hv_mirror_p.spice", "hv_mirror_p").devices)
+    own = sum(int(d.params.get("ng", 1)) for d in sch.devices if d.model.startswith("sg13_hv"))
+    assert fingers == own + mirrors
