@@ -109,9 +109,10 @@ XBP3 VC IBIAS VDD VDD sg13_hv_pmos w=10u l=2u ng=1
 XBP4 NB IBIAS VDD VDD sg13_hv_pmos w=10u l=2u ng=1
 XBP5 E IBIAS VDD VDD sg13_hv_pmos w=4u l=2u ng=1
 
-* nmos sinks for the follower and the cascode gate
+* nmos sinks for the follower, at 0.4 IBIAS so that its source damps the node X loop, and for
+* the cascode gate
 XBN0 NB NB VSS VSS sg13_hv_nmos w=5u l=2u ng=1
-XBN1 G NB VSS VSS sg13_hv_nmos w=4u l=2u ng=1
+XBN1 G NB VSS VSS sg13_hv_nmos w=2u l=2u ng=1
 XBN2 VCAS NB VSS VSS sg13_hv_nmos w=5u l=2u ng=1
 XBPC VCAS VCAS VDD VDD sg13_hv_pmos w=1.25u l=2u ng=1
 .ends muldiv
