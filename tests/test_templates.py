@@ -1,3 +1,8 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import pytest
 
 from virtloop import tech, templates
@@ -71,3 +76,13 @@ def test_a_missing_kit_fails(monkeypatch, tmp_path):
             templates.kit_library()
     finally:
         templates.kit_library.cache_clear()
+
+
+def test_the_kit_library_loads_beside_another_build_s_temporary_files(tmp_path):
+    # a folder under the name that the kit's loader writes stands for a build running beside this one
+    (tmp_path / "via_stack_code_pre.py").mkdir()
+    run = subprocess.run([sys.executable, "-c", "from virtloop import templates; templates.kit_library()"],
+                         env=dict(os.environ, TMPDIR=str(tmp_path)), capture_output=True, text=True,
+                         timeout=300, cwd=Path(__file__).resolve().parent.parent)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert [p.name for p in tmp_path.iterdir()] == ["via_stack_code_pre.py"]

@@ -1,4 +1,6 @@
+import shutil
 import sys
+import tempfile
 from functools import lru_cache
 
 import klayout.db as db
@@ -25,7 +27,16 @@ def kit_library():
     for folder in (python, python / "pycell4klayout-api" / "source" / "python"):
         if str(folder) not in sys.path:
             sys.path.append(str(folder))
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    # The kit's library writes its preprocessed modules under fixed names in the temporary folder
+    # and deletes them after loading, so builds running side by side, as signoff's faults do,
+    # overwrite each other's. Give this process a folder of its own while the library loads.
+    private = tempfile.mkdtemp(prefix="virtloop-pcells-")
+    shared, tempfile.tempdir = tempfile.tempdir, private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    finally:
+        tempfile.tempdir = shared
+        shutil.rmtree(private, ignore_errors=True)
 
     library = db.Library.library_by_name(KIT_LIBRARY)
     if library is None:
