@@ -23,7 +23,7 @@ Findings
      - Behind pmos loads the Brokaw core collectors sit about 1 V below VDD and the emitters near 0.5 V, so V_CE reaches 1.8 V at 3.3 V and 2.1 V at 3.6 V and 125 C, beyond the 1.6 V breakdown. Only muldiv carried a vce_max row, and signoff judges no device voltage by itself.
      - high
      - Both core collectors get sg13_hv_nmos cascode clamps. The bandgap and loops specifications gain a binding vce_max row, judged at every DC point and through the start-up ramps.
-     - ``virtloop.checks.vce`` is the vce command bench of ``muldiv.toml``, with its tests in ``tests/test_vce.py`` (1.49 V and 1.51 V in both orders, a netlist without HBTs, a garbled line, a missing file, and one operating point of the cell against a hand sum of V_BE values). In the muldiv sign-off run of this page's revision, on the schematic, the greatest V_CE is 1.13 V at slow_cold_high. The loops and bandgap configurations do not exist yet, held by ``loops:*`` and ``bandgap:*``.
+     - ``virtloop.checks.vce`` is the vce command bench of ``muldiv.toml``, with its tests in ``tests/test_vce.py`` (1.49 V and 1.51 V in both orders, a netlist without HBTs, a garbled line, a missing file, and one operating point of the cell against a hand sum of V_BE values). In the muldiv sign-off run of this page's revision, on the extracted cell, the greatest V_CE is 1.16 V at slow_cold_high. The loops and bandgap configurations do not exist yet, held by ``loops:*`` and ``bandgap:*``.
    * - 2
      - The ideal-law reference could never disagree with the simulation.
      - With each junction's I_S taken from its own I_C and V_BE and I4 predicted from the loop currents, Kirchhoff's voltage law around the loop makes the prediction equal the simulated I_C4 for any area, corner or fault. The double_area fault and the 0.05 % recomputation would pass whatever the cell did.
@@ -41,13 +41,13 @@ Findings
      - The sg13_hv_nmos follower from node X has its body at VSS. At ss and -40 C its V_GS rises from 0.90 V to 1.14 V at 1 V of source voltage, node X reaches 2.2 V, and the cascoded I1 copy at 20 uA leaves saturation at 2.7 V.
      - high
      - Driving the tail from node X directly was simulated and rejected, because V_CE of Q1 then follows the tail's V_GS and reached 1.7 V at I1 = I2 = 20 uA. The follower stays, the tail is wide so that its V_GS stays near 0.7 V, and Q1 and Q4 are clamped from one replica bias. Node X is then at most 1.9 V at slow_cold (the plan, section Loop).
-     - The transfer bench prints x_headroom_v, the least VDD - V(X) over its points. In the muldiv sign-off run of this page's revision, on the schematic, it is 0.63 V at slow_cold and -40 C, where node X reaches 2.07 V, and transfer_error and line_sensitivity are met at every corner (1.57 % and 0.020 %/V at worst). The crossings run has not been run, held by ``virtloop:crossings:muldiv``.
+     - The transfer bench prints x_headroom_v, the least VDD - V(X) over its points. In the muldiv sign-off run of this page's revision, on the extracted cell, it is 0.67 V at slow_cold and -40 C, and transfer_error and line_sensitivity are met at every corner (1.66 % and 0.021 %/V at worst). The crossings run has not been run, held by ``virtloop:crossings:muldiv``.
    * - 5
      - The mismatch row did not say that the trim is searched.
      - The mc bench searched the trim in every sample while the locked row was silent about it. Untrimmed, 16 units per junction give about 15 % at 3σ.
      - medium
      - mismatch_3sigma names the one-point trim at I1 = I2 = I3 = 10 uA. The stretch row mismatch_untrimmed holds the figure at the default code, and the datasheet gives the procedure and both figures.
-     - ``benches/mc.sp`` reads the scale error at the default code, computes the code that the nominal segment weights call for, keeps the best of the five codes around it, and prints error_pct and untrimmed_error_pct. In the muldiv sign-off run of this page's revision the untrimmed figure is -14.6 % to +17.2 % at 3σ, a miss of the stretch row named in the pending row ``muldiv:spec:mismatch_3sigma``. The datasheet is not written yet, held by ``virtloop:views:muldiv_datasheet``.
+     - ``benches/mc.sp`` reads the scale error at the default code, computes the code that the nominal segment weights call for, keeps the best of the five codes around it, and prints error_pct and untrimmed_error_pct. In the muldiv sign-off run of this page's revision, on the extracted cell, the untrimmed figure is -16.25 % to +16.68 % at 3σ, a miss of the stretch row named in the pending row ``virtloop:stretch:muldiv_untrimmed``, and the trimmed one -2.11 % to +2.18 %. The datasheet is not written yet, held by ``virtloop:views:muldiv_datasheet``.
    * - 6
      - Binding loop rows had no layout to be judged on.
      - signoff judges rows on extracted netlists, and the plan drew the loops only in the next release, so geomean_error, sqrecip_error and vce_max of loops would have failed every release.
@@ -59,7 +59,7 @@ Findings
      - An I4 wire on Metal2 or Metal3 crossing a VSS strap on Metal4 touches nothing, and a cut in a meshed node B leaves the net whole.
      - low
      - layout_short is a Metal3 shape overlapping both the I4 wire and a VSS wire on Metal3. layout_open cuts node B's single spine to the Q4 bases.
-     - signoff's faults check, whose LVS log must name both nets. The two layout patches are not written yet, because the cell has no layout, named in the pending row ``muldiv:spec:area``.
+     - signoff's faults check. layout_short and layout_open are patches on the cell's generator and the loop array's, each caught by lvs, whose log names the shorted ports I4 and VSS and the unmatched nets a and b.
    * - 8
      - The CI time budget did not hold on one core.
      - muldiv alone needs about 175 simulator runs beside DRC, LVS and extraction, and the bandgap's 1 ms start-up ramps and klayout-pex had no allowance.
@@ -71,7 +71,7 @@ Findings
      - If extraction merges a junction's 16 units into one device, that junction takes a single 10 % area draw in place of 16, and loop_scale_spread no longer reflects the layout.
      - medium
      - Each loop unit stays its own npn13G2 instance in every simulated netlist, and a tool that merges them gets a ``tool:`` row. ``netlist/hbt_loop.spice`` holds the 64 loop units and 36 dummies as separate instances without m=.
-     - ``test_every_loop_unit_stays_its_own_instance`` in ``tests/test_extraction.py`` runs signoff extract on hbt_loop and counts 16 npn13G2 instances per emitter and 36 dummies. The same count on the muldiv and loop netlists is not written yet, because neither cell has a layout (``muldiv:spec:*`` rows, ``loops:*``). ``benches/hbtloop.sp`` judges loop_scale_spread in ``signoff/primitives.toml``. In the primitives sign-off run of this page's revision, σ over 40 samples of the extracted hbt_loop is 4.76 %, beside 5 % by hand for 16 separate units per device (2 · 10 %/√16) and about 20 % for merged junctions.
+     - ``test_every_loop_unit_stays_its_own_instance`` in ``tests/test_extraction.py`` runs signoff extract on hbt_loop and counts 16 npn13G2 instances per emitter and 36 dummies. ``test_every_loop_unit_of_the_cell_stays_its_own_instance`` counts the 64 loop units, the replica diode and the 36 dummies in signoff's extraction of muldiv, each its own instance. The same count on the loops is not written yet, because they have no layout (``loops:*``). ``benches/hbtloop.sp`` judges loop_scale_spread in ``signoff/primitives.toml``. In the primitives sign-off run of this page's revision, σ over 40 samples of the extracted hbt_loop is 4.76 %, beside 5 % by hand for 16 separate units per device (2 · 10 %/√16) and about 20 % for merged junctions.
 
 Second review
 -------------
@@ -93,7 +93,7 @@ A second reading of the plan and the specification, without simulation, gave the
      - The node X loop crosses over near gm_tail·I1/(I1 + I4)/C, so it is fastest when Q1 carries most of the tail. A step of I1 at 20 uA with I2 = 1 uA nearly doubles the crossover against the 10 uA case, and the plan's feasibility deck overshot 31 % on a 50 to 100 uA step at the typical corner. Transfer and wide are DC benches, so ringing there passes them.
      - high
      - The step figure takes the greatest overshoot over I1 steps of 5 to 10, 10 to 20 and 50 to 100 uA at I2 = 1, 10 and 20 uA, and node X is compensated for the 100 uA step.
-     - ``benches/step.sp`` plays the I1 steps of 5 to 10 uA at I2 = I3 = 10 and 1 uA, and of 10 to 20 and 50 to 100 uA at I2 = 1, 10 and 20 uA, at every corner and IBIAS = 4, 5 and 6 uA. The greatest overshoot on the schematic is 3.83 % at slow_cold_high.
+     - ``benches/step.sp`` plays the I1 steps of 5 to 10 uA at I2 = I3 = 10 and 1 uA, and of 10 to 20 and 50 to 100 uA at I2 = 1, 10 and 20 uA, at every corner and IBIAS = 4, 5 and 6 uA. The greatest overshoot on the extracted cell is 12.5 % at slow_cold_high.
    * - 11
      - A bandgap that stays off, or gives the wrong current, met its rows.
      - A Brokaw core left in its zero-current state already sits at its final value when VDD crosses 2.7 V, so its settling time is near zero. Tempco and PSRR are relative, so 6 uA in place of 10 uA passes them too.
@@ -105,19 +105,19 @@ A second reading of the plan and the specification, without simulation, gave the
      - I1 = I2 = 20 uA with I3 = 1 uA asks for 400 uA at I4 and 420 uA in the tail. The feasibility deck gave -8.1 % at the typical corner and -56 % at fast_hot, because a Q4 clamp sized for 40 uA let Q4 saturate. At I3 = 20 uA and 125 C, collector-substrate leakage of the 50 nA output gave +2.7 %.
      - high
      - Q4's clamp, the replica, the tail and node X are sized for 420 uA with V_CE of Q4 at least 0.3 V at every corner. The unit's Nx is chosen from both divide points. The transfer bench adds divide_error_pct over I1, I2 in {1, 20} uA at I3 = 1 and 20 uA, a row of the project's own configuration.
-     - ``benches/transfer.sp`` prints divide_error_pct, held by the divide_error row of ``signoff/muldiv.toml``. On the schematic it is met at every corner and temperature, 3.69 % at worst (slow_devices_fast_passives, -40 C). The Q4 clamp is 400/1 um, and the vce bench reads at least 0.41 V on every loop unit at the divide points.
+     - ``benches/transfer.sp`` prints divide_error_pct, held by the divide_error row of ``signoff/muldiv.toml``. On the extracted cell it is met at every corner and temperature, 3.68 % at worst (slow_devices_fast_passives, -40 C). The Q4 clamp is 400/1 um, and the vce bench reads at least 0.41 V on every loop unit at the divide points.
    * - 13
      - No bench excited node F.
      - The flipped voltage follower at node F has a fixed bias while its loop gain rises with I2 + I3. Only I1 was ever stepped, and I1 reaches node F only through Q1's base current.
      - medium
      - The step bench also steps I2 and I3, from 5 to 20 uA and from 20 to 100 uA, and takes the greatest overshoot of I4.
-     - ``benches/step.sp`` steps I2 and I3 from 5 to 20 uA and from 20 to 100 uA. No ringing showed on the schematic. The greatest overshoot of any case is 3.83 %, and at slow_cold the greatest is 3.69 % on case 11, I3 stepped from 20 to 100 uA.
+     - ``benches/step.sp`` steps I2 and I3 from 5 to 20 uA and from 20 to 100 uA. No ringing showed on the schematic. On the extracted cell case 11, I3 stepped from 20 to 100 uA, rang until the fix of row 19, and it is now the worst case, 12.5 % at slow_cold_high.
    * - 14
      - The IBIAS range of the port table was never run.
      - All inner bias comes from IBIAS, rated from 4 to 6 uA, yet every bench ran at 5 uA. A cell drawing 55 uA at 5 uA draws about 66 uA at 6 uA, and the node X follower loses a fifth of its bias at 4 uA.
      - medium
      - The bias, vce, step and transfer benches report their worst value over IBIAS = 4, 5 and 6 uA in CI, and make crossings runs every bench of the cell at both limits.
-     - The transfer, bias, ac, step and vce benches take their worst value over IBIAS = 4, 5 and 6 uA. On the schematic the supply current is 43.8 uA at worst, at IBIAS = 6 uA. make crossings is not written yet, held by ``virtloop:crossings:muldiv``.
+     - The transfer, bias, ac, step and vce benches take their worst value over IBIAS = 4, 5 and 6 uA. On the extracted cell the supply current is 53.5 uA at worst, at IBIAS = 6 uA. make crossings is not written yet, held by ``virtloop:crossings:muldiv``.
 
 Review of the second review's fixes
 -----------------------------------
@@ -138,14 +138,14 @@ The fixes of rows 10 to 14 were run again on the plan's feasibility deck, and fo
      - A larger capacitor at node X cannot settle the 100 uA step inside the rows.
      - With a capacitor alone, 4 pF overshot 20.2 % on the 50 to 100 uA step at IBIAS = 4 uA and left 5.05 MHz at fast_hot. The follower's bias alone discharges the tail gate on the falling edge.
      - high
-     - Node X has 10 kOhm of rppd in series with 2 pF of cap_cmim, and the follower runs at 0.8·IBIAS, 3.2 uA at IBIAS = 4 uA, counted in the bias row.
-     - The step and ac benches at every corner and IBIAS = 4, 5 and 6 uA. The greatest overshoot is 3.83 % (slow_cold_high) and the least bandwidth 6.30 MHz (fast_hot_high). The stretch row bandwidth_low is missed at 1.26 MHz and named in the pending row ``muldiv:spec:bandwidth``.
+     - Node X has 10 kOhm of rppd in series with 2 pF of cap_cmim. The follower ran at 0.8·IBIAS on the schematic and runs at 0.4·IBIAS since row 20, counted in the bias row.
+     - The step and ac benches at every corner and IBIAS = 4, 5 and 6 uA. On the extracted cell the greatest overshoot is 12.5 % (slow_cold_high) and the least bandwidth 6.72 MHz (fast_hot_high). The stretch row bandwidth_low is missed at 0.99 MHz and named in the pending row ``virtloop:stretch:muldiv_bandwidth_low``.
    * - 16
      - The transfer row failed at IBIAS = 4 uA, and no bench read the smallest V_CE.
      - With the replica of the feasibility deck, fast_hot at IBIAS = 4 uA gave -5.35 % at I1 = I2 = 20 uA, I3 = 10 uA, with V_CE of Q4 at 0.10 V, because the clamp gates fell with IBIAS while node F rose.
      - high
      - The clamp gates come from a replica of one clamp-like nmos diode over one npn13G2 diode standing on node F, so each clamped collector follows its base and node F. The transfer bench runs at IBIAS = 4, 5 and 6 uA, and the vce bench prints loop_min_v, held by the loop_min_vce row of ``signoff/muldiv.toml`` at 0.3 V or more.
-     - On the schematic, transfer_error is 1.57 % at worst and the point of the case gives -0.02 % at fast_hot, 125 C and IBIAS = 4 uA. loop_min_v is 0.41 V at worst (fast_hot). The row holds where every input is from 1 to 100 uA and the I4 pin from 1.2 V to VDD. Over the whole vce range the least loop V_CE, loop_min_wide_v, is 0.15 V, because a diode-connected junction at 10 nA and a clamped one with the pin at 1.0 V sit below 0.3 V whatever the replica does.
+     - On the extracted cell transfer_error is 1.66 % at worst (fast_devices_slow_passives, 125 C). On the schematic the point of the case gave -0.02 % at fast_hot, 125 C and IBIAS = 4 uA. loop_min_v is 0.41 V at worst (fast_hot). The row holds where every input is from 1 to 100 uA and the I4 pin from 1.2 V to VDD. Over the whole vce range the least loop V_CE, loop_min_wide_v, is 0.15 V on the extracted cell, because a diode-connected junction at 10 nA and a clamped one with the pin at 1.0 V sit below 0.3 V whatever the replica does.
    * - 17
      - The CI budget had not been recounted for the larger benches.
      - One ten-step sequence took 17 to 24 s on one core on the ideal deck, so 27 of them would cost 8 to 11 minutes before the real mirrors were added.
@@ -159,10 +159,56 @@ The fixes of rows 10 to 14 were run again on the plan's feasibility deck, and fo
      - The sequence holds both cases of the row and the I1 steps at I2 = 1, 10 and 20 uA.
      - ``benches/step.sp``, cases 0 to 7, and ``tests/test_muldiv_benches.py`` for the overshoot arithmetic on both edges.
 
+Findings on the extracted cell
+------------------------------
+
+The cell's layout was then signed off on signoff's extraction, and five more cases turned up. Each figure comes from ``signoff run signoff/muldiv.toml`` on the extracted cell at this page's revision unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 28 7 26 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 19
+     - The wiring of nodes F and D made node F jump on a step of I3.
+     - On the first extraction, I3 stepped from 20 to 100 uA at I1 = I2 = 10 uA drove I4 to -1.3 uA for a few nanoseconds, 60.2 % of overshoot at slow_cold_high and IBIAS = 6 uA. Node F carries 253 fF of wire and node D 79 fF, and the follower's pmos source at IBIAS could not slew D before Q3's extra current had lifted F, with B and E riding on it. On a probe deck of that step alone, removing those two nets' wire capacitance from the extracted netlist brought the overshoot to 10 %, while removing it from the other large nets, in groups, left the case failing.
+     - high
+     - XBP1 and XFV1 have three fingers each, so the flipped voltage follower runs at 3·IBIAS at the replica's current density. The supply current rises by 2·IBIAS.
+     - On the extracted cell the greatest overshoot is 12.5 % (slow_cold_high, case 11 at IBIAS = 6 uA) and the supply current 53.5 uA at worst (fast_devices_slow_passives, IBIAS = 6 uA).
+   * - 20
+     - The node X loop rang on the extracted cell.
+     - With the fix of row 19, I1 stepped from 10 to 20 uA at I2 = 1 uA and I3 = 10 uA overshot 25.7 % at slow_cold_high and IBIAS = 6 uA. A probe deck showed the case near the edge of stability, 40 % with the follower's bias doubled and 2,584 % with the series resistor doubled, and steady with the capacitor doubled, for which the area has no room.
+     - high
+     - The follower from node X runs at 0.4·IBIAS. Its source then slews the tail gate more slowly and damps the loop, and the bandwidth rose (6.72 MHz against 6.50 MHz at 0.6·IBIAS, fast_hot_high, ``signoff sim`` of the step and ac benches on both variants).
+     - On the extracted cell the greatest overshoot is 12.5 % (slow_cold_high) and the least bandwidth 6.72 MHz (fast_hot_high).
+   * - 21
+     - The emitters of the loop array reached their pins through some tens of ohms.
+     - Each unit's emitter went through a 200 nm Metal2 track and a 200 nm Metal3 trunk, 53 ohm for Q4's farthest unit and 67 ohm for the worst unit by a hand count. At the divide point I1 = I2 = 20 uA, I3 = 1 uA, 400 uA in Q4 would drop several millivolts, tens of percent of I4. signoff's extraction gives the wires to an npn13G2 no resistance, so no run showed it.
+     - high
+     - Each row of the array has a Metal4 strap for each of its two emitter nets, and the straps of a net end on a Metal5 bar beside the array. The cell joins the bars of Q1 and Q4 into node E and those of Q2 and Q3 into node F.
+     - By the same hand count the farthest Q4 unit now sees 14.8 ohm, 9 ohm of it its single Via2. The count stands in for a simulated check, and the pending row ``virtloop:extraction:npn_wires`` says so.
+   * - 22
+     - Two benches did not converge on the extracted cell.
+     - The ac bench's operating point at IBIAS = 6 uA and I1 = I2 = 1 uA failed at slow_devices_fast_passives, and the transfer sweep stopped on a loop HBT at fast_hot_high and -40 C.
+     - medium
+     - ``signoff/muldiv.toml`` shunts every node with 1 Tohm, 1 pA per volt, in place of 10 Tohm. Giving each dc sweep point 200 iterations also mended the transfer sweep but stopped the vce bench's sweep at fast_hot_high, so it was dropped.
+     - Every run of the sign-off gave its values.
+   * - 23
+     - The layout differs from the plan's floorplan in two points.
+     - The plan asks for interdigitated rows with dummies at both ends and an n-well guard ring round each pmos row, and for the extraction with "rc".
+     - low
+     - The matched devices of the cell sit in the mirror and loop primitives, which have both. The cell's rows have no end dummies, and its two pmos rows share one ntap1 bar. The extraction is capacitance only, because "rc" gives the npn13G2 wires no resistance while it doubled each run's time.
+     - README, section Layout of the multiply-divide cell.
+
 Findings inside the budgets
 ---------------------------
 
-Eight further effects stay inside their rows of the specification. The figures below are the review's hand estimates. The benches named now run on the schematic. In the muldiv sign-off run of this page's revision, transfer_error is 1.57 % at worst, the supply current 36.5 uA at IBIAS = 5 uA and 43.8 uA at 6 uA (fast_devices_slow_passives), and node X is compensated by 2 pF with 10 kOhm in series (row 15). The area waits for the layout.
+Eight further effects stay inside their rows of the specification. The figures below are the review's hand estimates. The benches named now run on the extracted cell. In the muldiv sign-off run of this page's revision, transfer_error is 1.66 % at worst, the supply current 53.5 uA at IBIAS = 6 uA (fast_devices_slow_passives), node X is compensated by 2 pF with 10 kOhm in series (row 15), and the area is 19,735 um2. The emitter resistance of the table is the devices' own; the wires of the layout are row 21.
 
 ===========================  =================================  ==============  ================
 Effect                       Hand estimate                      Row             Replaced by

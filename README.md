@@ -13,7 +13,7 @@ Two commands set everything up on a fresh machine with the kit in `$PDK_ROOT` (`
 | `make` | creates `.venv` on Python 3.12 with the pinned packages of `requirements.lock` if it is missing, then builds every layout into `build/gds` |
 | `make test` | builds, then runs the tests in `tests/` |
 
-`make signoff` runs `signoff run` on every configuration in `signoff/`, and `.ci/run` does what CI does: it installs the packages it needs, builds, runs the tests and every sign-off run with its duration, and prints `signoff/pending` last.
+`make signoff` runs `signoff run` on every configuration in `signoff/`, `make pex` the second extraction described below, and `.ci/run` does what CI does: it installs the packages it needs, builds, runs the tests and every sign-off run with its duration, and prints `signoff/pending` last.
 
 ## Sign-off
 
@@ -135,6 +135,12 @@ Both checks read ngspice's ascii raw files through `virtloop.checks.raw`, which 
 
 The geometry check, `python -m virtloop.checks.geometry build/gds/*.gds`, reads each GDS and fails when a guard ring is open or misses a transistor or HBT, or when the centroids of matched devices differ by more than 5 nm. A cmim device, whose units all share T and VSS, is matched against its array instead. The centroid of its MIM units must lie within the same limit of the centre of the bottom plate that the generator draws over them. Capacitors need no guard ring. `make test` runs the check on every built cell.
 
+## Second extraction
+
+`make pex` extracts muldiv a second time with klayout-pex's 2.5D engine, apart from signoff and outside CI. `python -m virtloop.pex muldiv` runs kpex on a flat copy of the layout, compares the devices with the schematic, names the nets as the schematic does, and writes build/pex/muldiv.spice and the report build/pex/muldiv.md, which states the engine, the layers extracted and what was left out. The target then runs `signoff extract`, compares the capacitance on node X of the two netlists, and fails if they differ by more than a factor of 2, and it re-simulates the transfer and ac benches at the typical corner on the klayout-pex netlist through pex/muldiv.toml, a configuration that names that netlist as the cell's extraction. CI runs only signoff/*.toml and so never runs it. `make pex CELL=hv_mirror_p PEX_NET=OUT PEX_SIGNOFF=signoff/primitives.toml PEX_BENCHES=mirror` does the same for the mirror.
+
+The engine runs in its capacitance mode, so the netlist holds no wiring resistance, and the taps are written as wires. On the layout of this commit klayout-pex finds 54.4 fF on node X against signoff's 86.9 fF (a ratio of 0.626) and 1204 fF in all against 1889 fF.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -143,5 +149,6 @@ The geometry check, `python -m virtloop.checks.geometry build/gds/*.gds`, reads 
 | netlist/ | the schematic of every cell in SPICE, each unit its own instance |
 | benches/ | the ngspice benches that print the figures of the specification |
 | signoff/ | sign-off configurations, limits and the pending list |
+| pex/ | configurations that simulate the klayout-pex netlists, outside CI |
 | tests/ | pytest tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | doc/ | reference documents |
