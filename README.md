@@ -98,7 +98,7 @@ The plan asks for interdigitated rows with dummies at both ends and an n-well gu
 
 The loop array's emitter bars of Q1 and Q4 are joined on Metal5 into one bar for node E, and those of Q2 and Q3 into one for node F. By a hand count over the kit's Magic extraction values (88 mOhm per square on Metal2 to Metal5, 9 ohm per Via2, Via3 or Via4 cut), the path from the farthest Q4 unit's emitter to the far end of its bar is 14.8 ohm, of which the unit's single Via2 is 9 ohm and the strap, bar and their cuts 2.7 ohm. Along the Metal3 trunk alone it was 53 ohm, and 67 ohm for the worst unit.
 
-signoff extracts the cell with capacitance only. Magic gives the wires to an npn13G2 no resistance, and signoff says so in its pex note, so the emitter wires of the loop, the reason the plan gave for "rc", are not in any simulated netlist, while "rc" doubled the time of each run (42 s against 90 s for the three transfer runs at the typical corner on one core).
+signoff extracts the cell with capacitance only. Magic gives the wires to an npn13G2 no resistance, and signoff says so in its pex note, so the emitter wires of the loop, the reason the plan gave for "rc", are not in any simulated netlist, while "rc" doubled the time of each run. On the cell's first layout, `signoff sim signoff/muldiv.toml transfer --corner typical` on one core took 42 s with "c" and 90 s with "rc" for its three runs.
 
 ### Faults of the cell
 
