@@ -8,6 +8,10 @@ Ibias ibias 0 5u
 Vout i4 0 1.5
 Xdut i1 i2 i3 i4 ibias vdd 0 0 0 0 0 vdd 0 muldiv
 
+* Shunt every node with 1 Tohm here, over the 10 Tohm of the configuration, because the operating
+* point at IBIAS = 6 uA and I1 = I2 = 1 uA failed at slow_devices_fast_passives with 10 Tohm.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 

@@ -4,6 +4,11 @@ muldiv transfer error over the input grid, the divide points and IBIAS
 * current from transfer.raw.
 .option savecurrents
 
+* Give each point of the sweep 200 iterations, because on the extracted cell the sweep stopped on a
+* loop HBT at fast_hot_high and -40 C, and the sweeps of the double_area and i3_mirror_2to1 faults
+* at slow_cold_high and skew_sf, with the default 50.
+.option itl2=200
+
 Vdd vdd 0 {vdd}
 
 * One dc sweep of the point index k visits every point, because each point then starts from

@@ -196,7 +196,7 @@ The cell's layout was then signed off on signoff's extraction, and five more cas
      - Two benches did not converge on the extracted cell.
      - The ac bench's operating point at IBIAS = 6 uA and I1 = I2 = 1 uA failed at slow_devices_fast_passives, and the transfer sweep stopped on a loop HBT at fast_hot_high and -40 C. A run that stops gives no value, so a spec fault whose runs stop is not caught.
      - medium
-     - ``signoff/muldiv.toml`` shunts every node with 100 Gohm, 10 pA per volt, in place of 10 Tohm, and gives each dc sweep point 200 iterations. 1 Tohm alone, or with 200 iterations, still stopped one of these runs, or the vce bench's sweep at fast_hot_high, or the transfer sweeps of the double_area fault at slow_cold_high and of i3_mirror_2to1 at skew_sf.
+     - The transfer bench gives each sweep point 200 iterations and the ac bench shunts every node with 1 Tohm, each in its own deck, over the 10 Tohm of ``signoff/muldiv.toml``. The same settings for every bench stopped other runs: 1 Tohm the transfer sweeps of the double_area and i3_mirror_2to1 faults, 1 Tohm with 200 iterations the vce bench at fast_hot_high, and 100 Gohm the reference, which reads the pin currents.
      - Every run of the sign-off gave its values.
    * - 23
      - The layout differs from the plan's floorplan in two points.
