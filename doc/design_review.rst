@@ -41,13 +41,13 @@ Findings
      - The sg13_hv_nmos follower from node X has its body at VSS. At ss and -40 C its V_GS rises from 0.90 V to 1.14 V at 1 V of source voltage, node X reaches 2.2 V, and the cascoded I1 copy at 20 uA leaves saturation at 2.7 V.
      - high
      - Driving the tail from node X directly was simulated and rejected, because V_CE of Q1 then follows the tail's V_GS and reached 1.7 V at I1 = I2 = 20 uA. The follower stays, the tail is wide so that its V_GS stays near 0.7 V, and Q1 and Q4 are clamped from one replica bias. Node X is then at most 1.9 V at slow_cold (the plan, section Loop).
-     - The transfer bench prints x_headroom_v, the least VDD - V(X) over its points. In the muldiv sign-off run of this page's revision, on the extracted cell, it is 0.67 V at slow_cold and -40 C, and transfer_error and line_sensitivity are met at every corner (1.66 % and 0.021 %/V at worst). The crossings run has not been run, held by ``virtloop:crossings:muldiv``.
+     - The transfer bench prints x_headroom_v, the least VDD - V(X) over its points. In the muldiv sign-off run of this page's revision, on the extracted cell, it is 0.67 V at slow_cold and -40 C, and transfer_error and line_sensitivity are met at every corner (1.60 % and 0.021 %/V at worst). The crossings run has not been run, held by ``virtloop:crossings:muldiv``.
    * - 5
      - The mismatch row did not say that the trim is searched.
      - The mc bench searched the trim in every sample while the locked row was silent about it. Untrimmed, 16 units per junction give about 15 % at 3σ.
      - medium
      - mismatch_3sigma names the one-point trim at I1 = I2 = I3 = 10 uA. The stretch row mismatch_untrimmed holds the figure at the default code, and the datasheet gives the procedure and both figures.
-     - ``benches/mc.sp`` reads the scale error at the default code, computes the code that the nominal segment weights call for, keeps the best of the five codes around it, and prints error_pct and untrimmed_error_pct. In the muldiv sign-off run of this page's revision, on the extracted cell, the untrimmed figure is -16.25 % to +16.68 % at 3σ, a miss of the stretch row named in the pending row ``virtloop:stretch:muldiv_untrimmed``, and the trimmed one -2.11 % to +2.18 %. The datasheet is not written yet, held by ``virtloop:views:muldiv_datasheet``.
+     - ``benches/mc.sp`` reads the scale error at the default code, computes the code that the nominal segment weights call for, keeps the best of the five codes around it, and prints error_pct and untrimmed_error_pct. In the muldiv sign-off run of this page's revision, on the extracted cell, the untrimmed figure is -16.28 % to +16.68 % at 3σ, a miss of the stretch row listed in the README, section Sign-off, and the trimmed one -2.16 % to +2.16 %. The datasheet is not written yet, held by ``virtloop:views:muldiv_datasheet``.
    * - 6
      - Binding loop rows had no layout to be judged on.
      - signoff judges rows on extracted netlists, and the plan drew the loops only in the next release, so geomean_error, sqrecip_error and vce_max of loops would have failed every release.
@@ -105,7 +105,7 @@ A second reading of the plan and the specification, without simulation, gave the
      - I1 = I2 = 20 uA with I3 = 1 uA asks for 400 uA at I4 and 420 uA in the tail. The feasibility deck gave -8.1 % at the typical corner and -56 % at fast_hot, because a Q4 clamp sized for 40 uA let Q4 saturate. At I3 = 20 uA and 125 C, collector-substrate leakage of the 50 nA output gave +2.7 %.
      - high
      - Q4's clamp, the replica, the tail and node X are sized for 420 uA with V_CE of Q4 at least 0.3 V at every corner. The unit's Nx is chosen from both divide points. The transfer bench adds divide_error_pct over I1, I2 in {1, 20} uA at I3 = 1 and 20 uA, a row of the project's own configuration.
-     - ``benches/transfer.sp`` prints divide_error_pct, held by the divide_error row of ``signoff/muldiv.toml``. On the extracted cell it is met at every corner and temperature, 3.68 % at worst (slow_devices_fast_passives, -40 C). The Q4 clamp is 400/1 um, and the vce bench reads at least 0.41 V on every loop unit at the divide points.
+     - ``benches/transfer.sp`` prints divide_error_pct, held by the divide_error row of ``signoff/muldiv.toml``. On the extracted cell it is met at every corner and temperature, 3.69 % at worst (slow_cold, -40 C). The Q4 clamp is 400/1 um, and the vce bench reads at least 0.41 V on every loop unit at the divide points.
    * - 13
      - No bench excited node F.
      - The flipped voltage follower at node F has a fixed bias while its loop gain rises with I2 + I3. Only I1 was ever stepped, and I1 reaches node F only through Q1's base current.
@@ -139,13 +139,13 @@ The fixes of rows 10 to 14 were run again on the plan's feasibility deck, and fo
      - With a capacitor alone, 4 pF overshot 20.2 % on the 50 to 100 uA step at IBIAS = 4 uA and left 5.05 MHz at fast_hot. The follower's bias alone discharges the tail gate on the falling edge.
      - high
      - Node X has 10 kOhm of rppd in series with 2 pF of cap_cmim. The follower ran at 0.8·IBIAS on the schematic and runs at 0.4·IBIAS since row 20, counted in the bias row.
-     - The step and ac benches at every corner and IBIAS = 4, 5 and 6 uA. On the extracted cell the greatest overshoot is 12.5 % (slow_cold_high) and the least bandwidth 6.72 MHz (fast_hot_high). The stretch row bandwidth_low is missed at 0.99 MHz and named in the pending row ``virtloop:stretch:muldiv_bandwidth_low``.
+     - The step and ac benches at every corner and IBIAS = 4, 5 and 6 uA. On the extracted cell the greatest overshoot is 12.5 % (slow_cold_high) and the least bandwidth 6.72 MHz (fast_hot_high). The stretch row bandwidth_low is missed at 0.99 MHz, listed in the README, section Sign-off.
    * - 16
      - The transfer row failed at IBIAS = 4 uA, and no bench read the smallest V_CE.
      - With the replica of the feasibility deck, fast_hot at IBIAS = 4 uA gave -5.35 % at I1 = I2 = 20 uA, I3 = 10 uA, with V_CE of Q4 at 0.10 V, because the clamp gates fell with IBIAS while node F rose.
      - high
      - The clamp gates come from a replica of one clamp-like nmos diode over one npn13G2 diode standing on node F, so each clamped collector follows its base and node F. The transfer bench runs at IBIAS = 4, 5 and 6 uA, and the vce bench prints loop_min_v, held by the loop_min_vce row of ``signoff/muldiv.toml`` at 0.3 V or more.
-     - On the extracted cell transfer_error is 1.66 % at worst (fast_devices_slow_passives, 125 C). On the schematic the point of the case gave -0.02 % at fast_hot, 125 C and IBIAS = 4 uA. loop_min_v is 0.41 V at worst (fast_hot). The row holds where every input is from 1 to 100 uA and the I4 pin from 1.2 V to VDD. Over the whole vce range the least loop V_CE, loop_min_wide_v, is 0.15 V on the extracted cell, because a diode-connected junction at 10 nA and a clamped one with the pin at 1.0 V sit below 0.3 V whatever the replica does.
+     - On the extracted cell transfer_error is 1.60 % at worst (fast_devices_slow_passives, 125 C). On the schematic the point of the case gave -0.02 % at fast_hot, 125 C and IBIAS = 4 uA. loop_min_v is 0.41 V at worst (fast_hot). The row holds where every input is from 1 to 100 uA and the I4 pin from 1.2 V to VDD. Over the whole vce range the least loop V_CE, loop_min_wide_v, is 0.15 V on the extracted cell, because a diode-connected junction at 10 nA and a clamped one with the pin at 1.0 V sit below 0.3 V whatever the replica does.
    * - 17
      - The CI budget had not been recounted for the larger benches.
      - One ten-step sequence took 17 to 24 s on one core on the ideal deck, so 27 of them would cost 8 to 11 minutes before the real mirrors were added.
@@ -208,7 +208,7 @@ The cell's layout was then signed off on signoff's extraction, and five more cas
 Findings inside the budgets
 ---------------------------
 
-Eight further effects stay inside their rows of the specification. The figures below are the review's hand estimates. The benches named now run on the extracted cell. In the muldiv sign-off run of this page's revision, transfer_error is 1.66 % at worst, the supply current 53.5 uA at IBIAS = 6 uA (fast_devices_slow_passives), node X is compensated by 2 pF with 10 kOhm in series (row 15), and the area is 19,735 um2. The emitter resistance of the table is the devices' own; the wires of the layout are row 21.
+Eight further effects stay inside their rows of the specification. The figures below are the review's hand estimates. The benches named now run on the extracted cell. In the muldiv sign-off run of this page's revision, transfer_error is 1.60 % at worst, the supply current 53.5 uA at IBIAS = 6 uA (fast_devices_slow_passives), node X is compensated by 2 pF with 10 kOhm in series (row 15), and the area is 19,735 um2. The emitter resistance of the table is the devices' own; the wires of the layout are row 21.
 
 ===========================  =================================  ==============  ================
 Effect                       Hand estimate                      Row             Replaced by

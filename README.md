@@ -21,6 +21,8 @@ The project needs the `signoff` command of this machine (`signoff help` describe
 
 The specification is the set of `signoff/*.limits.toml` files, equal copies of the locked limits, each included by its configuration. `signoff/pending` lists every row, cell and fault that is not built or not met yet, with its reason.
 
+Stretch rows gate nothing, and signoff prints a missed one as a note. Neither `signoff run`, which refuses a pending row under which nothing fails, nor `signoff lock`, which accepts no new row but a 'tool:' one, lets such a miss stand in `signoff/pending`, so the misses are listed here. In `signoff run signoff/muldiv.toml` of `.ci/run` on this revision, on the extracted cell, bandwidth_low is 0.992 MHz at fast_hot_high against 5 MHz, because the node X loop slows with Q1's transconductance at I1 = 1 uA, and mismatch_untrimmed is -16.28 % to +16.68 % at 3σ over 40 samples against 4 %, as the plan expects from 16 units per junction before the trim. wide_range is met at 4.22 %.
+
 ## Cells
 
 | Cell | Contents | Configuration | Placement path |
