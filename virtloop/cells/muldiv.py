@@ -82,16 +82,6 @@ def pcells(sch, groups, kind, placed):
     return devices
 
 
-def mirror_block(name):
-    design, _ = hv_mirror.generate(name)
-    block = Block()
-    block.absorb(design)
-    pins = {p.netname: p for p in design.pins.values()}
-    vcas_bus = next(r for r in design.rects.values() if r.netname == "VCAS")
-    width = max(int(p.xy[1][0]) for p in pins.values() if p.netname == "OUT") + tech.RULES["NBL.a"] // 2
-    return block, pins, vcas_bus, width
-
-
 def chain_nets(sch, group):
     by_name = {d.name.upper(): d for d in sch.devices}
     return [by_name[name.upper()].nodes[0] for name in group[:-1]]
@@ -133,7 +123,6 @@ def diode_block(x, y, net_collector, net_emitter):
         Terminal(net_emitter, "loop", y + ey, fixed=x + ex, via="via23"),
         Terminal("VSS", "loop", y + height, fixed=x + 2 * tech.PITCH, via="via123"),
     ]
-    block.extent_box = (x - edge, y - edge, x + width + edge, y + height + edge)
     return block
 
 
@@ -152,7 +141,6 @@ def resistor_block(column, y, top_net, bottom_net):
     block.place(template, x0, y + bottom, name="XRC")
     for net, pin, channel in ((bottom_net, pins[0], "clamps"), (top_net, pins[1], "loop")):
         block.terminals.append(Terminal(net, channel, y + (pin[1] + pin[3]) // 2, fixed=column, via="via123"))
-    block.extent_box = (x0 - left - 200, y + bottom - 200, x0 - left + 1200, y + 38700)
     return block
 
 
