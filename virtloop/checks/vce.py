@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from virtloop.checks import hbts, raw
+from virtloop.checks import hbts, pins, raw
 
 CELL = "muldiv"
 PREFIX = "xdut"
@@ -25,19 +25,55 @@ LOOP = {"Q1": ("a", "e"), "Q2": ("b", "f"), "Q3": ("a", "f"), "Q4": ("b", "e")}
 DECADES = (10e-9, 100e-9, 1e-6, 10e-6, 100e-6)
 OTHERS = 10e-6
 DIVIDE = (1e-6, 20e-6)
+INPUTS = ("I1", "I2", "I3")
 PINS = (1.0, 1.2, 1.5, "vdd")
 
 # loop_min_v holds where the port table rates the cell: every input from 1 uA, the I4 pin from 1.2 V
 RATED_INPUT = 1e-6
 RATED_PIN = 1.2
 BIASES = (4e-6, 5e-6, 6e-6)
+BIAS_METER = "i(vbias)"
+
+# Take an absent IBIAS as 1 nA, the leakage of a driver that is off. At exactly zero the bias
+# line floats, and on the extracted cell the dc solution at six of the nine corners stopped at
+# a fresh start or mid-sweep under every shunt from 0.3 to 10 Tohm.
+ABSENT = 1e-9
+
+# Run the falls to the zero points and the segments without IBIAS with the I4 pin at 1.0 V and at
+# VDD alone. Only reverse_veb_v reads the sweeps without IBIAS, only it and pin_min_v read the zero
+# points, and the I4 pin barely moves the reverse V_EB or the input pins.
+END_PINS = (1.0, "vdd")
+
 SUBSTEPS = 16
+
+# Step the segments without IBIAS four times as finely, because at 1/16 the I1 segment did not
+# converge between 100 nA and 10 nA on the extracted cell at typical.
+SEGMENT_SUBSTEPS = 64
+
 TIMEOUT_S = 900
 ERRORS = re.compile(r"error|abort|not available|no such|can't|cannot|could not", re.IGNORECASE)
 
 
 class CheckError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class Sweep:
+    name: str
+    bias: float
+    levels: tuple
+    first: int
+    last: int
+    substeps: int = SUBSTEPS
+
+    def steps(self):
+        return (self.last - self.first) * self.substeps + 1
+
+    def label(self):
+        if len(self.levels) > 1:
+            return f"of {self.name} at IBIAS {amps(self.bias)}"
+        return f"of {self.name} at IBIAS {amps(self.bias)} and pin level {self.levels[0]}"
 
 
 @dataclass(frozen=True)
@@ -48,19 +84,72 @@ class Extreme:
     row: int
 
 
-def input_points():
-    """(I1, I2, I3) of every point: each input over the decades with the others at 10 uA, then the divide points."""
+def path_points():
+    """Each input over the decades with the others at 10 uA, the divide points, then the first point again."""
     points = []
-    for which in range(3):
+    for which in range(len(INPUTS)):
         for current in DECADES:
             point = [OTHERS] * 3
             point[which] = current
             points.append(tuple(point))
-    for i3 in DIVIDE:
-        for i1 in DIVIDE:
-            for i2 in DIVIDE:
-                points.append((i1, i2, i3))
-    return list(dict.fromkeys(points))
+    points += [(i1, i2, i3) for i3 in DIVIDE for i1 in DIVIDE for i2 in DIVIDE]
+    points = list(dict.fromkeys(points))
+    return points + points[:1]
+
+
+def segments():
+    """Points of each segment by name, each input down the decades to 0 A, then the divide points from 20 uA down."""
+    found = {}
+    for which, name in enumerate(INPUTS):
+        points = []
+        for current in DECADES[::-1] + (0.0,):
+            point = [OTHERS] * 3
+            point[which] = current
+            points.append(tuple(point))
+        found[name] = points
+
+    # Start the divide segment at 20 uA on every input, because a fresh operating point at 1 uA on
+    # every input with IBIAS = 6 uA and the I4 pin at 1 V did not converge at fast_hot_high.
+    descending = DIVIDE[::-1]
+    found["divide"] = [(i1, i2, i3) for i3 in descending for i1 in descending for i2 in descending]
+    return found
+
+
+def input_points():
+    """Every input point in the order of k, one segment after another and then the path."""
+
+    # Put the path after the segments, because its start at IBIAS = 6 uA did not converge at typical
+    # with k at 0, though the same point converged with k at 21 and at 26.
+    return [point for points in segments().values() for point in points] + path_points()
+
+
+def spans():
+    """The first and last k of each segment and of the path by name."""
+    found = {}
+    first = 0
+    for name, points in (segments() | {"path": path_points()}).items():
+        found[name] = (first, first + len(points) - 1)
+        first += len(points)
+    return found
+
+
+def sweeps():
+    """Each dc command of the deck in order, the path at each IBIAS, the falls to the zero points, the segments."""
+    points = input_points()
+    path = spans().pop("path")
+    found = [Sweep("the path", bias, tuple(range(len(PINS))), *path) for bias in BIASES]
+    levels = [PINS.index(pin) for pin in END_PINS]
+    for level in levels:
+        for bias in BIASES + (ABSENT,):
+            for name in INPUTS:
+                last = spans()[name][1]
+                found.append(Sweep(f"the {name} fall", bias, (level,), last - 1, last))
+    for level in levels:
+        for name in segments():
+            first, last = spans()[name]
+            driven = [k for k in range(first, last + 1) if min(points[k]) > 0]
+            found.append(Sweep(f"the {name} segment", ABSENT, (level,), first, driven[-1], SEGMENT_SUBSTEPS))
+    return found
 
 
 def pin_voltages(vdd):
@@ -90,21 +179,25 @@ def collector_emitter(device, plot):
     return voltage(plot, device.collector) - voltage(plot, device.emitter)
 
 
-def extreme(devices, plots, greatest, rows=None):
-    """The greatest or least V_CE of the devices over every point of every plot, or over the rows marked in each."""
+def emitter_base(device, plot):
+    return voltage(plot, device.emitter) - voltage(plot, device.base)
+
+
+def extreme(devices, plots, greatest, rows=None, across=collector_emitter):
+    """The greatest or least voltage across the devices, V_CE by default, over every point or the rows marked."""
     if not devices:
-        raise CheckError("no devices to read V_CE of")
+        raise CheckError("no devices to read voltages of")
     if not plots:
-        raise CheckError("no simulation results to read V_CE from")
+        raise CheckError("no simulation results to read voltages from")
     found = None
     for number, plot in enumerate(plots):
         marked = np.ones(plot.points, bool) if rows is None else rows[number]
         if not marked.any():
             continue
         for device in devices:
-            vce = np.where(marked, collector_emitter(device, plot), -np.inf if greatest else np.inf)
-            row = int(np.argmax(vce) if greatest else np.argmin(vce))
-            value = float(vce[row])
+            values = np.where(marked, across(device, plot), -np.inf if greatest else np.inf)
+            row = int(np.argmax(values) if greatest else np.argmin(values))
+            value = float(values[row])
             if found is None or (value > found.value if greatest else value < found.value):
                 found = Extreme(value, device.path, number, row)
     if found is None:
@@ -114,19 +207,25 @@ def extreme(devices, plots, greatest, rows=None):
 
 def rated(plots, vdd):
     """Marks the rows of each plot where every input and the I4 pin lie in the cell's rated range."""
-    path = current_path()
-    pins = pin_voltages(vdd)
+    points = input_points()
+    levels = pin_voltages(vdd)
     marks = []
     for plot in plots:
-        inputs = [min(path[round(float(k))]) for k in voltage(plot, "k")]
-        outputs = [pins[round(float(m))] for m in voltage(plot, "m")]
+        inputs = [min(points[round(float(k))]) for k in voltage(plot, "k")]
+        outputs = [levels[round(float(m))] for m in voltage(plot, "m")]
         marks.append(np.array([i >= RATED_INPUT * (1 - 1e-9) and o >= RATED_PIN - 1e-9
                                for i, o in zip(inputs, outputs)]))
     return marks
 
 
+def driven(plots):
+    """Marks the rows of each plot where every input carries current."""
+    points = input_points()
+    return [np.array([min(points[round(float(k))]) > 0 for k in voltage(plot, "k")]) for plot in plots]
+
+
 def nets_of(devices):
-    return sorted({n for d in devices for n in (d.collector, d.emitter)} - {hbts.GROUND})
+    return sorted({n for d in devices for n in (d.collector, d.base, d.emitter)} - {hbts.GROUND})
 
 
 def pwl(control, values):
@@ -134,21 +233,26 @@ def pwl(control, values):
     return f"pwl(v({control}), {pairs})"
 
 
-def current_path():
-    """The input points in sweep order, ending on the first so that each pin voltage starts from where the last ended."""
-    points = input_points()
-    return points + points[:1]
-
-
 def exponents(values):
-    return [math.log10(v) for v in values]
+    """log10 of each current, where a zero current keeps the exponent of the point before it."""
+    found = []
+    for value in values:
+        found.append(math.log10(value) if value > 0 else found[-1])
+    return found
+
+
+def current(values):
+    values = list(values)
+    return f"pow(10, {pwl('k', exponents(values))}) * {pwl('k', [int(v > 0) for v in values])}"
 
 
 def deck(header, netlist, vdd, nets):
-    path = current_path()
-    pins = pin_voltages(vdd)
-    vectors = " ".join(["v(k)", "v(m)"] + [f"v({n})" for n in nets])
-    biases = " ".join(f"{b:.6g}" for b in BIASES)
+    points = input_points()
+    levels = pin_voltages(vdd)
+    vectors = " ".join(dict.fromkeys(["v(k)", "v(m)", BIAS_METER, *pins.PINS, *(f"v({n})" for n in nets)]))
+    write = f"write vce.raw {vectors}"
+    runs = {kind: "\n".join(run(sweep, write) for sweep in sweeps() if sweep.name.endswith(kind))
+            for kind in ("path", "fall", "segment")}
     return f"""muldiv V_CE of every HBT over the input, output pin and IBIAS ranges
 .include {header}
 .include {netlist}
@@ -156,14 +260,18 @@ def deck(header, netlist, vdd, nets):
 Vdd vdd 0 {vdd:.6g}
 
 * The control k takes the input points at its integer values and m the output pin voltages.
-* Between points k moves in steps of 1/{SUBSTEPS} with the currents changing geometrically, so
-* that each step converges from the last without gmin stepping.
+* Between points k moves in steps of 1/{SUBSTEPS}, or of 1/{SEGMENT_SUBSTEPS} on the segments without
+* IBIAS, with the currents changing geometrically, so that each step converges from the last without
+* gmin stepping. A current falls to zero linearly, through a second factor that is 0 at its zero
+* points alone.
+.param pin_level = 0
+.param bias_level = 0
 Vk k 0 0
-Vm m 0 0
-Bi1 i1s 0 I = pow(10, {pwl("k", exponents(p[0] for p in path))})
-Bi2 i2s 0 I = pow(10, {pwl("k", exponents(p[1] for p in path))})
-Bi3 i3s 0 I = pow(10, {pwl("k", exponents(p[2] for p in path))})
-Ibias ibiass 0 {BIASES[0]:.6g}
+Vm m 0 {{pin_level}}
+Bi1 i1s 0 I = {current(p[0] for p in points)}
+Bi2 i2s 0 I = {current(p[1] for p in points)}
+Bi3 i3s 0 I = {current(p[2] for p in points)}
+Ibias ibiass 0 {{bias_level}}
 
 * each input current drawn out of its pin through a meter
 Vin1 i1 i1s 0
@@ -172,22 +280,39 @@ Vin3 i3 i3s 0
 Vbias ibias ibiass 0
 
 * output pin held by a voltage source, default trim code 100000
-Bout i4 0 V = {pwl("m", pins)}
+Bout i4 0 V = {pwl("m", levels)}
 Xdut i1 i2 i3 i4 ibias vdd 0 0 0 0 0 vdd 0 {CELL}
 
 .control
 set num_threads=1
 set filetype=ascii
 set appendwrite
-foreach ibias {biases}
-  alter Ibias dc = $ibias
-  dc Vk 0 {len(path) - 1} {1 / SUBSTEPS} Vm 0 {len(pins) - 1} 1
-  write vce.raw {vectors}
-end
-.endc
+
+* Start every sweep afresh by reset, because a new dc command goes on from the last solution in
+* the PSP MOSFETs and B sources, and from the end of the path at IBIAS = 5 uA the path at 6 uA did
+* not converge at typical. reset drops whatever alter set, so the pin level and IBIAS are
+* parameters. The path ends on its first point, so that each step of m starts from where the last
+* ended.
+{runs["path"]}
+* Reach each zero point by a fall of its own from the 10 nA point of its input, and leave none.
+* Leaving a zero point flips node X too steeply to converge without IBIAS, a fresh operating point
+* on one did not converge at slow_cold, and zero points inside a longer sweep cost a gmin stepping
+* fallback at each fall and exit.
+{runs["fall"]}
+* nonzero points without IBIAS
+{runs["segment"]}.endc
 
 .end
 """
+
+
+def run(sweep, write):
+    """The lines of the control block that start a sweep afresh, run it and write it out."""
+    command = f"dc Vk {sweep.first} {sweep.last} {1 / sweep.substeps}"
+    if len(sweep.levels) > 1:
+        command += f" Vm {sweep.levels[0]} {sweep.levels[-1]} 1"
+    return (f"alterparam pin_level = {sweep.levels[0]}\nalterparam bias_level = {sweep.bias:.6g}\nreset\n"
+            f"{command}\n{write}\n")
 
 
 def simulate(path, timeout=TIMEOUT_S):
@@ -203,28 +328,45 @@ def simulate(path, timeout=TIMEOUT_S):
         raise CheckError(f"ngspice ran past {timeout} s on {path}") from None
     text = run.stdout + run.stderr
     log.write_text(text)
+
+    # Name the first analysis that stopped, because ngspice goes on to the next command and may
+    # still exit with 0.
+    stop = next((line.strip() for line in text.splitlines() if line.startswith("doAnalyses:")), None)
+    where = f" at '{' '.join(stop.split())}'" if stop else ""
     if run.returncode != 0:
-        raise CheckError(f"ngspice exited with {run.returncode} on {path}, see {log}")
+        raise CheckError(f"ngspice exited with {run.returncode} on {path}{where}, see {log}")
     errors = [line.strip() for line in text.splitlines() if ERRORS.search(line)]
     if errors:
-        raise CheckError(f"ngspice reported '{errors[0]}' on {path}, see {log}")
+        raise CheckError(f"ngspice reported '{errors[0]}' on {path}{where}, see {log}")
     return text
 
 
 def grid(plots):
-    """Keeps the rows of the input points, failing unless each plot holds every step at every pin voltage in order."""
-    steps = (len(current_path()) - 1) * SUBSTEPS + 1
-    pins = len(PINS)
-    if len(plots) != len(BIASES):
-        raise CheckError(f"the simulation gave {len(plots)} sweeps, one for each of {len(BIASES)} IBIAS values expected")
-    k = np.tile(np.arange(steps) / SUBSTEPS, pins)
-    m = np.repeat(np.arange(pins), steps)
+    """Keeps the rows of the input points, failing unless the plots hold the sweeps of sweeps() in order."""
+    expected = sweeps()
+    if len(plots) != len(expected):
+        falls = sum(sweep.name.endswith("fall") for sweep in expected) // len(END_PINS)
+        parts = sum(sweep.name.endswith("segment") for sweep in expected) // len(END_PINS)
+        raise CheckError(f"the simulation gave {len(plots)} sweeps, not {len(expected)}, the path at each of "
+                         f"{len(BIASES)} IBIAS values, and at each of {len(END_PINS)} output pin levels {falls} falls "
+                         f"to a zero point and {parts} segments at IBIAS {amps(ABSENT)}")
     kept = []
-    for number, plot in enumerate(plots):
-        if plot.points != steps * pins:
-            raise CheckError(f"sweep {number + 1} holds {plot.points} of {steps * pins} points")
-        if not (np.allclose(voltage(plot, "k"), k, atol=1e-9) and np.allclose(voltage(plot, "m"), m, atol=1e-9)):
-            raise CheckError(f"sweep {number + 1} does not step through the points in order")
+    for number, (plot, sweep) in enumerate(zip(plots, expected)):
+        steps = sweep.steps()
+        name = f"sweep {number + 1}, {sweep.label()},"
+        if plot.points != steps * len(sweep.levels):
+            raise CheckError(f"{name} holds {plot.points} of {steps * len(sweep.levels)} points")
+        k = np.tile(sweep.first + np.arange(steps) / sweep.substeps, len(sweep.levels))
+        if not np.allclose(voltage(plot, "k"), k, atol=1e-9):
+            raise CheckError(f"{name} does not step k from {sweep.first} to {sweep.last} in order")
+        if not np.allclose(voltage(plot, "m"), np.repeat(sweep.levels, steps), atol=1e-9):
+            if len(sweep.levels) == 1:
+                raise CheckError(f"{name} does not hold m at {sweep.levels[0]}")
+            raise CheckError(f"{name} does not step m through {', '.join(map(str, sweep.levels))} in order")
+        meter = plot[BIAS_METER]
+        off = np.flatnonzero(~np.isclose(meter, sweep.bias, rtol=1e-6, atol=1e-12))
+        if off.size:
+            raise CheckError(f"{name} draws {amps(float(meter[off[0]]))} from the IBIAS pin at row {off[0]}")
         rows = k == np.round(k)
         kept.append(raw.Plot(plot.header, plot.names, plot.kinds, plot.values[rows], plot.number, plot.source))
     return kept
@@ -237,14 +379,19 @@ def amps(value):
     return f"{value:g} A"
 
 
+def conditions(plots, number, row, vdd):
+    plot = plots[number]
+    i1, i2, i3 = input_points()[round(float(voltage(plot, "k")[row]))]
+    pin = pin_voltages(vdd)[round(float(voltage(plot, "m")[row]))]
+    bias = sweeps()[number].bias
+    return (f"I1 {amps(i1)}, I2 {amps(i2)}, I3 {amps(i3)}, IBIAS {amps(bias)} "
+            f"and the I4 pin at {pin:g} V")
+
+
 def describe(found, plots, vdd, units):
-    plot = plots[found.plot]
-    i1, i2, i3 = current_path()[round(float(voltage(plot, "k")[found.row]))]
-    pin = pin_voltages(vdd)[round(float(voltage(plot, "m")[found.row]))]
     junction = next((f"a unit of {j}" for j, members in units.items()
                      if any(d.path == found.device for d in members)), "outside the loop")
-    return (f"{found.value:.4f} V on {found.device}, {junction}, with I1 {amps(i1)}, I2 {amps(i2)}, "
-            f"I3 {amps(i3)}, IBIAS {amps(BIASES[found.plot])} and the I4 pin at {pin:g} V")
+    return f"{found.value:.4f} V on {found.device}, {junction}, with {conditions(plots, found.plot, found.row, vdd)}"
 
 
 def environment(name):
@@ -271,7 +418,6 @@ def measure():
 
     devices = hbts.find(netlist, CELL, PREFIX, PORTS)
     units = loop_units(devices)
-    loop = [d for junction in LOOP for d in units[junction]]
 
     # remove the last run's results, which appendwrite would otherwise extend
     deck_path = directory / "vce.sp"
@@ -280,25 +426,46 @@ def measure():
     deck_path.write_text(deck(header.resolve(), netlist.resolve(), vdd, nets_of(devices)))
     simulate(deck_path)
 
-    plots = grid(raw.read(output))
-    greatest = extreme(devices, plots, greatest=True)
-    least = extreme(loop, plots, greatest=False, rows=rated(plots, vdd))
-    widest = extreme(loop, plots, greatest=False)
+    return figures(grid(raw.read(output)), devices, units, vdd)
+
+
+def figures(plots, devices, units, vdd):
+    """The printed lines, from the plots of sweeps() in order with the rows of the input points alone."""
+    loop = [d for junction in LOOP for d in units[junction]]
+
+    # Judge V_CE at IBIAS = 4, 5 and 6 uA with every input carrying current, the range that the
+    # vce_max and loop_min_vce rows cover.
+    biased = [sweep.bias in BIASES for sweep in sweeps()]
+    judged = [marks & on for marks, on in zip(driven(plots), biased)]
+    greatest = extreme(devices, plots, greatest=True, rows=judged)
+    least = extreme(loop, plots, greatest=False, rows=[marks & on for marks, on in zip(rated(plots, vdd), biased)])
+    widest = extreme(loop, plots, greatest=False, rows=judged)
+
+    # reverse junctions and input pins
+    reverse = extreme(devices, plots, greatest=True, across=emitter_base)
+    numbers = [number for number, on in enumerate(biased) if on]
+    lowest = pins.least([plots[number] for number in numbers])
     return [
         f"max_v = {greatest.value:.6g}",
         f"loop_min_v = {least.value:.6g}",
         f"loop_min_wide_v = {widest.value:.6g}",
+        f"reverse_veb_v = {reverse.value:.6g}",
+        f"pin_min_v = {lowest.value:.6g}",
         f"max_v is {describe(greatest, plots, vdd, units)}",
         f"loop_min_v is {describe(least, plots, vdd, units)}",
         f"loop_min_wide_v is {describe(widest, plots, vdd, units)}",
-        f"{len(devices)} HBTs, of which {len(loop)} loop units, over {len(plots)} sweeps of {plots[0].points} points",
+        f"reverse_veb_v is {describe(reverse, plots, vdd, units)}",
+        f"pin_min_v is {lowest.value:.4f} V on {lowest.pin} with "
+        f"{conditions(plots, numbers[lowest.plot], lowest.row, vdd)}",
+        f"{len(devices)} HBTs, of which {len(loop)} loop units, over {len(plots)} sweeps of "
+        f"{sum(plot.points for plot in plots)} points in all",
     ]
 
 
 def main():
     try:
         lines = measure()
-    except (CheckError, raw.RawError, hbts.NetlistError) as error:
+    except (CheckError, pins.PinCheckError, raw.RawError, hbts.NetlistError) as error:
         print(f"vce: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
