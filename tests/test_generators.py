@@ -146,14 +146,14 @@ def muldiv_with(tmp_path, old, new):
 
 
 def test_a_cell_device_that_no_row_holds_raises(tmp_path):
-    argv = muldiv_with(tmp_path, "XFOL VDD X G VSS", "XFOLLOWER VDD X G VSS")
+    argv = muldiv_with(tmp_path, "XFOL VDD X S VSS", "XFOLLOWER VDD X S VSS")
     with pytest.raises(PlacementError, match="no instance XFOL"):
         build.main(argv)
 
 
 def test_a_cell_device_outside_every_row_raises(tmp_path):
-    argv = muldiv_with(tmp_path, "XFOL VDD X G VSS sg13_hv_nmos w=4u l=1u ng=1\n",
-                       "XFOL VDD X G VSS sg13_hv_nmos w=4u l=1u ng=1\nXSPARE VDD X G VSS sg13_hv_nmos w=4u l=1u ng=1\n")
+    argv = muldiv_with(tmp_path, "XFOL VDD X S VSS sg13_hv_nmos w=4u l=1u ng=1\n",
+                       "XFOL VDD X S VSS sg13_hv_nmos w=4u l=1u ng=1\nXSPARE VDD X S VSS sg13_hv_nmos w=4u l=1u ng=1\n")
     with pytest.raises(PlacementError, match="no row holds XSPARE"):
         build.main(argv)
 
@@ -165,7 +165,7 @@ def test_parallel_fingers_of_unequal_size_raise(tmp_path):
 
 
 def test_a_broken_series_chain_raises(tmp_path):
-    argv = muldiv_with(tmp_path, "XT0C T0M3 I3 T0M2 VDD", "XT0C T0M3 I3 T0M1 VDD")
+    argv = muldiv_with(tmp_path, "XT0C T0M3 T0G T0M2 VDD", "XT0C T0M3 T0G T0M1 VDD")
     with pytest.raises(PlacementError, match="does not continue the chain"):
         build.main(argv)
 

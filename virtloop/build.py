@@ -43,15 +43,16 @@ def build_hbt(netlist, name, rows, columns, devices):
     return design
 
 
-def build_mirror(netlist, name, fingers, cascode_fingers):
+def build_mirror(netlist, name, fingers, cascode_fingers, length=3000, cascode_length=1000):
     sch = schematic.read(netlist / f"{name}.spice", name)
-    units = Counter((d.nodes[0], d.nodes[1], str(d.params.get("l"))) for d in sch.devices)
-    wanted = {("N1", "IN", "3u"): fingers, ("N2", "IN", "3u"): fingers,
-              ("IN", "VCAS", "1u"): cascode_fingers, ("OUT", "VCAS", "1u"): cascode_fingers,
-              ("VDD", "VDD", "3u"): 2, ("VDD", "VDD", "1u"): 2}
+    units = Counter((d.nodes[0], d.nodes[1], muldiv.nm(d.params["l"])) for d in sch.devices)
+    wanted = {("N1", "IN", length): fingers, ("N2", "IN", length): fingers,
+              ("IN", "VCAS", cascode_length): cascode_fingers,
+              ("OUT", "VCAS", cascode_length): cascode_fingers,
+              ("VDD", "VDD", length): 2, ("VDD", "VDD", cascode_length): 2}
     if dict(units) != wanted:
         raise PlacementError(f"{name}: the schematic's fingers {dict(units)} are not the layout's {wanted}")
-    design, _ = hv_mirror.generate(name, fingers, cascode_fingers)
+    design, _ = hv_mirror.generate(name, fingers, cascode_fingers, length, cascode_length)
     return design
 
 

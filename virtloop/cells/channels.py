@@ -58,13 +58,15 @@ def columns(terminals, avoid):
             raise PlacementError(f"{t.net}: no free column between {t.x0} and {t.x1} in channel {t.channel}")
 
 
-def trunks(terminals, order, corridor, supplies=()):
+def trunks(terminals, order, corridor, supplies=(), near=None):
     """Gives every net that reaches more than one channel a Metal3 trunk in the corridor.
 
     `order` lists the channels from top to bottom. Two trunks share a column only where
     their spans of channels do not meet, and a trunk keeps off every column that a tap uses
-    in the channels it spans.
+    in the channels it spans. A trunk stands as near its net's mean column as it can, or as
+    near the x that `near` gives for its net.
     """
+    near = near or {}
     reach = defaultdict(set)
     mean = defaultdict(list)
     used = defaultdict(set)
@@ -78,7 +80,7 @@ def trunks(terminals, order, corridor, supplies=()):
         span = (min(reach[net]), max(reach[net]))
         if span[0] == span[1]:
             continue
-        centre = sum(mean[net]) / len(mean[net])
+        centre = near.get(net, sum(mean[net]) / len(mean[net]))
         for x in sorted(corridor, key=lambda x: abs(x - centre)):
             if any(span[0] <= k <= span[1] for k in used[x]):
                 continue

@@ -6,7 +6,8 @@ from spicelib.utils.float_unit import scan_eng
 
 from virtloop import schematic, tech, templates
 from virtloop.cells import channels
-from virtloop.cells.rows import (ISLAND, TAP_GAP, TAP_HEIGHT, Block, Mos, Terminal, grid_up, row)
+from virtloop.cells.rows import (BAR_CONTACT, BAR_METAL, BAR_POLY, ISLAND, TAP_GAP, TAP_HEIGHT, Block, Mos,
+                                 Terminal, gates_of, grid_up, row, strips_of)
 from virtloop.primitives import hbt_array, hv_mirror
 from virtloop.primitives.common_centroid import PlacementError
 
@@ -16,20 +17,29 @@ PORTS = ["I1", "I2", "I3", "I4", "IBIAS", "TRIM5", "TRIM4", "TRIM3", "TRIM2", "T
 # Rows by schematic instance, where * stands for a number. A group of parallel instances becomes
 # one PCell with a finger each, a chain of series instances one PCell whose inner strips are the
 # chain's nodes.
-TRIM_ROW = [["XT5A", "XT5B"], ["XSW5"], ["XT4A"], ["XSW4"], ["XT3A", "XT3B"], ["XSW3"],
-            ["XT2A"], ["XSW2"], ("XT1A", "XT1B"), ["XSW1"], ("XT0A", "XT0B", "XT0C", "XT0D"),
-            ["XSW0"], ["XGP5"], ["XGP4"], ["XGP3"], ["XGP2"], ["XGP1"], ["XGP0"]]
+TRIM_ROW = [["XT5A", "XT5B"], ["XSW5"], ["XPU5"], ["XT4A"], ["XSW4"], ["XPU4"], ["XT3A", "XT3B"],
+            ["XSW3"], ["XPU3"], ["XT2A"], ["XSW2"], ["XPU2"], ("XT1A", "XT1B"), ["XSW1"], ["XPU1"],
+            ("XT0A", "XT0B", "XT0C", "XT0D"), ["XSW0"], ["XPU0"], ["XGP5"], ["XGP4"], ["XGP3"], ["XGP2"],
+            ["XGP1"], ["XGP0"]]
 TRIM_ISLAND = [["XGN5"], ["XGN4"], ["XGN3"], ["XGN2"], ["XGN1"], ["XGN0"]]
 INPUT_ROW = [["XBPC"], ["XBP0"], ["XBP1A", "XBP1B", "XBP1C"], ["XBP2"], ["XBP3"], ["XBP4"], ["XBP5"],
-             ["XI3CA*"], ["XI3A*"], ["XI3CB*"], ["XSWF"], ["XI3F*"]]
-NMOS_ROW = [["XBN0"], ["XBN2"], ["XBN1"], ["XFOL"], ["XTAIL"], ["XCL1"], ["XCL4"], ["XRP1"],
-            ["XVB1"], ["XVB2"], ["XFV1A", "XFV1B", "XFV1C"], ["XFV2"]]
+             ["XI3CA*"], ["XI3A*"], ["XI3CB*"], ["XI3R"], ["XI3F*"]]
+NMOS_ROW = [["XCGR"], ["XCG"], ["XFOL"], ["XTAIL"], ["XCL1"], ["XCL4"], ["XRP1"], ["XVB1"], ["XVB2"],
+            ["XFV1A", "XFV1B", "XFV1C"], ["XFV2"]]
+# the lower left corner of the middle band, facing the nmos row across its channel
+LIMIT_ROW = [["XTRR"], ["XBN1"]]
+# the upper left corner of the middle band, both rows facing the loop channel, XVW standing
+# beside it and XWV hanging from the pmos row's tap
+CORNER_PMOS = [["XWD"]]
+CORNER_NMOS = [["XKE"]]
+UPRIGHT = [["XVW"]]
+HANGING = [["XWV"]]
 
 # channels from the top: under the input mirrors, under the input row, under the loop
 ORDER = ["mirrors", "loop", "clamps"]
 MARGIN = tech.PITCH
 CORRIDOR = 14
-# the island's n-well edge keeps this much from its nmos and its ptap
+# an n-well edge keeps this much from the nmos devices and ptaps outside it
 WELL_CLEARANCE = 2250
 
 
@@ -139,8 +149,82 @@ def resistor_block(column, y, top_net, bottom_net):
     centre = (pins[0][0] + pins[0][2]) // 2
     x0 = column - centre + left
     block.place(template, x0, y + bottom, name="XRC")
+    block.right = column - centre + templates._extent(shapes[tech.layer("pSD")])[2]
     for net, pin, channel in ((bottom_net, pins[0], "clamps"), (top_net, pins[1], "loop")):
         block.terminals.append(Terminal(net, channel, y + (pin[1] + pin[3]) // 2, fixed=column, via="via123"))
+    return block
+
+
+def upright_block(device, column, y, hanging=False):
+    """A device of one finger turned upright, its gate bar along its right side.
+
+    A standing device has its source at the active bottom y, over a ptap of its own, and its
+    drain at the top. Drain and gate go up to the loop channel, the gate one column right of
+    the device, and the ptap down to the clamps channel. A hanging device has its source at
+    the active top y, under the tap bar of the row above, whose n-well it joins. Its drain
+    goes down to the clamps channel and its gate up to the loop channel.
+    """
+    supply = {"nmos": "VSS", "pmos": "VDD"}[device.kind]
+    if device.fingers != 1 or device.strips[0] != supply:
+        raise PlacementError(f"{device.name}: only one finger with its source on {supply} stands upright")
+    block = Block()
+    template = templates.mos(device.kind, device.width, device.length)
+    sign = -1 if hanging else 1
+    x = column + device.width // 2
+    if hanging:
+        block.place(template, column - device.width // 2, y, "R270", name=device.name)
+    else:
+        block.place(template, x, y, "R90", name=device.name)
+    source, drain = (y + sign * s for s in strips_of(template))
+    (g0, g1), = gates_of(template)
+    g0, g1 = sorted((y + sign * g0, y + sign * g1))
+
+    # gate bar, poly and contacts along the whole gate
+    gate_column = column + tech.PITCH
+    if not x + BAR_METAL[0] <= gate_column <= x + BAR_METAL[1]:
+        raise PlacementError(f"{device.name}: the gate bar misses column {gate_column}")
+    block.box("GatPoly", x + BAR_POLY[0], g0, x + BAR_POLY[1], g1)
+    pitch = tech.RULES["Cnt.a"] + tech.RULES["Cnt.b"]
+    count = max(1, (g1 - g0 - 140 + tech.RULES["Cnt.b"]) // pitch)
+    cy = (g0 + g1 - count * pitch + tech.RULES["Cnt.b"]) // 2
+    for _ in range(count):
+        block.box("Cont", x + BAR_CONTACT[0], cy, x + BAR_CONTACT[1], cy + tech.RULES["Cnt.a"])
+        cy += pitch
+    block.box("Metal1", x + BAR_METAL[0], g0, x + BAR_METAL[1], g1)
+
+    # the drain strip of a narrow device is too small alone for the Metal1 area rule (M1.d)
+    block.box("Metal1", column - device.width // 2, drain - sign * 150, column + device.width // 2,
+              drain + sign * 200)
+    gate = Terminal(device.gate, "loop", g1 - 500, fixed=gate_column, via="via123")
+    if hanging:
+        # Run an ntap along the device beside its gate bar, since the tap bar above is more
+        # than 20 um from its far end (LU.a). It stops short of that bar so that the nBuLay of
+        # the two taps keeps 1.5 um (NBL.b), and Metal1 joins them.
+        length = templates._extent(template.kit_boxes[tech.layer("Activ")])[2]
+        tap_x = grid_up(x + TAP_GAP)
+        tap_width = 2 * tech.PITCH
+        short = 2 * tech.PITCH
+        block.place(templates.tap("ntap1", tap_width, length - short), tap_x, y - length,
+                    name=f"tap_{device.name}")
+        block.box("Metal1", tap_x + 150, y - short - 200, tap_x + tap_width - 150, y + TAP_GAP + 100)
+
+        # source up into the tap bar above, and the n-well joined to that row's
+        block.box("Metal1", column - 80, source, column + 80, y + TAP_GAP + 100)
+        block.box("NWell", column - device.width // 2 - 620, y - length - 620, tap_x + tap_width + 620,
+                  y + TAP_GAP + TAP_HEIGHT)
+        block.terminals += [Terminal(device.strips[1], "clamps", drain, fixed=column, via="via123"), gate]
+        return block
+
+    # source down to its ptap
+    tap_y = y - TAP_GAP - TAP_HEIGHT
+    block.place(templates.tap("ptap1", 2 * tech.PITCH, TAP_HEIGHT), column - tech.PITCH, tap_y,
+                name=f"tap_{device.name}")
+    block.box("Metal1", column - 80, tap_y + TAP_HEIGHT - 100, column + 80, source)
+    block.terminals += [
+        Terminal(device.strips[1], "loop", drain, fixed=column, via="via123"),
+        gate,
+        Terminal("VSS", "clamps", tap_y + TAP_HEIGHT // 2, fixed=column, via="via123"),
+    ]
     return block
 
 
@@ -172,6 +256,7 @@ def mirror_block(design, x, input_net, output_net):
     ]
     # nBuLay under the rings of two mirrors keeps 1.5 um (NBL.b)
     block.width = out_column + 5 * tech.PITCH
+    block.right = out_column + tech.PITCH
     block.height = hv_mirror.TOP_RING_Y + hv_mirror.RING
     return block
 
@@ -190,10 +275,13 @@ def straps(terminals, corridor, mirrors, shared, island, clamps, width):
     def along(tap, x0, x1):
         y = (tap[1] + tap[3]) // 2
         block.box("Metal4", x0, y - half, x1, y + half)
+        anchors = [t.column for t in terminals if t.via == "via123" and abs(t.y - y) < 1000]
         last = None
         for k in range(-(-(tap[0] + 2 * tech.PITCH) // tech.PITCH), (tap[2] - 2 * tech.PITCH) // tech.PITCH + 1):
             x = k * tech.PITCH
             if x in busy or (last is not None and x - last < 20 * tech.PITCH):
+                continue
+            if any(abs(x - a) < channels.ISLAND_GAP for a in anchors):
                 continue
             # the Metal3 piece between the cuts is drawn long enough for its area rule (Mn.d)
             block.via("via123", x, y)
@@ -243,6 +331,11 @@ def generate(netlist, loop_design, mirror_design, caps):
     inputs = row(pcells(sch, INPUT_ROW, "pmos", placed), "loop", "VDD", flip=True, routed=routed,
                  tap=False)
     clamps = row(pcells(sch, NMOS_ROW, "nmos", placed), "clamps", "VSS", routed=routed)
+    limit = row(pcells(sch, LIMIT_ROW, "nmos", placed), "clamps", "VSS", flip=True, routed=routed)
+    corner_pmos = row(pcells(sch, CORNER_PMOS, "pmos", placed), "loop", "VDD", routed=routed)
+    corner_nmos = row(pcells(sch, CORNER_NMOS, "nmos", placed), "loop", "VSS", routed=routed)
+    upright, = pcells(sch, UPRIGHT, "nmos", placed)
+    weak, = pcells(sch, HANGING, "pmos", placed)
     left = sorted(d.name for d in sch.devices
                   if d.model.startswith("sg13_hv") and d.name.upper() not in placed)
     if left:
@@ -255,27 +348,45 @@ def generate(netlist, loop_design, mirror_design, caps):
     tap_anchor(taps, "VDD", "mirrors")
     tap_anchor(island, "VSS", "mirrors")
     tap_anchor(clamps, "VSS", "clamps")
-    well_right = row_x + shared + 620
-    island_x = grid_up(well_right + WELL_CLEARANCE)
+    tap_anchor(limit, "VSS", "clamps")
+    tap_anchor(corner_pmos, "VDD", "loop")
+    tap_anchor(corner_nmos, "VSS", "loop")
 
-    # middle band, left to right: capacitors, corridor, loop, diode, corridor, resistor
+    # The n-well of the trim row ends short of the island. Where the input row and the shared
+    # tap reach on under the island, the island is lifted to keep the same clearance above
+    # their n-well.
+    trim_well = row_x + grid_up(trim.right) + 620
+    input_well = row_x + shared + 620
+    island_x = grid_up(trim_well + WELL_CLEARANCE)
+    lift = 0
+    if input_well + WELL_CLEARANCE > island_x:
+        lift = grid_up(620 + WELL_CLEARANCE + TAP_HEIGHT)
+
+    # middle band, left to right: XVW, resistor, corner rows over the limit row and XWV, corridor,
+    # loop, diode, corridor
     columns, rows_of_units = 8, 8
     unit_width = hbt_array.UNIT_COLUMNS * tech.PITCH
     unit_height = hbt_array.UNIT_ROWS * tech.PITCH
     loop_width = (columns + 2) * unit_width
     loop_height = (rows_of_units + 2) * unit_height
-    caps_design, caps_ports = caps
-    caps = Block()
-    caps.absorb(caps_design)
-    x0, y0, x1, y1 = caps.extent()
-    caps_x = grid_up(MARGIN - x0)
-    caps_y = -650 - y0
-    caps = caps.moved(caps_x, caps_y)
-    xc, vss = caps_ports["T"], caps_ports["VSS"]
-    cap_net = next(d for d in sch.devices if d.model == "cmim_array").nodes[0]
-    caps.terminals += [Terminal(cap_net, "clamps", xc[1] + caps_y, fixed=xc[0] + caps_x, via="m3"),
-                       Terminal("VSS", "clamps", vss[1] + caps_y, fixed=vss[0] + caps_x, via="m3")]
-    left_corridor = [grid_up(caps_x + x1) + tech.PITCH * (k + 2) for k in range(CORRIDOR)]
+    upright_column = 3 * tech.PITCH
+    standing = upright_block(upright, upright_column, TAP_GAP + TAP_HEIGHT + tech.PITCH)
+    compensation = next(d for d in sch.devices if d.model == "rppd")
+    resistor_column = upright_column + 4 * tech.PITCH
+    # the resistor's capacitor end goes up, to meet the capacitors' top plate in the loop channel
+    node_x, node_c = compensation.nodes[:2]
+    resistor = resistor_block(resistor_column, 2 * tech.PITCH, node_c, node_x)
+    corner_x = grid_up(resistor.right + WELL_CLEARANCE + 620)
+    corner_y = (loop_height - corner_pmos.height - BAR_POLY[1]) // tech.PITCH * tech.PITCH
+    corner_pmos = corner_pmos.moved(corner_x, corner_y)
+    well_bottom = corner_y - TAP_GAP - TAP_HEIGHT - 620
+    corner_nmos = corner_nmos.moved(
+        corner_x, (well_bottom - WELL_CLEARANCE - corner_nmos.height) // tech.PITCH * tech.PITCH)
+    corner_well = corner_x + grid_up(corner_pmos.right) + 620
+    limit = limit.moved(corner_x, limit.height)
+    weak_column = grid_up(corner_x + grid_up(limit.right) + WELL_CLEARANCE + 620 + weak.width // 2)
+    hanging = upright_block(weak, weak_column, corner_y - 2 * TAP_GAP - TAP_HEIGHT, hanging=True)
+    left_corridor = [grid_up(corner_well) + tech.PITCH * (k + 2) for k in range(CORRIDOR)]
     loop_x = left_corridor[-1] + 4 * tech.PITCH
     loop = Block()
     loop.absorb(loop_design, loop_x, 0)
@@ -299,10 +410,7 @@ def generate(netlist, loop_design, mirror_design, caps):
     diode_x = loop_x + loop_width + 5 * tech.PITCH
     diode = diode_block(diode_x, loop_height - unit_height, replica.nodes[0], replica.nodes[2])
     right_corridor = [diode_x + unit_width + tech.PITCH * (k + 4) for k in range(CORRIDOR)]
-    compensation = next(d for d in sch.devices if d.model == "rppd")
-    resistor_column = right_corridor[-1] + 5 * tech.PITCH
-    resistor = resistor_block(resistor_column, 2 * tech.PITCH, *compensation.nodes[:2])
-    band_right = resistor_column + 4 * tech.PITCH
+    band_right = right_corridor[-1] + 2 * tech.PITCH
 
     # rows and mirrors along x
     trim = trim.moved(row_x, 0)
@@ -313,16 +421,36 @@ def generate(netlist, loop_design, mirror_design, caps):
     inputs_of = {d.name.upper(): d.nodes for d in sch.devices if d.model == "hv_mirror_p"}
     mirror1 = mirror_block(mirror_design, MARGIN, *inputs_of["XIN1"][:2])
     mirror2 = mirror_block(mirror_design, MARGIN + mirror1.width, *inputs_of["XIN2"][:2])
-    width = max(band_right, island_x + island.right + 620, MARGIN + mirror1.width + mirror2.width,
-                row_x + clamps.right + 620) + MARGIN
+    # the shared tap's VDD strap ends clear of the VSS strap down the right edge
+    width = max(band_right, island_x + island.right + 620, MARGIN + mirror1.width + mirror2.right,
+                row_x + shared + 3 * tech.PITCH, row_x + clamps.right + 620) + MARGIN
     width = grid_up(width)
 
+    # The capacitors stand over the left mirror and the pmos rows, whose wiring stays below
+    # Metal5, since the kit's deck keeps no MIM off active devices. Their plates come down to
+    # the loop channel.
+    caps_design, caps_ports = caps
+    caps = Block()
+    caps.absorb(caps_design)
+    x0, y0, x1, y1 = caps.extent()
+    caps_x = grid_up(MARGIN - x0)
+    caps = caps.moved(caps_x, 0)
+    cap_net = next(d for d in sch.devices if d.model == "cmim_array").nodes[0]
+    xc, vss = caps_ports["T"], caps_ports["VSS"]
+    caps.terminals += [Terminal(cap_net, "loop", xc[1], fixed=xc[0] + caps_x, via="m3"),
+                       Terminal("VSS", "loop", vss[1], fixed=vss[0] + caps_x, via="m3")]
+
     # routing in x
-    blocks = [mirror1, mirror2, trim, island, taps, inputs, caps, loop, diode, resistor, clamps]
+    blocks = [mirror1, mirror2, trim, island, taps, inputs, caps, standing, resistor, corner_pmos,
+              corner_nmos, limit, hanging, loop, diode, clamps]
     terminals = [t for b in blocks for t in b.terminals]
     corridor = left_corridor + right_corridor
     channels.columns(terminals, set(corridor))
-    trunk_of = channels.trunks(terminals, ORDER, corridor)
+    # Stand the trunk of the copy's gate line beside the copy. At the mean of its taps, most of
+    # them on the trim row, it would run along the loop channel beside I3 and cost a track there.
+    gate_line = next(d for d in sch.devices if d.name.upper() == "XI3R").nodes[0]
+    copy = [t.column for t in inputs.terminals if t.net == gate_line]
+    trunk_of = channels.trunks(terminals, ORDER, corridor, near={gate_line: sum(copy) / len(copy)})
     assignment = channels.tracks(terminals, trunk_of, ORDER)
     count = {c: channels.track_count(assignment, c) for c in ORDER}
 
@@ -333,20 +461,32 @@ def generate(netlist, loop_design, mirror_design, caps):
     low["loop"] = band_y + loop_height + 650 + tech.PITCH
     inputs_y = grid_up(low["loop"] + tech.PITCH * (count["loop"] + 1) + inputs.height + tech.PITCH)
     trim_y = inputs_y + 2 * TAP_GAP + TAP_HEIGHT
-    low["mirrors"] = trim_y + max(trim.height, island.height) + tech.PITCH
+    low["mirrors"] = trim_y + max(trim.height, lift + island.height) + tech.PITCH
     mirror_y = grid_up(low["mirrors"] + tech.PITCH * (count["mirrors"] + 1) + 240 + tech.PITCH)
     height = mirror_y + mirror1.height + 240 + MARGIN
+    caps_y = mirror_y + mirror1.height - y1
+    if caps_y + y0 < low["loop"]:
+        raise PlacementError("the capacitors reach below the loop channel")
 
     placed = []
-    for block, dy in ((clamps, clamps_y), (caps, band_y), (loop, band_y), (diode, band_y),
-                      (resistor, band_y), (inputs, inputs_y), (taps, trim_y), (trim, trim_y),
-                      (island, trim_y), (mirror1, mirror_y), (mirror2, mirror_y)):
+    for block, dy in ((clamps, clamps_y), (standing, band_y), (resistor, band_y), (corner_pmos, band_y),
+                      (corner_nmos, band_y), (limit, band_y), (hanging, band_y), (loop, band_y), (diode, band_y),
+                      (inputs, inputs_y), (taps, trim_y), (trim, trim_y), (island, trim_y + lift),
+                      (mirror1, mirror_y), (mirror2, mirror_y), (caps, caps_y)):
         placed.append(block.moved(0, dy))
 
-    # n-well of the two pmos rows and their shared tap
+    # no other Metal5 under the capacitors
+    x0, y0, x1, y1 = caps.extent(["Metal5"])
+    if any(b[0] == "Metal5" and b[2] < x1 and b[4] > x0 and b[3] < y1 and b[5] > y0
+           for block in placed if block is not caps for b in block.boxes):
+        raise PlacementError("Metal5 of another block runs under the capacitors")
+
+    # n-wells of the pmos rows and their shared tap, and of the corner's pmos row
     wells = Block()
-    wells.box("NWell", row_x - 620, inputs_y - inputs.height - 620, well_right,
-              trim_y + trim.height + 620)
+    wells.box("NWell", row_x - 620, inputs_y - inputs.height - 620, input_well, trim_y - TAP_GAP + 620)
+    wells.box("NWell", row_x - 620, trim_y - TAP_GAP - TAP_HEIGHT, trim_well, trim_y + trim.height + 620)
+    wells.box("NWell", corner_x - 620, band_y + well_bottom, corner_well,
+              band_y + corner_y + corner_pmos.height + 620)
     wells.box("prBoundary", 0, 0, width, height)
 
     wiring = Block()
