@@ -14,6 +14,8 @@ Xdut i1 i2 i3 i4 ibias vdd 0 0 0 0 0 vdd 0 muldiv
 
 .control
 set num_threads=1
+set filetype=ascii
+set appendwrite
 
 let bw_mhz = 1e6
 let bw_low_mhz = 1e6
@@ -23,6 +25,11 @@ foreach ibias 4u 5u 6u
   foreach level 10u 1u
     alter Ii1 dc = $level
     alter Ii2 dc = $level
+
+    * the pin voltages of the operating point
+    op
+    write pins.raw v(i1) v(i2) v(i3)
+
     ac dec 40 1k 1g
     let response = db(abs(i(vout))/abs(i(vout)[0]))
     meas ac f3 when response = -3.0103 fall = 1

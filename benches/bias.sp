@@ -14,8 +14,10 @@ Xdut i1 i2 i3 i4 ibias vdd 0 0 0 0 0 vdd 0 muldiv
 
 .control
 set num_threads=1
+set filetype=ascii
 
 dc Vk 0 5 0.25
+write pins.raw v(i1) v(i2) v(i3)
 let supply_ua = -1e6*i(vdd)
 
 * rows of the 1 uA and the 20 uA point at each IBIAS

@@ -10,8 +10,10 @@ Xdut i1 i2 i3 i4 ibias vdd 0 0 0 0 0 vdd 0 muldiv
 
 .control
 set num_threads=1
+set filetype=ascii
 
 dc Vdd 2.7 3.6 0.1
+write pins.raw v(i1) v(i2) v(i3)
 let i4 = -i(vout)
 let supply = v(vdd)
 let sens_pct_per_v = 0

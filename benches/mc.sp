@@ -2,16 +2,13 @@ muldiv trimmed and untrimmed transfer error of one mismatch sample
 
 Vdd vdd 0 {vdd}
 
-* TRIM[5:0] follows the code voltage, one bit a source. Each bit ramps over the last code
-* before it changes, so that a sweep of the code in quarter steps moves every node smoothly
-* and takes whole codes at whole values.
-Vcode code 0 32
-Bt5 t5 0 V = v(vdd)*(min(max((v(code) - 64*floor(v(code)/64)) - 31, 0), 1) - min(max((v(code) - 64*floor(v(code)/64)) - 63, 0), 1))
-Bt4 t4 0 V = v(vdd)*(min(max((v(code) - 32*floor(v(code)/32)) - 15, 0), 1) - min(max((v(code) - 32*floor(v(code)/32)) - 31, 0), 1))
-Bt3 t3 0 V = v(vdd)*(min(max((v(code) - 16*floor(v(code)/16)) - 7, 0), 1) - min(max((v(code) - 16*floor(v(code)/16)) - 15, 0), 1))
-Bt2 t2 0 V = v(vdd)*(min(max((v(code) - 8*floor(v(code)/8)) - 3, 0), 1) - min(max((v(code) - 8*floor(v(code)/8)) - 7, 0), 1))
-Bt1 t1 0 V = v(vdd)*(min(max((v(code) - 4*floor(v(code)/4)) - 1, 0), 1) - min(max((v(code) - 4*floor(v(code)/4)) - 3, 0), 1))
-Bt0 t0 0 V = v(vdd)*(min(max((v(code) - 2*floor(v(code)/2)) - 0, 0), 1) - min(max((v(code) - 2*floor(v(code)/2)) - 1, 0), 1))
+* TRIM[5:0], one source a bit, at the default code 100000
+Vt5 t5 0 {vdd}
+Vt4 t4 0 0
+Vt3 t3 0 0
+Vt2 t2 0 0
+Vt1 t1 0 0
+Vt0 t0 0 0
 
 * Point 0 is the trim point I1 = I2 = I3 = 10 uA. Points 1 to 9 are I1 and I2 over 1, 4.5
 * and 20 uA at I3 = 10 uA, given as log10 of amperes. The point sweep steps by a quarter, and
@@ -32,37 +29,86 @@ Xdut i1 i2 i3 i4 ibias t5 t4 t3 t2 t1 t0 vdd 0 muldiv
 
 .control
 set num_threads=1
+set filetype=ascii
+set appendwrite
+
+* Vectors made before the first analysis belong to the constant plot, which every later
+* analysis can read and update, while a vector made after an analysis stays in its plot.
+let untrimmed = 0
+let trimmed = 0
+let default_trim_pct = 0
+let wanted = 0
+let first = 0
+let supply = 0
+let best = 1e3
+let trim_code = 0
+let trimmed_point_pct = 0
+let code = 0
+let at_code = 0
+let high5 = 0
+let high4 = 0
+let high3 = 0
+let high2 = 0
+let high1 = 0
+let high0 = 0
 
 * errors at the default code 100000; point 0 is the trim point
 dc Vk 0 9 0.25
+write pins.raw v(i1) v(i2) v(i3)
 let untrimmed = 100*(-i(vout)*i(vin3)/(i(vin1)*i(vin2)) - 1)
 let default_trim_pct = untrimmed[0]
 
 * The trim search reads the scale error at the default code, computes the code that the
 * nominal segment weights call for, and keeps the best of the five codes around it. I4 goes
-* as 1/(0.8 + code/160).
+* as 1/(0.8 + code/160). Each code is its own operating point, because a sweep that moves
+* several bits at once stopped on a loop HBT in some samples.
 let wanted = floor((1 + default_trim_pct/100 - 0.8)*160 + 0.5)
 let first = (wanted lt 2) ? 0 : ((wanted gt 61) ? 59 : wanted - 2)
-let last = first + 4
+let supply = v(vdd)[0]
+let best = 1e3
+let trim_code = first
+let trimmed_point_pct = 0
+let code = first
 alter Vk dc = 0
-dc Vcode $&first $&last 0.25
-let trim_err = 100*(-i(vout)*i(vin3)/(i(vin1)*i(vin2)) - 1)
-let codes = v(code)
-let whole = abs(codes - floor(codes + 0.5)) lt 1e-6
-let best = vecmin(abs(trim_err) + 1e3*(1 - whole))
-let trim_code = vecmax((abs(trim_err) le best)*whole*(codes + 1)) - 1
-let trimmed_point_pct = vecmax((abs(trim_err) le best)*whole*(trim_err + 1e3)) - 1e3
+while code le first + 4
+  let high5 = supply*(floor(code/32) - 2*floor(code/64))
+  let high4 = supply*(floor(code/16) - 2*floor(code/32))
+  let high3 = supply*(floor(code/8) - 2*floor(code/16))
+  let high2 = supply*(floor(code/4) - 2*floor(code/8))
+  let high1 = supply*(floor(code/2) - 2*floor(code/4))
+  let high0 = supply*(code - 2*floor(code/2))
+  alter Vt5 dc = $&high5
+  alter Vt4 dc = $&high4
+  alter Vt3 dc = $&high3
+  alter Vt2 dc = $&high2
+  alter Vt1 dc = $&high1
+  alter Vt0 dc = $&high0
+  op
+  let at_code = 100*(-i(vout)*i(vin3)/(i(vin1)*i(vin2)) - 1)
+  if abs(at_code) lt best
+    let best = abs(at_code)
+    let trim_code = code
+    let trimmed_point_pct = at_code
+  end
+  let code = code + 1
+end
 
 * errors over the points at the chosen code
-alter Vcode dc = $&trim_code
+let high5 = supply*(floor(trim_code/32) - 2*floor(trim_code/64))
+let high4 = supply*(floor(trim_code/16) - 2*floor(trim_code/32))
+let high3 = supply*(floor(trim_code/8) - 2*floor(trim_code/16))
+let high2 = supply*(floor(trim_code/4) - 2*floor(trim_code/8))
+let high1 = supply*(floor(trim_code/2) - 2*floor(trim_code/4))
+let high0 = supply*(trim_code - 2*floor(trim_code/2))
+alter Vt5 dc = $&high5
+alter Vt4 dc = $&high4
+alter Vt3 dc = $&high3
+alter Vt2 dc = $&high2
+alter Vt1 dc = $&high1
+alter Vt0 dc = $&high0
 dc Vk 0 9 0.25
+write pins.raw v(i1) v(i2) v(i3)
 let trimmed = 100*(-i(vout)*i(vin3)/(i(vin1)*i(vin2)) - 1)
-
-* Each dc run opens a new plot, so the first two are named: dc1 at the default code, dc2 the search.
-let untrimmed = dc1.untrimmed
-let default_trim_pct = dc1.default_trim_pct
-let trim_code = dc2.trim_code
-let trimmed_point_pct = dc2.trimmed_point_pct
 
 * signed error of largest magnitude over points 1 to 9
 let error_pct = 0

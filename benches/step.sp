@@ -1,6 +1,6 @@
 muldiv overshoot of I4 over a sequence of input steps
 
-* The sequence plays twelve cases in slots of one hold each. Case k holds its low level in slot
+* The sequence plays thirteen cases in slots of one hold each. Case k holds its low level in slot
 * 3k, steps up at the start of slot 3k+1 and back down at the start of slot 3k+2, and the other
 * two inputs stay at the levels listed. The slot between cases carries any change of those.
 *
@@ -17,6 +17,7 @@ muldiv overshoot of I4 over a sequence of input steps
 *    9   I2     20u to 100u   10u    -  10u
 *   10   I3      5u to 20u    10u  10u    -
 *   11   I3     20u to 100u   10u  10u    -
+*   12   I1      0  to 10u      -  10u  10u
 * the hold h is set in the control section
 .param h=1 edge=5n
 
@@ -44,7 +45,10 @@ Ii1 i1 0 PWL(0 5u
 + {21*h} 10u {21*h+edge} 50u
 + {22*h} 50u {22*h+edge} 100u
 + {23*h} 100u {23*h+edge} 50u
-+ {24*h} 50u {24*h+edge} 10u)
++ {24*h} 50u {24*h+edge} 10u
++ {36*h} 10u {36*h+edge} 0
++ {37*h} 0 {37*h+edge} 10u
++ {38*h} 10u {38*h+edge} 0)
 
 Ii2 i2 0 PWL(0 10u
 + {3*h} 10u {3*h+edge} 1u
@@ -66,7 +70,8 @@ Ii3 i3 0 PWL(0 10u
 + {32*h} 20u {32*h+edge} 5u
 + {33*h} 5u {33*h+edge} 20u
 + {34*h} 20u {34*h+edge} 100u
-+ {35*h} 100u {35*h+edge} 20u)
++ {35*h} 100u {35*h+edge} 20u
++ {36*h} 20u {36*h+edge} 10u)
 
 Ibias ibias 0 5u
 Vout i4 0 1.5
@@ -74,13 +79,15 @@ Xdut i1 i2 i3 i4 ibias vdd 0 0 0 0 0 vdd 0 muldiv
 
 .control
 set num_threads=1
+set filetype=ascii
+set appendwrite
 
 * At slow_cold, holds of 0.5 us gave the same overshoot as holds of 1 us, and I4 moved by at
 * most 1.1 % of its step over the last fifth of a hold, in case 11 with I4 near 1 uA. The time
 * step stays at 5 ns, because 20 ns gave 14 % of numerical ringing on the same sequence.
 let hold = 0.5u
 let window = 0.2*hold
-let stop = 36*hold
+let stop = 39*hold
 alterparam h = $&hold
 reset
 
@@ -89,9 +96,10 @@ let residue_pct = 0
 foreach ibias 4u 5u 6u
   alter Ibias dc = $ibias
   tran 5n $&stop 0 5n
+  write pins.raw v(i1) v(i2) v(i3)
   let i4 = -i(vout)
   let case = 0
-  while case lt 12
+  while case lt 13
     let up_at = (3*case + 1)*hold
     let down_at = (3*case + 2)*hold
     let end_at = (3*case + 3)*hold

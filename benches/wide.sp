@@ -25,8 +25,10 @@ Xdut i1 i2 i3 i4 ibias vdd 0 0 0 0 0 vdd 0 muldiv
 
 .control
 set num_threads=1
+set filetype=ascii
 
 dc Vk 0 25 0.25
+write pins.raw v(i1) v(i2) v(i3)
 let err = 100*(-i(vout)*i(vin3)/(i(vin1)*i(vin2)) - 1)
 let point = v(k)
 let whole = abs(point - floor(point + 0.5)) lt 1e-6

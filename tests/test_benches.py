@@ -20,7 +20,8 @@ def simulate(tmp_path, bench, standin, params):
     title, rest = (ROOT / "benches" / bench).read_text().split("\n", 1)
     values = " ".join(f"{name}={value}" for name, value in params.items())
     deck = tmp_path / bench
-    deck.write_text(f"{title}\n.param vdd=3.3 {values}\n.include {CASES / standin}\n{rest}")
+    # solve the stand-ins far below the default reltol, so that their arithmetic comes out exact
+    deck.write_text(f"{title}\n.param vdd=3.3 {values}\n.option reltol=1e-7\n.include {CASES / standin}\n{rest}")
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     figures = {}
     for line in run.stdout.splitlines():

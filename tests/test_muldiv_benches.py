@@ -5,7 +5,7 @@ import tomllib
 import pytest
 from test_benches import ROOT, simulate
 
-from virtloop.checks import raw
+from virtloop.checks import pins, raw
 
 POINT = re.compile(r"^point (\d+) at IBIAS \S+: I1 \S+ I2 \S+ I3 \S+ error (\S+) %$")
 LIMITS = {row["figure"]: row for row in tomllib.loads((ROOT / "signoff" / "muldiv.limits.toml").read_text())["spec"]}
@@ -41,7 +41,7 @@ def test_the_transfer_error_at_one_point_is_the_printed_figure(tmp_path):
     expected = 100 * (i4 * 10e-6 / (4.5e-6 * 20e-6) - 1)
 
     rows = [POINT.match(line.strip()) for line in run.stdout.splitlines() if line.startswith("point ")]
-    assert len(rows) == 3 * 33 and all(rows)
+    assert len(rows) == 3 * 35 and all(rows)
     for row in rows:
         assert float(row.group(2)) == pytest.approx(expected if row.group(1) == "22" else 0, abs=1e-6)
     assert figures["error_pct"] == pytest.approx(expected, abs=1e-6)
@@ -103,6 +103,14 @@ def test_the_divide_figure_reads_only_the_divide_points(tmp_path, grid_error, di
     _, figures = static(tmp_path, "transfer.sp", point(1e-6, 1e-6, 20e-6, divide_error))
     assert figures["error_pct"] == pytest.approx(0, abs=1e-6)
     assert figures["divide_error_pct"] == pytest.approx(100 * divide_error, abs=1e-6)
+
+
+@pytest.mark.parametrize("at_50u, at_100u", [(0.021, -0.019), (-0.019, 0.021)])
+def test_the_divide_figure_reads_the_points_at_large_i3(tmp_path, at_50u, at_100u):
+    _, figures = static(tmp_path, "transfer.sp", point(20e-6, 20e-6, 50e-6, at_50u),
+                        point(20e-6, 20e-6, 100e-6, at_100u))
+    assert figures["error_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["divide_error_pct"] == pytest.approx(2.1, abs=1e-6)
 
 
 @pytest.mark.parametrize("standin", ["absent.spice", "mirror_standin.spice"])
@@ -255,13 +263,14 @@ def test_the_bandwidth_is_the_least_over_ibias(tmp_path, slow_ibias, slow_level)
 
 # Read overshoots within 1 %, because the 5 ns time step and edge shift the section's 5 MHz
 # ringing by about 0.3 % of the overshoot.
-def ringing(tmp_path, rise, fall, ring_ibias=0, ring_i3=0):
-    params = {"rise": rise, "fall": fall, "ring_frequency": 5e6, "ring_ibias": ring_ibias, "ring_i3": ring_i3}
+def ringing(tmp_path, rise, fall, ring_ibias=0, ring_i3=0, ring_after=0):
+    params = {"rise": rise, "fall": fall, "ring_frequency": 5e6, "ring_ibias": ring_ibias, "ring_i3": ring_i3,
+              "ring_after": ring_after}
     return run_bench(tmp_path, "step.sp", "muldiv_standin_ringing.spice", params)[1]
 
 
-# At I3 = 10 uA only cases 0 and 2 to 9 ring, where I4 rises on the first edge and falls on the
-# second. At I3 = 20 uA only the falling first edge of case 10 and the rising second edge of
+# At I3 = 10 uA only cases 0, 2 to 9 and 12 ring, where I4 rises on the first edge and falls on
+# the second. At I3 = 20 uA only the falling first edge of case 10 and the rising second edge of
 # case 11 ring.
 @pytest.mark.parametrize("rise, fall, ring_i3", [
     (0.15, 0.05, 10e-6),
@@ -278,6 +287,16 @@ def test_the_overshoot_is_the_greatest_over_ibias(tmp_path, ring_ibias):
     assert ringing(tmp_path, 0.12, 0.08, ring_ibias)["overshoot_pct"] == pytest.approx(12, rel=0.01)
 
 
+# Case 12, the step of I1 from zero, holds its low level from 18 us, 36 holds of 0.5 us.
+@pytest.mark.parametrize("rise, fall", [(0.15, 0.05), (0.05, 0.15)])
+def test_the_overshoot_counts_the_step_from_zero(tmp_path, rise, fall):
+    assert ringing(tmp_path, rise, fall, ring_after=18e-6)["overshoot_pct"] == pytest.approx(15, rel=0.01)
+
+
+def test_the_overshoot_after_the_sequence_is_none(tmp_path):
+    assert ringing(tmp_path, 0.15, 0.05, ring_after=20e-6)["overshoot_pct"] < 0.1
+
+
 def test_the_overshoot_just_past_its_row(tmp_path):
     limit = LIMITS["step.overshoot_pct"]["max"]
     figures = ringing(tmp_path, 0.05, (limit + 0.3) / 100)
@@ -291,3 +310,39 @@ def test_the_wide_error_is_the_greatest_magnitude_over_both_sweeps(tmp_path, low
     second = point(10e-6, 200e-9, 10e-6, low_i2)
     _, figures = static(tmp_path, "wide.sp", first, second)
     assert figures["error_pct"] == pytest.approx(7, abs=1e-6)
+
+
+def powerup(tmp_path, on_peak=0, late_peak=0, settle_error=0):
+    params = {"on_peak": on_peak, "late_peak": late_peak, "settle_error": settle_error}
+    return run_bench(tmp_path, "powerup.sp", "muldiv_standin_powerup.spice", params)
+
+
+# Each pulse is read on its flat top and scaled by the greatest IBIAS, 6 uA. The late pulse
+# rides on the 10 uA that I4 carries once I3 has arrived.
+@pytest.mark.parametrize("on_peak, late_peak, worst", [(500e-6, 300e-6, 600), (300e-6, 500e-6, 610)])
+def test_the_powerup_peak_is_the_greatest_over_both_cases(tmp_path, on_peak, late_peak, worst):
+    _, figures = powerup(tmp_path, on_peak, late_peak)
+    assert figures["peak_i4_ua"] == pytest.approx(worst, rel=0.01)
+    assert figures["settled_error_pct"] == pytest.approx(0, abs=1e-6)
+
+
+def test_the_powerup_peak_just_past_its_row(tmp_path):
+    limit = [row for row in tomllib.loads((ROOT / "signoff" / "muldiv.toml").read_text())["spec"]
+             if row["name"] == "powerup_peak"][0]["max"]
+    _, figures = powerup(tmp_path, on_peak=(limit + 5) * 1e-6 / 1.2)
+    assert figures["peak_i4_ua"] == pytest.approx(limit + 5, rel=1e-3)
+    assert figures["peak_i4_ua"] > limit
+
+
+def test_the_powerup_reads_the_output_after_i3(tmp_path):
+    run, figures = powerup(tmp_path, settle_error=-0.012)
+    assert figures["settled_error_pct"] == pytest.approx(-1.2, abs=1e-6)
+    plots = raw.read(tmp_path / "pins.raw")
+    assert len(plots) == 6
+    assert pins.least(plots, after=2e-6).value == pytest.approx(3.3 - 1.3, abs=1e-9)
+
+
+def test_the_powerup_bench_without_its_cell_fails(tmp_path):
+    run, figures = simulate(tmp_path, "powerup.sp", "absent.spice", {"on_peak": 0, "late_peak": 0, "settle_error": 0})
+    assert run.returncode != 0
+    assert "peak_i4_ua" not in figures

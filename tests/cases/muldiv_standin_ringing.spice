@@ -3,7 +3,8 @@
 * section of natural frequency ring_frequency follows I1*I2/I3 at 1 V per uA and overshoots by
 * the larger of rise and fall. I4 is I1*I2/I3 plus the section's excess over it, scaled so that
 * a rising I4 overshoots by rise and a falling I4 by fall. I4 rings only while IBIAS is
-* ring_ibias and I3 is ring_i3, and a value of 0 matches every current.
+* ring_ibias and I3 is ring_i3, where a value of 0 matches every current, and only from the
+* time ring_after on.
 .func matches(value, wanted) {abs(value - wanted) < 1e-3*wanted}
 .subckt muldiv I1 I2 I3 I4 IBIAS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
 * Give pi here, because numparam has none.
@@ -24,6 +25,6 @@ By VSS y I = v(ideal, VSS) - v(x, VSS) - 2*zeta*v(y, VSS)
 Cy y VSS {integrator_capacitance}
 
 Bout I4 VSS I = 1e-6*(v(ideal, VSS) + ((ring_ibias == 0 || matches(i(Vsensebias), ring_ibias))
-+ && (ring_i3 == 0 || matches(i(Vsense3), ring_i3)) ? 1 : 0)
++ && (ring_i3 == 0 || matches(i(Vsense3), ring_i3)) && time >= ring_after ? 1 : 0)
 + *(v(x, VSS) - v(ideal, VSS))*(v(x, VSS) > v(ideal, VSS) ? rise : fall)/largest)
 .ends
