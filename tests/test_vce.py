@@ -326,7 +326,8 @@ def test_the_deck_resets_before_each_sweep_and_writes_base_nets_and_pins():
                          for first, last in ((0, 4), (6, 10), (12, 16), (18, 25)))
     assert f"{falls}\n* nonzero points without IBIAS\n{segments}.endc\n" in text
     assert text.count("\ndc ") == 35 and text.count("\nreset\n") == 35 and text.count("write ") == 35
-    assert "alter Ibias" not in text and "option" not in text
+    assert "alter Ibias" not in text
+    assert [line for line in text.splitlines() if "option" in line] == [".option itl2=200"]
     assert ".param pin_level = 0\n.param bias_level = 0\nVk k 0 0\nVm m 0 {pin_level}\n" in text
     assert "Ibias ibiass 0 {bias_level}\n" in text
     assert "Bout i4 0 V = pwl(v(m), 0, 1, 1, 1.2, 2, 1.5, 3, 3)\n" in text

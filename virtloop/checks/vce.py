@@ -283,6 +283,11 @@ Vbias ibias ibiass 0
 Bout i4 0 V = {pwl("m", levels)}
 Xdut i1 i2 i3 i4 ibias vdd 0 0 0 0 0 vdd 0 {CELL}
 
+* Allow 200 iterations at a sweep point, because on the extracted cell at slow_devices_fast_passives
+* and IBIAS = 6 uA the step where a rising I3 takes the tail off its limit did not converge in the
+* default 50.
+.option itl2=200
+
 .control
 set num_threads=1
 set filetype=ascii
