@@ -204,7 +204,7 @@ def test_reverse_veb_is_positive_with_the_emitter_above_the_base(tmp_path):
 
 
 def test_pin_min_v_leaves_out_the_sweeps_at_no_bias(tmp_path):
-    plots = swept(tmp_path, {(5e-6, 27, "v(i2)"): 1.25, (vce.ABSENT, 5, "v(i1)"): 1.0, (vce.ABSENT, 22, "v(i3)"): 0.5})
+    plots = swept(tmp_path, {(5e-6, 45, "v(i2)"): 1.25, (vce.ABSENT, 5, "v(i1)"): 1.0, (vce.ABSENT, 22, "v(i3)"): 0.5})
     devices = find("vce_cell.spice")
     lines = vce.figures(plots, devices, vce.loop_units(devices), 3.0)
     assert figures_of(lines)["pin_min_v"] == pytest.approx(1.25, abs=1e-12)
@@ -233,8 +233,8 @@ def test_reverse_veb_v_covers_no_bias_and_no_input_current(tmp_path):
 def test_vce_leaves_out_no_bias_and_no_input_current(tmp_path):
     # Of these, only Q1 at 0.9 V with I1 at 10 nA, Q4 at 0.3 V with I1 at 100 nA and Q4 at 0.45 V on
     # a divide point lie in the range judged.
-    plots = swept(tmp_path, {(4e-6, 26, "v(xdut.c1n)"): 0.2 + 0.9, (6e-6, 27, "v(xdut.c4n)"): 0.2 + 0.3,
-                             (4e-6, 44, "v(xdut.c4n)"): 0.2 + 0.45,
+    plots = swept(tmp_path, {(4e-6, 44, "v(xdut.c1n)"): 0.2 + 0.9, (6e-6, 45, "v(xdut.c4n)"): 0.2 + 0.3,
+                             (4e-6, 41, "v(xdut.c4n)"): 0.2 + 0.45,
                              (4e-6, 5, "v(xdut.c1n)"): 0.2 + 1.7, (vce.ABSENT, 0, "v(xdut.c4n)"): 0.2 + 1.6,
                              (5e-6, 11, "v(xdut.c1n)"): 0.2 + 0.1, (vce.ABSENT, 22, "v(xdut.c4n)"): 0.2 + 0.05})
     devices = find("vce_cell.spice")
@@ -253,17 +253,19 @@ def test_the_end_of_the_path_reads_as_its_first_point(tmp_path):
     devices = find("vce_cell.spice")
     lines = vce.figures(plots, devices, vce.loop_units(devices), 3.0)
     assert figures_of(lines)["max_v"] == pytest.approx(1.2, abs=1e-12)
-    assert ("max_v is 1.2000 V on xdut.xloop.xq1_1, a unit of Q1, with I1 10 nA, I2 10 uA, I3 10 uA, IBIAS 6 uA "
+    assert ("max_v is 1.2000 V on xdut.xloop.xq1_1, a unit of Q1, with I1 10 uA, I2 10 uA, I3 10 uA, IBIAS 6 uA "
             "and the I4 pin at 1 V" in lines)
 
 
 def test_the_path_holds_every_nonzero_point_once_and_ends_on_its_first():
     path = vce.path_points()
-    assert len(path) == 22 and path[-1] == path[0] == (10e-9, 10e-6, 10e-6)
+    assert len(path) == 22 and path[-1] == path[0] == (10e-6, 10e-6, 10e-6)
     assert len(set(path)) == 21 and min(min(point) for point in path) == 10e-9
-    assert path[:5] == [(current, 10e-6, 10e-6) for current in (10e-9, 100e-9, 1e-6, 10e-6, 100e-6)]
-    assert path[5:9] == [(10e-6, current, 10e-6) for current in (10e-9, 100e-9, 1e-6, 100e-6)]
-    assert path[13:21] == [(a, b, c) for c in (1e-6, 20e-6) for a in (1e-6, 20e-6) for b in (1e-6, 20e-6)]
+    assert path[:2] == [(current, 10e-6, 10e-6) for current in (10e-6, 100e-6)]
+    assert path[2:6] == [(10e-6, current, 10e-6) for current in (10e-9, 100e-9, 1e-6, 100e-6)]
+    assert path[6:10] == [(10e-6, 10e-6, current) for current in (10e-9, 100e-9, 1e-6, 100e-6)]
+    assert path[10:18] == [(a, b, c) for c in (1e-6, 20e-6) for a in (1e-6, 20e-6) for b in (1e-6, 20e-6)]
+    assert path[18:21] == [(current, 10e-6, 10e-6) for current in (10e-9, 100e-9, 1e-6)]
 
 
 def test_each_segment_steps_an_input_down_the_decades_to_zero():
@@ -273,7 +275,7 @@ def test_each_segment_steps_an_input_down_the_decades_to_zero():
                               (100e-9, 10e-6, 10e-6), (10e-9, 10e-6, 10e-6), (0.0, 10e-6, 10e-6)]
     assert segments["I3"][0] == (10e-6, 10e-6, 100e-6) and segments["I3"][-1] == (10e-6, 10e-6, 0.0)
     assert segments["divide"][0] == (20e-6, 20e-6, 20e-6)
-    assert sorted(segments["divide"]) == sorted(vce.path_points()[13:21])
+    assert sorted(segments["divide"]) == sorted(vce.path_points()[10:18])
     assert vce.spans() == {"I1": (0, 5), "I2": (6, 11), "I3": (12, 17), "divide": (18, 25), "path": (26, 47)}
     points = vce.input_points()
     assert points[26:] == vce.path_points()
@@ -332,7 +334,7 @@ def test_the_deck_resets_before_each_sweep_and_writes_base_nets_and_pins():
     assert "Ibias ibiass 0 {bias_level}\n" in text
     assert "Bout i4 0 V = pwl(v(m), 0, 1, 1, 1.2, 2, 1.5, 3, 3)\n" in text
     assert "Bi1 i1s 0 I = pow(10, pwl(v(k), 0, -4, 1, -5, 2, -6, 3, -7, 4, -8, 5, -8, 6, -5," in text
-    assert ", 25, -6, 26, -8, 27, -7, 28, -6, 29, -5, 30, -4, 31, -5," in text
+    assert ", 25, -6, 26, -5, 27, -4, 28, -5, 29, -5, 30, -5, 31, -5," in text
     assert "* pwl(v(k), 0, 1, 1, 1, 2, 1, 3, 1, 4, 1, 5, 0, 6, 1," in text
     assert "Bi2 i2s 0 I = pow(10, pwl(v(k), 0, -5, 1, -5, 2, -5, 3, -5, 4, -5, 5, -5, 6, -4, 7, -5, 8, -6," in text
 

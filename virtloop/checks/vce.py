@@ -85,7 +85,7 @@ class Extreme:
 
 
 def path_points():
-    """Each input over the decades with the others at 10 uA, the divide points, then the first point again."""
+    """Each input over the decades with the others at 10 uA and the divide points, from and back to 10 uA on all."""
     points = []
     for which in range(len(INPUTS)):
         for current in DECADES:
@@ -94,6 +94,11 @@ def path_points():
             points.append(tuple(point))
     points += [(i1, i2, i3) for i3 in DIVIDE for i1 in DIVIDE for i2 in DIVIDE]
     points = list(dict.fromkeys(points))
+
+    # Start and end at 10 uA on every input, where the I4 pin steps between its levels, because a
+    # step of the pin at I1 = 10 nA did not converge on the extracted cell at slow_cold_high.
+    start = points.index((OTHERS,) * 3)
+    points = points[start:] + points[:start]
     return points + points[:1]
 
 
