@@ -41,13 +41,13 @@ Findings
      - The sg13_hv_nmos follower from node X has its body at VSS. At ss and -40 C its V_GS rises from 0.90 V to 1.14 V at 1 V of source voltage, node X reaches 2.2 V, and the cascoded I1 copy at 20 uA leaves saturation at 2.7 V.
      - high
      - Driving the tail from node X directly was simulated and rejected, because V_CE of Q1 then follows the tail's V_GS and reached 1.7 V at I1 = I2 = 20 uA. The follower stays, the tail is wide so that its V_GS stays near 0.7 V, and Q1 and Q4 are clamped from one replica bias. Node X is then at most 1.9 V at slow_cold (the plan, section Loop).
-     - The transfer bench prints x_headroom_v, the least VDD - V(X) over its points. In the muldiv sign-off run of this page's revision, on the extracted cell, it is 0.67 V at slow_cold and -40 C, and transfer_error and line_sensitivity are met at every corner (1.60 % and 0.021 %/V at worst). The crossings run has not been run, held by ``virtloop:crossings:muldiv``.
+     - The transfer bench prints x_headroom_v, the least VDD - V(X) over its points. In the muldiv sign-off run of this page's revision, on the extracted cell, it is 0.65 V at slow_cold and -40 C, and transfer_error and line_sensitivity are met at every corner (1.84 % and 0.157 %/V at worst). The crossings run has not been run, held by ``virtloop:crossings:muldiv``.
    * - 5
      - The mismatch row did not say that the trim is searched.
      - The mc bench searched the trim in every sample while the locked row was silent about it. Untrimmed, 16 units per junction give about 15 % at 3σ.
      - medium
      - mismatch_3sigma names the one-point trim at I1 = I2 = I3 = 10 uA. The stretch row mismatch_untrimmed holds the figure at the default code, and the datasheet gives the procedure and both figures.
-     - ``benches/mc.sp`` reads the scale error at the default code, computes the code that the nominal segment weights call for, keeps the best of the five codes around it, and prints error_pct and untrimmed_error_pct. In the muldiv sign-off run of this page's revision, on the extracted cell, the untrimmed figure is -16.28 % to +16.68 % at 3σ, a miss of the stretch row listed in the README, section Sign-off, and the trimmed one -2.16 % to +2.16 %. The datasheet is not written yet, held by ``virtloop:views:muldiv_datasheet``.
+     - ``benches/mc.sp`` reads the scale error at the default code, computes the code that the nominal segment weights call for, keeps the best of the five codes around it, and prints error_pct and untrimmed_error_pct. In the muldiv sign-off run of this page's revision, on the extracted cell, the untrimmed figure is -13.50 % to +16.97 % at 3σ, a miss of the stretch row held in ``signoff/pending``, and the trimmed one -2.54 % to +2.91 %. The datasheet is not written yet, held by ``virtloop:views:muldiv_datasheet``.
    * - 6
      - Binding loop rows had no layout to be judged on.
      - signoff judges rows on extracted netlists, and the plan drew the loops only in the next release, so geomean_error, sqrecip_error and vce_max of loops would have failed every release.
@@ -93,7 +93,7 @@ A second reading of the plan and the specification, without simulation, gave the
      - The node X loop crosses over near gm_tail·I1/(I1 + I4)/C, so it is fastest when Q1 carries most of the tail. A step of I1 at 20 uA with I2 = 1 uA nearly doubles the crossover against the 10 uA case, and the plan's feasibility deck overshot 31 % on a 50 to 100 uA step at the typical corner. Transfer and wide are DC benches, so ringing there passes them.
      - high
      - The step figure takes the greatest overshoot over I1 steps of 5 to 10, 10 to 20 and 50 to 100 uA at I2 = 1, 10 and 20 uA, and node X is compensated for the 100 uA step.
-     - ``benches/step.sp`` plays the I1 steps of 5 to 10 uA at I2 = I3 = 10 and 1 uA, and of 10 to 20 and 50 to 100 uA at I2 = 1, 10 and 20 uA, at every corner and IBIAS = 4, 5 and 6 uA. The greatest overshoot on the extracted cell is 12.5 % at slow_cold_high.
+     - ``benches/step.sp`` plays the I1 steps of 5 to 10 uA at I2 = I3 = 10 and 1 uA, and of 10 to 20 and 50 to 100 uA at I2 = 1, 10 and 20 uA, at every corner and IBIAS = 4, 5 and 6 uA. The greatest overshoot on the extracted cell at this page's revision is 9.57 % at fast_hot.
    * - 11
      - A bandgap that stays off, or gives the wrong current, met its rows.
      - A Brokaw core left in its zero-current state already sits at its final value when VDD crosses 2.7 V, so its settling time is near zero. Tempco and PSRR are relative, so 6 uA in place of 10 uA passes them too.
@@ -105,19 +105,19 @@ A second reading of the plan and the specification, without simulation, gave the
      - I1 = I2 = 20 uA with I3 = 1 uA asks for 400 uA at I4 and 420 uA in the tail. The feasibility deck gave -8.1 % at the typical corner and -56 % at fast_hot, because a Q4 clamp sized for 40 uA let Q4 saturate. At I3 = 20 uA and 125 C, collector-substrate leakage of the 50 nA output gave +2.7 %.
      - high
      - Q4's clamp, the replica, the tail and node X are sized for 420 uA with V_CE of Q4 at least 0.3 V at every corner. The unit's Nx is chosen from both divide points. The transfer bench adds divide_error_pct over I1, I2 in {1, 20} uA at I3 = 1 and 20 uA, a row of the project's own configuration.
-     - ``benches/transfer.sp`` prints divide_error_pct, held by the divide_error row of ``signoff/muldiv.toml``. On the extracted cell it is met at every corner and temperature, 3.69 % at worst (slow_cold, -40 C). The Q4 clamp is 400/1 um, and the vce bench reads at least 0.41 V on every loop unit at the divide points.
+     - ``benches/transfer.sp`` prints divide_error_pct, held by the divide_error row of ``signoff/muldiv.toml``. On the extracted cell at this page's revision it is met at every corner and temperature, 3.82 % at worst (slow_cold_high, -40 C). The Q4 clamp is 400/1 um, and the vce bench reads at least 0.41 V on every loop unit at the divide points.
    * - 13
      - No bench excited node F.
      - The flipped voltage follower at node F has a fixed bias while its loop gain rises with I2 + I3. Only I1 was ever stepped, and I1 reaches node F only through Q1's base current.
      - medium
      - The step bench also steps I2 and I3, from 5 to 20 uA and from 20 to 100 uA, and takes the greatest overshoot of I4.
-     - ``benches/step.sp`` steps I2 and I3 from 5 to 20 uA and from 20 to 100 uA. No ringing showed on the schematic. On the extracted cell case 11, I3 stepped from 20 to 100 uA, rang until the fix of row 19, and it is now the worst case, 12.5 % at slow_cold_high.
+     - ``benches/step.sp`` steps I2 and I3 from 5 to 20 uA and from 20 to 100 uA. No ringing showed on the schematic. On the extracted cell case 11, I3 stepped from 20 to 100 uA, rang until the fix of row 19 and undershot again until the fix of row 41. At this page's revision it overshoots at most 6.62 % (slow_cold_high).
    * - 14
      - The IBIAS range of the port table was never run.
      - All inner bias comes from IBIAS, rated from 4 to 6 uA, yet every bench ran at 5 uA. A cell drawing 55 uA at 5 uA draws about 66 uA at 6 uA, and the node X follower loses a fifth of its bias at 4 uA.
      - medium
      - The bias, vce, step and transfer benches report their worst value over IBIAS = 4, 5 and 6 uA in CI, and make crossings runs every bench of the cell at both limits.
-     - The transfer, bias, ac, step and vce benches take their worst value over IBIAS = 4, 5 and 6 uA. On the extracted cell the supply current is 53.5 uA at worst, at IBIAS = 6 uA. make crossings is not written yet, held by ``virtloop:crossings:muldiv``.
+     - The transfer, bias, ac, step and vce benches take their worst value over IBIAS = 4, 5 and 6 uA. On the extracted cell at this page's revision the supply current is 50.4 uA at worst, at IBIAS = 6 uA. make crossings is not written yet, held by ``virtloop:crossings:muldiv``.
 
 Review of the second review's fixes
 -----------------------------------
@@ -139,13 +139,13 @@ The fixes of rows 10 to 14 were run again on the plan's feasibility deck, and fo
      - With a capacitor alone, 4 pF overshot 20.2 % on the 50 to 100 uA step at IBIAS = 4 uA and left 5.05 MHz at fast_hot. The follower's bias alone discharges the tail gate on the falling edge.
      - high
      - Node X has 10 kOhm of rppd in series with 2 pF of cap_cmim. The follower ran at 0.8·IBIAS on the schematic and runs at 0.4·IBIAS since row 20, counted in the bias row.
-     - The step and ac benches at every corner and IBIAS = 4, 5 and 6 uA. On the extracted cell the greatest overshoot is 12.5 % (slow_cold_high) and the least bandwidth 6.72 MHz (fast_hot_high). The stretch row bandwidth_low is missed at 0.99 MHz, listed in the README, section Sign-off.
+     - The step and ac benches at every corner and IBIAS = 4, 5 and 6 uA. On the extracted cell at this page's revision the greatest overshoot is 9.57 % (fast_hot) and the least bandwidth 6.46 MHz (fast_hot_high). The stretch row bandwidth_low is missed at 0.999 MHz, held in ``signoff/pending``.
    * - 16
      - The transfer row failed at IBIAS = 4 uA, and no bench read the smallest V_CE.
      - With the replica of the feasibility deck, fast_hot at IBIAS = 4 uA gave -5.35 % at I1 = I2 = 20 uA, I3 = 10 uA, with V_CE of Q4 at 0.10 V, because the clamp gates fell with IBIAS while node F rose.
      - high
      - The clamp gates come from a replica of one clamp-like nmos diode over one npn13G2 diode standing on node F, so each clamped collector follows its base and node F. The transfer bench runs at IBIAS = 4, 5 and 6 uA, and the vce bench prints loop_min_v, held by the loop_min_vce row of ``signoff/muldiv.toml`` at 0.3 V or more.
-     - On the extracted cell transfer_error is 1.60 % at worst (fast_devices_slow_passives, 125 C). On the schematic the point of the case gave -0.02 % at fast_hot, 125 C and IBIAS = 4 uA. loop_min_v is 0.41 V at worst (fast_hot). The row holds where every input is from 1 to 100 uA and the I4 pin from 1.2 V to VDD. Over the whole vce range the least loop V_CE, loop_min_wide_v, is 0.15 V on the extracted cell, because a diode-connected junction at 10 nA and a clamped one with the pin at 1.0 V sit below 0.3 V whatever the replica does.
+     - On the extracted cell at this page's revision transfer_error is 1.84 % at worst (fast_hot_high, 125 C). On the schematic the point of the case gave -0.02 % at fast_hot, 125 C and IBIAS = 4 uA. loop_min_v is 0.41 V at worst (fast_hot). The row holds where every input is from 1 to 100 uA and the I4 pin from 1.2 V to VDD. Over the whole vce range the least loop V_CE, loop_min_wide_v, is 0.15 V on the extracted cell, because a diode-connected junction at 10 nA and a clamped one with the pin at 1.0 V sit below 0.3 V whatever the replica does.
    * - 17
      - The CI budget had not been recounted for the larger benches.
      - One ten-step sequence took 17 to 24 s on one core on the ideal deck, so 27 of them would cost 8 to 11 minutes before the real mirrors were added.
@@ -179,13 +179,13 @@ The cell's layout was then signed off on signoff's extraction, and five more cas
      - On the first extraction, I3 stepped from 20 to 100 uA at I1 = I2 = 10 uA drove I4 to -1.3 uA for a few nanoseconds, 60.2 % of overshoot at slow_cold_high and IBIAS = 6 uA. Node F carries 253 fF of wire and node D 79 fF, and the follower's pmos source at IBIAS could not slew D before Q3's extra current had lifted F, with B and E riding on it. On a probe deck of that step alone, removing those two nets' wire capacitance from the extracted netlist brought the overshoot to 10 %, while removing it from the other large nets, in groups, left the case failing.
      - high
      - XBP1 and XFV1 have three fingers each, so the flipped voltage follower runs at 3·IBIAS at the replica's current density. The supply current rises by 2·IBIAS.
-     - On the extracted cell the greatest overshoot is 12.5 % (slow_cold_high, case 11 at IBIAS = 6 uA) and the supply current 53.5 uA at worst (fast_devices_slow_passives, IBIAS = 6 uA).
+     - On the extracted cell at this page's revision the greatest overshoot is 9.57 % (fast_hot, case 7 at IBIAS = 4 uA) and the supply current 50.4 uA at worst (slow_cold_high, IBIAS = 6 uA).
    * - 20
      - The node X loop rang on the extracted cell.
      - With the fix of row 19, I1 stepped from 10 to 20 uA at I2 = 1 uA and I3 = 10 uA overshot 25.7 % at slow_cold_high and IBIAS = 6 uA. A probe deck showed the case near the edge of stability, 40 % with the follower's bias doubled and 2,584 % with the series resistor doubled, and steady with the capacitor doubled, for which the area has no room.
      - high
      - The follower from node X runs at 0.4·IBIAS. Its source then slews the tail gate more slowly and damps the loop, and the bandwidth rose (6.72 MHz against 6.50 MHz at 0.6·IBIAS, fast_hot_high, ``signoff sim`` of the step and ac benches on both variants).
-     - On the extracted cell the greatest overshoot is 12.5 % (slow_cold_high) and the least bandwidth 6.72 MHz (fast_hot_high).
+     - On the extracted cell at this page's revision the greatest overshoot is 9.57 % (fast_hot) and the least bandwidth 6.46 MHz (fast_hot_high).
    * - 21
      - The emitters of the loop array reached their pins through some tens of ohms.
      - Each unit's emitter went through a 200 nm Metal2 track and a 200 nm Metal3 trunk, 53 ohm for Q4's farthest unit and 67 ohm for the worst unit by a hand count. At the divide point I1 = I2 = 20 uA, I3 = 1 uA, 400 uA in Q4 would drop several millivolts, tens of percent of I4. signoff's extraction gives the wires to an npn13G2 no resistance, so no run showed it.
@@ -205,10 +205,62 @@ The cell's layout was then signed off on signoff's extraction, and five more cas
      - The matched devices of the cell sit in the mirror and loop primitives, which have both. The cell's rows have no end dummies, and its two pmos rows share one ntap1 bar. The extraction is capacitance only, because "rc" gives the npn13G2 wires no resistance while it doubled each run's time.
      - README, section Layout of the multiply-divide cell.
 
+Review of the signed-off cell
+-----------------------------
+
+A review of the signed-off cell on its extracted netlist, outside the cases of its benches, found three faults that every binding row had let through, and a review of the bandgap's plan added a fourth. Each case was first rebuilt as a bench of the project's own and confirmed on the extracted cell of the previous layout with a plain ngspice deck, at the named corner and IBIAS = 5 uA unless stated. The figures after the fix come from ``signoff run signoff/muldiv.toml`` on the extracted cell at this page's revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 28 7 26 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 24
+     - An input at zero reverse biased the emitter-base junctions of Q1 and Q4.
+     - With I1 swept to 0 and I2 = I3 = 10 uA, the keep-alive current drove node E to VDD, and V_E - V_B of Q1 and Q4 reached 2.04 V at typical and 2.63 V at fast_hot_high, against the npn13G2's emitter-base breakdown of 1.0 to 1.6 V.
+     - high
+     - The keep-alive current of 0.4·IBIAS reaches node E through an nmos follower whose gate is the clamp gate, so node E rises at most to about the bases. Without IBIAS there is no keep-alive current, and a weak current from the cascode gate line lifts the gate of the flipped follower's lower device, which then holds node F and the bases near ground.
+     - The vce bench reads reverse_veb_v, the greatest V_E - V_B of any HBT with each input from 0 to 100 uA and IBIAS at 4, 5 and 6 uA or absent, taken as 1 nA, held at 0.9 V by the row reverse_veb. On the extracted cell the greatest is 0.437 V at fast_hot, on a unit of Q2 with I2 at zero, and 0.294 V at typical, on a unit of Q4 with I1 at zero. The plain deck of the review now gives 0.280 V at typical and 0.214 V at fast_hot_high with I1 falling to zero. The fault keepalive_unheld, XKE as a diode, gives 1.63 V at typical and is caught by reverse_veb. The step bench's case 12 steps I1 from zero to 10 uA, and its overshoot is at most 1.42 % (slow_cold, IBIAS = 6 uA) against the stability row's 20 %.
+   * - 25
+     - The input pins could not carry the rated 100 uA.
+     - At slow_cold and IBIAS = 4 uA the I3 pin fell to 0.96 V at 80 uA and to -0.61 V at 100 uA, and the I1 pin to -0.65 V at 100 uA, because the narrow cascodes under a fixed VCAS pushed the mirror devices into triode. The transfer error at I1 = I2 = 10 uA, I3 = 100 uA was +8.0 %.
+     - high
+     - The I3 input and its copy have cascodes of four fingers of 10/0.5 um, and VCAS comes from a 0.5/10 um pmos diode fed by a 0.3/60 um nmos whose gate sits at VDD, which keeps VDD - VCAS inside the window where the pin and the copies both hold. The trim segments are switched at their gates, so no switch carries the copied current.
+     - Every bench that forces an input current prints pin_min_v, held at 1.2 V by a row of its own. On the extracted cell the least is 1.324 V, in the step bench at slow_devices_fast_passives. The plain deck of the review now gives the I3 pin 1.44 V at 80 uA and 1.39 V at 100 uA, the I1 pin 1.38 V at 100 uA, and a transfer error of -0.94 % at I1 = I2 = 10 uA, I3 = 100 uA. The fault cascode_gate_high, a VCAS diode a third as long, takes the I1 pin to -2.87 V in the wide bench and is caught by pin_wide. The transfer bench's divide points gained I3 = 50 and 100 uA with I1 = I2 = 20 uA, inside divide_error.
+   * - 26
+     - With I3 absent the output sank milliamperes.
+     - I1 = I2 = 10 uA and I3 = 0 gave I4 = 5.73 mA at typical, and a 20 us late I3 at power-up held I4 there for the whole gap.
+     - high
+     - The follower from node X reaches the tail gate through XCG, a copy of XCGR at 0.4 of its current, and XCGR stands on XTRR, a copy of the tail at about 1/110 that carries IBIAS. The tail gate rises no higher than XTRR's gate. A first limit that capped the follower's drain current overshot its own value by up to 35 % on a 1 us supply ramp, because the charge of the follower's drain node reached the tail gate, and it was replaced.
+     - The power-up bench raises VDD, I1 and I2 from zero in 1 us and I3 20 us later, with IBIAS on time and with I3, and prints peak_i4_ua, held at 1 mA by the row powerup_peak. On the extracted cell the greatest is 856.6 uA (slow_cold_high, IBIAS = 6 uA, on time), and I4 settles within 0.19 % of 10 uA once I3 has arrived. The plain deck of the review gives 536, 669 and 801 uA at IBIAS = 4, 5 and 6 uA with I3 = 0 at typical. The fault limit_reference_long, a limit reference three times as long, gives 1947 uA in the power-up bench at typical on the schematic.
+   * - 34
+     - A late reference removed IBIAS together with I3.
+     - The bandgap feeds IBIAS as well as I3, so both can be late, while I1 and I2 are present. The keep-alive current is then zero and a tail limit biased from IBIAS is unbiased (reasoned in the review, not simulated).
+     - high
+     - Nothing of the cell's protection is lost without IBIAS. The inputs keep their own cascode bias, node F and the bases sit near ground, node E cannot rise above the bases, and the tail, whose drive comes through XCG, carries at most a few tens of microamperes.
+     - The vce bench's sweeps without IBIAS, and the power-up bench with IBIAS arriving with I3. Read from the vce bench's raw files of the same run, the greatest V_E - V_B of any HBT but the dummies over the sweeps without IBIAS is -0.008 V (fast_hot), so no junction is reverse biased. The power-up bench's peak I4 with IBIAS arriving with I3 is at most 248 uA (fast_devices_slow_passives, IBIAS = 6 uA).
+   * - 40
+     - The mismatch bench's trim search stopped on some samples.
+     - In a 300-sample run of the previous layout, samples 242 and 278 stopped in the dc sweep of the trim code at code 30.5, where several bits ramp at once, and signoff voided both runs and left both mismatch rows unmeasured. On the first schematic of this page's cell one sample of 40 stopped the same way, at code 51.5.
+     - medium
+     - The trim search sets each code by its own sources and solves it as its own operating point.
+     - On this page's revision all 40 samples of the extracted cell ran to the end, and mismatch_3sigma is 2.91 %. The 300-sample run is not run here, held by ``virtloop:mc:muldiv_300``.
+   * - 41
+     - A faster I3 copy lifted node F on a step of I3.
+     - With the wider cascodes of row 25, I3 stepped from 20 to 100 uA at I1 = I2 = 10 uA drove I4 30 % below its final value at slow_cold_high on the extracted cell, the case of row 19, because the copy now followed the pin faster than the flipped follower could hold node F.
+     - high
+     - The copy's gates reach the I3 pin through a 1/0.5 um pmos, whose resistance and the gates' capacitance delay the copy by some nanoseconds.
+     - The step bench's cases 10 and 11. On the extracted cell case 11 overshoots at most 6.62 % (slow_cold_high) and case 10 0.04 %, against 30 to 40 % for case 11 before the fix.
+
 Findings inside the budgets
 ---------------------------
 
-Eight further effects stay inside their rows of the specification. The figures below are the review's hand estimates. The benches named now run on the extracted cell. In the muldiv sign-off run of this page's revision, transfer_error is 1.60 % at worst, the supply current 53.5 uA at IBIAS = 6 uA (fast_devices_slow_passives), node X is compensated by 2 pF with 10 kOhm in series (row 15), and the area is 19,735 um2. The emitter resistance of the table is the devices' own; the wires of the layout are row 21.
+Eight further effects stay inside their rows of the specification. The figures below are the review's hand estimates. The benches named now run on the extracted cell. In the muldiv sign-off run of this page's revision, transfer_error is 1.84 % at worst, the supply current 50.4 uA at IBIAS = 6 uA (slow_cold_high), node X is compensated by 2 pF with 10 kOhm in series (row 15), and the area is 18,774 um2. The emitter resistance of the table is the devices' own; the wires of the layout are row 21.
 
 ===========================  =================================  ==============  ================
 Effect                       Hand estimate                      Row             Replaced by

@@ -21,7 +21,7 @@ The project needs the `signoff` command of this machine (`signoff help` describe
 
 The specification is the set of `signoff/*.limits.toml` files, equal copies of the locked limits, each included by its configuration. `signoff/pending` lists every row, cell and fault that is not built or not met yet, with its reason.
 
-Stretch rows gate nothing, and signoff prints a missed one as a note. Neither `signoff run`, which refuses a pending row under which nothing fails, nor `signoff lock`, which accepts no new row but a 'tool:' one, lets such a miss stand in `signoff/pending`, so the misses are listed here. In `signoff run signoff/muldiv.toml` of `.ci/run` on this revision, on the extracted cell, bandwidth_low is 0.992 MHz at fast_hot_high against 5 MHz, because the node X loop slows with Q1's transconductance at I1 = 1 uA, and mismatch_untrimmed is -16.28 % to +16.68 % at 3σ over 40 samples against 4 %, as the plan expects from 16 units per junction before the trim. wide_range is met at 4.22 %.
+Stretch rows gate nothing, and signoff prints a missed one as a note. A missed stretch row stands in `signoff/pending` under `virtloop:stretch:CELL_ROW` with its figure, a key of the project's own that signoff leaves to the project. In `signoff run signoff/muldiv.toml` of `.ci/run` on this revision, on the extracted cell, bandwidth_low is 0.999 MHz at fast_hot_high against 5 MHz, because the node X loop slows with Q1's transconductance at I1 = 1 uA, and mismatch_untrimmed is -13.50 % to +16.97 % at 3σ over 40 samples against 4 %, as the plan expects from 16 units per junction before the trim. wide_range is met at 5.36 %.
 
 ## Cells
 
@@ -64,7 +64,7 @@ In cmim_array, T is the top plate of every unit and VSS the bottom plate. Each p
 
 The units sit on the placement grid at a pitch of 27 um, the largest whole number of tracks that a unit's Metal5 spans, so that neighbouring bottom plates overlap. The generator also draws the bottom plate over all units as one rectangle, and the geometry check takes the array's centre from it.
 
-In muldiv, I1, I2, I3 and IBIAS are the diode sides of sg13_hv_pmos mirrors. Each input current flows out of its pin into the driver, and the pin sits about 1.3 V below VDD. I4 sinks the output current and works from 1.2 V to VDD. TRIM[5:0] are static levels at 0 or VDD, and the default code is 100000.
+In muldiv, I1, I2, I3 and IBIAS are the diode sides of sg13_hv_pmos mirrors. Each input current flows out of its pin into the driver, and the pin sits about 1.3 V below VDD at 10 uA and at 1.2 V or more up to 100 uA. I4 sinks the output current and works from 1.2 V to VDD. TRIM[5:0] are static levels at 0 or VDD, and the default code is 100000.
 
 ### Emitter straps of the hbt arrays
 
@@ -79,7 +79,20 @@ Each emitter net of hbt_quad and hbt_loop has a path on Metal4 and Metal5 in par
 
 Q1 to Q4 of hbt_loop form an emitter-coupled loop. Q2 and Q3 are diodes on node F, which a flipped voltage follower holds near 0.4 to 0.7 V. Q1 and Q4 share node E, the drain of an 80/1 um tail. Q1's collector current meets the I1 copy at node X, and node X drives the tail gate through an sg13_hv_nmos follower, which forces Q1's current to equal I1. A 10 kOhm rppd resistor in series with 2 pF of cap_cmim compensates node X.
 
-Both collectors of Q1 and Q4 have sg13_hv_nmos clamps of 100/1 and 400/1 um. Their common gate comes from a replica stack of one clamp-like nmos diode over one npn13G2 diode standing on node F, so each clamped collector sits near the base voltage of its device whatever node X and the I4 pin do. The I3 copy is a fixed segment of 0.8 and six switched segments from 0.2 down to 0.00625, each behind its own pmos switch, so that λ runs from 1/1.2 to 1/0.8. A small current of 0.4·IBIAS into node E keeps the tail near its threshold at the smallest inputs. All bias comes from IBIAS through sg13_hv_pmos and sg13_hv_nmos copies.
+Both collectors of Q1 and Q4 have sg13_hv_nmos clamps of 100/1 and 400/1 um. Their common gate comes from a replica stack of one clamp-like nmos diode over one npn13G2 diode standing on node F, so each clamped collector sits near the base voltage of its device whatever node X and the I4 pin do.
+
+The input mirrors and the I3 input are low-voltage cascodes, and their common gate VCAS comes from a 0.5/10 um pmos diode fed by a 0.3/60 um nmos whose gate sits at VDD. VCAS then sits 1.7 to 2.2 V below VDD over the corners, low enough that the cascodes keep the mirror devices out of triode at 100 uA, so that an input pin stays above 1.3 V at slow_cold and 2.7 V, and high enough to leave node X its room. The inputs take and copy their currents whether IBIAS is present or not. The I3 input and its copy have cascodes of four fingers of 10/0.5 um, and the copy's gates reach the I3 pin through a 1/0.5 um pmos, whose resistance and the gates' capacitance delay the copy by some nanoseconds, so that a fast step of I3 does not lift node F faster than the flipped follower can hold it. The I3 copy is a fixed segment of 0.8 and six segments from 0.2 down to 0.00625 that all drain into the copy's cascode. A segment's gate follows I3 through a pmos switch while its TRIM bit is high and sits at VDD while the bit is low, so no switch carries the copied current, and λ runs from 1/1.2 to 1/0.8.
+
+The rest of the bias comes from IBIAS through sg13_hv_pmos and sg13_hv_nmos copies. A keep-alive current of 0.4·IBIAS reaches node E through an nmos follower whose gate is the clamp gate, so that the tail stays near its threshold at the smallest inputs and node E rises no higher than about the bases when an input falls to zero. The follower from node X reaches the tail gate through XCG, a copy of XCGR at 0.4 of its current, and XCGR stands on XTRR, a copy of the tail at about 1/110 that carries IBIAS. The tail gate can therefore rise no higher than XTRR's gate, and a missing I3 draws a bounded current instead of the milliamperes that Q4 could carry.
+
+Without IBIAS, two weak currents from the VCAS line keep the cell defined. One lifts the gate of the flipped follower's lower device, which then holds node F, and with it the bases, near ground. The other keeps the limit's reference up, so that the tail carries at most a few tens of microamperes.
+
+| Condition | What the cell does | Row that holds it |
+|---|---|---|
+| an input at 0 | node E stays within about a diode drop of the bases, so no emitter-base junction is reverse biased by more than reverse_veb's limit | reverse_veb |
+| an input at 100 uA | the input pin stays at 1.2 V or more, the I4 pin's own compliance, so an output can drive an input | pin_transfer, pin_vce, pin_step, pin_wide and the other pin rows |
+| I3 absent or late | the tail limit bounds I4 at about 460 to 840 uA over IBIAS = 4 to 6 uA and the corners | powerup_peak |
+| IBIAS absent or late | node F and the bases stay near ground and the tail carries at most a few tens of microamperes | reverse_veb, powerup_peak |
 
 ### Layout of the multiply-divide cell
 
@@ -87,16 +100,24 @@ Both collectors of Q1 and Q4 have sg13_hv_nmos clamps of 100/1 and 400/1 um. The
 
 | Band | Contents |
 |---|---|
-| mirrors | Xin1 and Xin2, two hv_mirror_p side by side |
-| trim row | the trim segments XT5 to XT0, their switches XSW5 to XSW0 and the inverter pmos XGP5 to XGP0, gates up; the inverter nmos XGN5 to XGN0 on their own ptap1 bar right of the n-well |
-| shared tap | one ntap1 bar under both pmos rows, in one n-well |
-| input row | the bias pmos XBPC and XBP0 to XBP5, the I3 input XI3A with its cascode XI3CA, the I3 copy's cascode XI3CB, its switch XSWF and fixed segment XI3F, gates down |
-| middle | cmim_array at the left, a trunk corridor, hbt_loop, the replica diode XRPQ in its own ptap1 ring, a second trunk corridor, and the rppd XRC upright at the right |
-| nmos row | XBN0, XBN2, XBN1, XFOL, XTAIL, XCL1, XCL4, XRP1, XVB1, XVB2, XFV1 and XFV2, gates up, over a ptap1 bar |
+| mirrors | Xin1 and Xin2, two hv_mirror_p side by side, with cmim_array over the left one |
+| trim row | the trim segments XT5 to XT0, their gate switches XSW5 to XSW0 and pull-ups XPU5 to XPU0 and the inverter pmos XGP5 to XGP0, gates up; the inverter nmos XGN5 to XGN0 on their own ptap1 bar right of the trim row's n-well |
+| shared tap | one ntap1 bar under both pmos rows |
+| input row | the bias pmos XBPC and XBP0 to XBP5, the I3 input XI3A with its cascode XI3CA, the I3 copy's cascode XI3CB, the gate resistor XI3R and the copy's fixed segment XI3F, gates down |
+| middle | XVW and the rppd XRC upright at the left edge, XWD in its own n-well above XKE in the upper corner, XWV hanging in that n-well from XWD's tap, the tail limit's XTRR and XBN1 in a row of their own with gates down in the lower corner, a trunk corridor, hbt_loop, the replica diode XRPQ in its own ptap1 ring, and a second trunk corridor |
+| nmos row | XCGR, XCG, XFOL, XTAIL, XCL1, XCL4, XRP1, XVB1, XVB2, XFV1 and XFV2, gates up, over a ptap1 bar |
 
-Three routing channels lie under the mirrors, under the input row and under the middle band. Each row device has a gate bar of poly, contacts and Metal1 facing its channel. Strips on the row's supply reach its tap bar on Metal1, and every other strip that a net needs gets a local Metal2 wire over the device. Each terminal leaves on one Metal3 tap, at a free grid column, to its net's Metal2 track in the channel, and the tracks are packed by the left-edge rule. A net that reaches two or three channels gets a Metal3 trunk in one of the two corridors beside the loop array. VDD has Metal4 straps over the shared tap and the mirrors' source bands, joined down the left edge, and VSS straps over the two ptap1 bars, joined down the right edge. I1, I2, I3, IBIAS, TRIM5 to TRIM0 and I4 are labelled on their Metal2 tracks, VDD and VSS on their Metal4 straps.
+Three routing channels lie under the mirrors, under the input row and under the middle band. Each row device has a gate bar of poly, contacts and Metal1 facing its channel. Strips on the row's supply reach its tap bar on Metal1, and every other strip that a net needs gets a local Metal2 wire over the device. Each terminal leaves on one Metal3 tap, at a free grid column, to its net's Metal2 track in the channel, and the tracks are packed by the left-edge rule. A net that reaches two or three channels gets a Metal3 trunk in one of the two corridors beside the loop array. VDD has Metal4 straps over the shared tap and the mirrors' source bands, joined down the left edge, and VSS straps over the two ptap1 bars, joined down the right edge. The two rows in the upper corner of the middle band face the channel under the input row, and their taps reach VDD and VSS through it. XVW (0.3/60 um) stands upright over its own ptap, with its gate bar along its right side. Its drain and gate go up to the channel under the input row, its tap down to the channel under the middle band. XWV (0.5/48 um) hangs upright from the tap bar of XWD's row, in the same n-well, with its source at the top. Its gate goes up to the channel under the input row and its drain down to the channel under the middle band. An ntap runs along XWV beside its gate bar, because its lower end would otherwise lie more than 20 um from a tap (LU.a). I1, I2, I3, IBIAS, TRIM5 to TRIM0 and I4 are labelled on their Metal2 tracks, VDD and VSS on their Metal4 straps.
 
-The plan asks for interdigitated rows with dummies at both ends and an n-well guard ring round each pmos row. The rows here have neither: the matched devices of the cell sit in the mirror and loop primitives, and the pmos rows share one ntap1 bar. The cell is 131.4 um wide and 150.2 um tall, 19,735 um2 as `signoff run signoff/muldiv.toml --only drc,lvs` reports it (`muldiv.area_um2`), against the area row's 20,000 um2.
+cmim_array stands over the left mirror and the left ends of the trim row, the shared tap and the input row. The kit's deck has no rule that keeps a MIM off active devices, and the wiring under its Metal5 and TopMetal1 plates stays on Metal1 to Metal4, where the VDD straps are the only Metal4. The generator refuses any other block's Metal5 under the plates. Both terminals of the array come down on Metal3 into the channel under the input row, where XRC, which stands with its XC end up, meets the top plate.
+
+The input row is longer than the trim row, and it runs on under the island together with the shared tap. The island stands 4.05 um above the trim row's base, so that its ptap keeps at least the 2.25 um from the n-well below that the island keeps from the trim row's n-well beside it.
+
+XI3R sits between XI3CB and XI3F, so that its drain meets the copy's gates after a few microns of the channel under the input row. The gate line I3G reaches the gate switches of the trim row on a trunk in the corridor right of the loop array, beside the copy. Most of its taps are the switches' sources, and a trunk at their mean would stand in the left corridor, where I3G would run beside I3 along the channel under the input row and take one more track there.
+
+XCG sits between XCGR and XFOL at the left end of the nmos row, so that node S runs on 2.25 um of one channel track from XCG's drain to XFOL's source. XTRR and XBN1 face these three across the channel under the middle band, and the tail limit's nets GR, G and VL meet in that channel, where XWV's drain joins VL. Only VL leaves it, on a trunk up to XBP4.
+
+The plan asks for interdigitated rows with dummies at both ends and an n-well guard ring round each pmos row. The rows here have neither: the matched devices of the cell sit in the mirror and loop primitives, and the trim row and the input row share one ntap1 bar. The two mirrors set the width. The cell is 126.9 um wide and 147.9 um tall, 18,774 um2 as `signoff run signoff/muldiv.toml --only drc,lvs` reports it (`muldiv.area_um2`), against the area row's 20,000 um2.
 
 The loop array's emitter bars of Q1 and Q4 are joined on Metal5 into one bar for node E, and those of Q2 and Q3 into one for node F. By a hand count over the kit's Magic extraction values (88 mOhm per square on Metal2 to Metal5, 9 ohm per Via2, Via3 or Via4 cut), the path from the farthest Q4 unit's emitter to the far end of its bar is 14.8 ohm, of which the unit's single Via2 is 9 ohm and the strap, bar and their cuts 2.7 ohm. Along the Metal3 trunk alone it was 53 ohm, and 67 ohm for the worst unit.
 
@@ -104,7 +125,7 @@ signoff extracts the cell with capacitance only. Magic gives the wires to an npn
 
 ### Faults of the cell
 
-Each fault is a patch in tests/faults whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project, rebuilds the cell with `python -m virtloop.build muldiv`, and expects the named check to fail.
+Each fault is a patch in tests/faults whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project, rebuilds the cell with `python -m virtloop.build muldiv`, and expects the named check to fail. Two faults instead run one bench at the typical corner on the schematic with `signoff sim`, which must end on a missed row, because their rows over every extracted corner would take too long in CI's fault phase.
 
 | Fault | Patch | Check that must fail |
 |---|---|---|
@@ -113,6 +134,9 @@ Each fault is a patch in tests/faults whose first lines say that it is a deliber
 | layout_short | a Metal3 bar from the I4 wire to the nearest VSS wire of its channel | lvs |
 | layout_open | the Metal3 spine of the Q4 bases in the loop array cut between its last channel track and its pin | lvs |
 | spacing_cut | two Metal2 wires 100 nm apart under the replica diode | drc |
+| keepalive_unheld | XKE's gate on its own drain, so the keep-alive current no longer holds node E near the bases | `signoff sim` of the vce bench, row reverse_veb |
+| limit_reference_long | XTRR three times as long, so the tail limit lets about two and a half times the current through | `signoff sim` of the power-up bench, row powerup_peak |
+| cascode_gate_high | XBPC a third as long, so VCAS sits nearer VDD and the input mirrors fall into triode at 100 uA | spec:pin_wide |
 
 ### Benches
 
@@ -120,34 +144,39 @@ Each fault is a patch in tests/faults whose first lines say that it is a deliber
 |---|---|---|---|
 | benches/mirror.sp | hv_mirror_p | ratio_error_pct, the greatest magnitude of Iout/Iin - 1 at 1, 10 and 20 uA with OUT at VDD - 1.2 V, and mc_error_pct, the signed error at 10 uA | mirror_ratio, mirror_mismatch |
 | benches/hbtloop.sp | hbt_loop | is_ratio_pct, the signed I_S3·I_S4/(I_S1·I_S2) - 1 with each device a diode at 10 uA | loop_scale_spread |
-| benches/transfer.sp | muldiv | error_pct over I1, I2 in {1, 2, 4.5, 10, 20} uA at I3 = 10 uA, divide_error_pct over I1, I2 in {1, 20} uA at I3 = 1 and 20 uA, both over IBIAS = 4, 5 and 6 uA, and x_headroom_v, the least VDD - V(X) | transfer_error, divide_error |
-| benches/mc.sp | muldiv | error_pct after a trim search at I1 = I2 = I3 = 10 uA and untrimmed_error_pct at the default code, each the signed error of largest magnitude over I1, I2 in {1, 4.5, 20} uA | mismatch_3sigma, mismatch_untrimmed |
-| benches/line.sp | muldiv | sens_pct_per_v over VDD from 2.7 to 3.6 V in 0.1 V steps | line_sensitivity |
-| benches/bias.sp | muldiv | iq_ua, (20·I(1 uA) - I(20 uA))/19 of the supply current, worst over IBIAS | bias_current |
-| benches/ac.sp | muldiv | bw_mhz and bw_low_mhz, the least -3 dB frequency of I4 over IBIAS for a small signal on I1 | bandwidth, bandwidth_low |
-| benches/step.sp | muldiv | overshoot_pct, the greatest overshoot of I4 over twelve step cases and IBIAS | stability |
-| benches/wide.sp | muldiv | error_pct with I1, then I2, from 10 nA to 100 uA | wide_range |
-| `python -m virtloop.checks.vce` | muldiv | max_v, the greatest V_CE of any HBT, and loop_min_v, the least V_CE of the loop units where every input is from 1 to 100 uA and the I4 pin from 1.2 V to VDD, over IBIAS | vce_max, loop_min_vce |
+| benches/transfer.sp | muldiv | error_pct over I1, I2 in {1, 2, 4.5, 10, 20} uA at I3 = 10 uA, divide_error_pct over I1, I2 in {1, 20} uA at I3 = 1 and 20 uA and over I1 = I2 = 20 uA at I3 = 50 and 100 uA, both over IBIAS = 4, 5 and 6 uA, and x_headroom_v, the least VDD - V(X) | transfer_error, divide_error, pin_transfer |
+| benches/mc.sp | muldiv | error_pct after a trim search at I1 = I2 = I3 = 10 uA, each code its own operating point, and untrimmed_error_pct at the default code, each the signed error of largest magnitude over I1, I2 in {1, 4.5, 20} uA | mismatch_3sigma, mismatch_untrimmed, pin_mc |
+| benches/line.sp | muldiv | sens_pct_per_v over VDD from 2.7 to 3.6 V in 0.1 V steps | line_sensitivity, pin_line |
+| benches/bias.sp | muldiv | iq_ua, (20·I(1 uA) - I(20 uA))/19 of the supply current, worst over IBIAS | bias_current, pin_bias |
+| benches/ac.sp | muldiv | bw_mhz and bw_low_mhz, the least -3 dB frequency of I4 over IBIAS for a small signal on I1 | bandwidth, bandwidth_low, pin_ac |
+| benches/step.sp | muldiv | overshoot_pct, the greatest overshoot of I4 over thirteen step cases and IBIAS, the last a step of I1 from zero to 10 uA | stability, pin_step |
+| benches/wide.sp | muldiv | error_pct with I1, then I2, from 10 nA to 100 uA | wide_range, pin_wide |
+| benches/powerup.sp | muldiv | peak_i4_ua, the greatest I4 while VDD, I1 and I2 rise from zero in 1 us and I3 arrives 20 us later, with IBIAS rising with VDD and with I3, over IBIAS, and settled_error_pct, I4 after I3 has arrived against 10 uA | powerup_peak, pin_powerup |
+| `python -m virtloop.checks.vce` | muldiv | max_v, the greatest V_CE of any HBT, and loop_min_v, the least V_CE of the loop units where every input is from 1 to 100 uA and the I4 pin from 1.2 V to VDD, over IBIAS; reverse_veb_v, the greatest V_E - V_B of any HBT, also with inputs at zero and IBIAS absent; pin_min_v, the least input pin voltage | vce_max, loop_min_vce, reverse_veb, pin_vce |
 
-The vce command bench finds every HBT of the netlist that signoff simulates with `virtloop.checks.hbts`, sweeps each input from 10 nA to 100 uA with the others at 10 uA, the divide points, the I4 pin at 1.0, 1.2 and 1.5 V and VDD, and IBIAS at 4, 5 and 6 uA, and reads V_CE from the node voltages. It also prints loop_min_wide_v, the least loop V_CE over all of these points, which no row holds. A diode-connected Q3 at 10 nA and 125 C sits near 0.24 V, so only the rated range can hold 0.3 V.
+The vce command bench finds every HBT of the netlist that signoff simulates with `virtloop.checks.hbts` and reads V_CE and V_E - V_B from the node voltages. At IBIAS = 4, 5 and 6 uA it sweeps each input from 10 nA to 100 uA with the others at 10 uA, and the divide points, with the I4 pin at 1.0, 1.2 and 1.5 V and VDD. This path starts and ends with every input at 10 uA, where the I4 pin steps from one level to the next, and ngspice may take 200 iterations at each of its points. Without these, the pin's step at I1 = 10 nA failed to converge at slow_cold_high, and the step where a rising I3 takes the tail off its limit at slow_devices_fast_passives. Each input then falls from 10 nA to zero in a sweep of its own, and without IBIAS the same inputs and the divide points are swept again, both with the I4 pin at 1.0 V and at VDD. An absent IBIAS is taken as 1 nA, the leakage of a driver that is off, because at exactly zero the bias line floats and the dc solution on the extracted cell has no continuation that converges at every corner. Every sweep starts from a fresh operating point after a reset, and none leaves a zero point, where node X flips too steeply. The bench also prints loop_min_wide_v, the least loop V_CE over every nonzero point, which no row holds. A diode-connected Q3 at 10 nA and 125 C sits near 0.24 V, so only the rated range can hold 0.3 V.
+
+Two of the vce bench's figures were simulated again at one point each, on the extracted netlist of the typical corner from `signoff run signoff/muldiv.toml` on this revision, with a plain ngspice deck. reverse_veb_v is 0.2936 V on a unit of Q4 with I1 at 0, I2 = I3 = 10 uA, IBIAS = 6 uA and the I4 pin at 3.3 V, and the plain deck, which lowers I1 from 10 nA to 0 in steps of 0.25 nA, gives V_E - V_B = 0.2941 V on Q4 and on Q1. pin_min_v is 2.0409 V on the I1 pin at I1 = 100 uA, IBIAS = 5 uA, and the plain deck's operating point gives the same 2.0409 V. A fresh operating point at I1 = 0 finds another solution, with node E 0.47 V below the bases, so the bench reaches every zero point by a fall, which here gives the higher reading.
+
+Every bench that forces an input current writes the voltages of the I1, I2 and I3 pins to a raw file, and `python -m virtloop.checks.pins FILE` prints pin_min_v, their least value, as the bench's post command. The power-up bench reads them from 2 us on, once VDD has settled. Each pin row shares its bench's runs, at IBIAS = 4, 5 and 6 uA where the bench runs them. The rows are the project's own, at the I4 pin's compliance of 1.2 V.
 
 After each transfer run, `virtloop.checks.reference` reads `transfer.raw` and the netlist, takes I_S of each junction from its units' collector currents and its V_BE, predicts I4 from the pin currents with the ideal law, and prints the recomputed figures beside predicted_error_pct, the greatest gap between the simulated and the predicted I4.
 
-Both checks read ngspice's ascii raw files through `virtloop.checks.raw`, which fails on a binary or complex plot, a header, variable or value it cannot read, a plot that ends early or runs on past its No. Points, and a vector that a check asks for and the plot lacks.
+These checks read ngspice's ascii raw files through `virtloop.checks.raw`, which fails on a binary or complex plot, a header, variable or value it cannot read, a plot that ends early or runs on past its No. Points, and a vector that a check asks for and the plot lacks.
 
-The geometry check, `python -m virtloop.checks.geometry build/gds/*.gds`, reads each GDS and fails when a guard ring is open or misses a transistor or HBT, or when the centroids of matched devices differ by more than 5 nm. A cmim device, whose units all share T and VSS, is matched against its array instead. The centroid of its MIM units must lie within the same limit of the centre of the bottom plate that the generator draws over them. Capacitors need no guard ring. `make test` runs the check on every built cell.
+The geometry check, `python -m virtloop.checks.geometry build/gds/*.gds`, reads each GDS and fails when a guard ring is open or misses a transistor or HBT, or when the centroids of matched devices differ by more than 5 nm. A cmim device, whose units all share T and VSS, is matched against its array instead. The centroid of its MIM units must lie within the same limit of the centre of the bottom plate that the generator draws over them. Capacitors need no guard ring. `make test` runs the check on every built primitive. The multiply-divide cell fails it, because the rows of its own devices have no guard rings (the project's design review, row 23).
 
 ## Second extraction
 
 `make pex` extracts muldiv a second time with klayout-pex's 2.5D engine, apart from signoff and outside CI. `python -m virtloop.pex muldiv` runs kpex on a flat copy of the layout, compares the devices with the schematic, names the nets as the schematic does, and writes build/pex/muldiv.spice and the report build/pex/muldiv.md, which states the engine, the layers extracted and what was left out. The target then runs `signoff extract`, compares the capacitance on node X of the two netlists, and fails if they differ by more than a factor of 2, and it re-simulates the transfer and ac benches at the typical corner on the klayout-pex netlist through pex/muldiv.toml, a configuration that names that netlist as the cell's extraction. CI runs only signoff/*.toml and so never runs it. `make pex CELL=hv_mirror_p PEX_NET=OUT PEX_SIGNOFF=signoff/primitives.toml PEX_BENCHES=mirror` does the same for the mirror.
 
-The engine runs in its capacitance mode, so the netlist holds no wiring resistance, and the taps are written as wires. On the layout of this commit klayout-pex finds 54.4 fF on node X against signoff's 86.9 fF (a ratio of 0.626) and 1204 fF in all against 1889 fF.
+The engine runs in its capacitance mode, so the netlist holds no wiring resistance, and the taps are written as wires. In `make pex` on the layout of this revision, klayout-pex finds 45.2 fF on node X against signoff's 73.8 fF (a ratio of 0.612) and 1291 fF in all against 1987 fF. On the klayout-pex netlist at the typical corner, transfer_error is 1.67 % at 125 C and divide_error 3.16 % at -40 C, and bandwidth is 7.41 MHz, with bandwidth_low at 1.48 MHz.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| virtloop/ | the library: `tech` (layers, rules, grids), `templates`, `export`, `schematic`, `build`, `primitives/`, `cells/` (`rows`, `channels`, `muldiv`), `checks/` (`geometry`, `hbts`, `raw`, `vce`, `reference`) |
+| virtloop/ | the library: `tech` (layers, rules, grids), `templates`, `export`, `schematic`, `build`, `primitives/`, `cells/` (`rows`, `channels`, `muldiv`), `checks/` (`geometry`, `hbts`, `raw`, `vce`, `pins`, `reference`) |
 | netlist/ | the schematic of every cell in SPICE, each unit its own instance |
 | benches/ | the ngspice benches that print the figures of the specification |
 | signoff/ | sign-off configurations, limits and the pending list |
