@@ -141,17 +141,17 @@ def spans():
 def sweeps():
     """Each dc command of the deck in order, the path at each IBIAS, the falls to the zero points, the segments."""
     points = input_points()
-    path = spans().pop("path")
+    span = spans()
+    path = span.pop("path")
     found = [Sweep("the path", bias, tuple(range(len(PINS))), *path) for bias in BIASES]
     levels = [PINS.index(pin) for pin in END_PINS]
     for level in levels:
         for bias in BIASES + (ABSENT,):
             for name in INPUTS:
-                last = spans()[name][1]
+                last = span[name][1]
                 found.append(Sweep(f"the {name} fall", bias, (level,), last - 1, last))
     for level in levels:
-        for name in segments():
-            first, last = spans()[name]
+        for name, (first, last) in span.items():
             driven = [k for k in range(first, last + 1) if min(points[k]) > 0]
             found.append(Sweep(f"the {name} segment", ABSENT, (level,), first, driven[-1], SEGMENT_SUBSTEPS))
     return found
