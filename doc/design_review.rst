@@ -225,25 +225,25 @@ A review of the signed-off cell on its extracted netlist, outside the cases of i
      - With I1 swept to 0 and I2 = I3 = 10 uA, the keep-alive current drove node E to VDD, and V_E - V_B of Q1 and Q4 reached 2.04 V at typical and 2.63 V at fast_hot_high, against the npn13G2's emitter-base breakdown of 1.0 to 1.6 V.
      - high
      - The keep-alive current of 0.4·IBIAS reaches node E through an nmos follower whose gate is the clamp gate, so node E rises at most to about the bases. Without IBIAS there is no keep-alive current, and a weak current from the cascode gate line lifts the gate of the flipped follower's lower device, which then holds node F and the bases near ground.
-     - The vce bench reads reverse_veb_v, the greatest V_E - V_B of any HBT with each input from 0 to 100 uA and IBIAS at 4, 5 and 6 uA or absent, taken as 1 nA, held at 0.9 V by the row reverse_veb. On the extracted cell the greatest is 0.437 V at fast_hot, on a unit of Q2 with I2 at zero, and 0.294 V at typical, on a unit of Q4 with I1 at zero. The plain deck of the review now gives 0.280 V at typical and 0.214 V at fast_hot_high with I1 falling to zero. The fault keepalive_unheld, XKE as a diode, gives 1.63 V at typical and is caught by reverse_veb. The step bench's case 12 steps I1 from zero to 10 uA, and its overshoot is at most 1.42 % (slow_cold, IBIAS = 6 uA) against the stability row's 20 %.
+     - The vce bench reads reverse_veb_v, the greatest V_E - V_B of any HBT with each input from 0 to 100 uA and IBIAS at 4, 5 and 6 uA or absent, taken as 1 nA, held at 0.9 V by the row reverse_veb. On the extracted cell the greatest is 0.437 V at fast_hot, on a unit of Q2 with I2 at zero, and 0.294 V at typical, on a unit of Q4 with I1 at zero. The plain deck of the review, on the extracted cell of this page's revision, now gives 0.280 V at typical and 0.214 V at fast_hot_high with I1 falling to zero. The fault keepalive_unheld, XKE as a diode, gives 1.63 V at typical and is caught by reverse_veb. The step bench's case 12 steps I1 from zero to 10 uA, and its overshoot is at most 1.42 % (slow_cold, IBIAS = 6 uA) against the stability row's 20 %.
    * - 25
      - The input pins could not carry the rated 100 uA.
      - At slow_cold and IBIAS = 4 uA the I3 pin fell to 0.96 V at 80 uA and to -0.61 V at 100 uA, and the I1 pin to -0.65 V at 100 uA, because the narrow cascodes under a fixed VCAS pushed the mirror devices into triode. The transfer error at I1 = I2 = 10 uA, I3 = 100 uA was +8.0 %.
      - high
      - The I3 input and its copy have cascodes of four fingers of 10/0.5 um, and VCAS comes from a 0.5/10 um pmos diode fed by a 0.3/60 um nmos whose gate sits at VDD, which keeps VDD - VCAS inside the window where the pin and the copies both hold. The trim segments are switched at their gates, so no switch carries the copied current.
-     - Every bench that forces an input current prints pin_min_v, held at 1.2 V by a row of its own. On the extracted cell the least is 1.324 V, in the step bench at slow_devices_fast_passives. The plain deck of the review now gives the I3 pin 1.44 V at 80 uA and 1.39 V at 100 uA, the I1 pin 1.38 V at 100 uA, and a transfer error of -0.94 % at I1 = I2 = 10 uA, I3 = 100 uA. The fault cascode_gate_high, a VCAS diode a third as long, takes the I1 pin to -2.87 V in the wide bench and is caught by pin_wide. The transfer bench's divide points gained I3 = 50 and 100 uA with I1 = I2 = 20 uA, inside divide_error.
+     - Every bench that forces an input current prints pin_min_v, held at 1.2 V by a row of its own. On the extracted cell the least is 1.324 V, in the step bench at slow_devices_fast_passives. The plain deck of the review, on the extracted cell of this page's revision, now gives the I3 pin 1.44 V at 80 uA and 1.39 V at 100 uA, the I1 pin 1.38 V at 100 uA, and a transfer error of -0.94 % at I1 = I2 = 10 uA, I3 = 100 uA. The fault cascode_gate_high, a VCAS diode a third as long, takes the I1 pin to -2.87 V in the wide bench and is caught by pin_wide. The transfer bench's divide points gained I3 = 50 and 100 uA with I1 = I2 = 20 uA, inside divide_error.
    * - 26
      - With I3 absent the output sank milliamperes.
      - I1 = I2 = 10 uA and I3 = 0 gave I4 = 5.73 mA at typical, and a 20 us late I3 at power-up held I4 there for the whole gap.
      - high
      - The follower from node X reaches the tail gate through XCG, a copy of XCGR at 0.4 of its current, and XCGR stands on XTRR, a copy of the tail at about 1/110 that carries IBIAS. The tail gate rises no higher than XTRR's gate. A first limit that capped the follower's drain current overshot its own value by up to 35 % on a 1 us supply ramp, because the charge of the follower's drain node reached the tail gate, and it was replaced.
-     - The power-up bench raises VDD, I1 and I2 from zero in 1 us and I3 20 us later, with IBIAS on time and with I3, and prints peak_i4_ua, held at 1 mA by the row powerup_peak. On the extracted cell the greatest is 856.6 uA (slow_cold_high, IBIAS = 6 uA, on time), and I4 settles within 0.19 % of 10 uA once I3 has arrived. The plain deck of the review gives 536, 669 and 801 uA at IBIAS = 4, 5 and 6 uA with I3 = 0 at typical. The fault limit_reference_long, a limit reference three times as long, gives 1947 uA in the power-up bench at typical on the schematic.
+     - The power-up bench raises VDD, I1 and I2 from zero in 1 us and I3 20 us later, with IBIAS on time and with I3, and prints peak_i4_ua, held at 1 mA by the row powerup_peak. On the extracted cell the greatest is 856.6 uA (slow_cold_high, IBIAS = 6 uA, on time), and I4 settles within 0.19 % of 10 uA once I3 has arrived. The plain deck of the review, on the extracted cell of this page's revision, gives 536, 669 and 801 uA at IBIAS = 4, 5 and 6 uA with I3 = 0 at typical. The fault limit_reference_long, a limit reference three times as long, gives 1947 uA in the power-up bench at typical on the schematic.
    * - 34
      - A late reference removed IBIAS together with I3.
      - The bandgap feeds IBIAS as well as I3, so both can be late, while I1 and I2 are present. The keep-alive current is then zero and a tail limit biased from IBIAS is unbiased (reasoned in the review, not simulated).
      - high
      - Nothing of the cell's protection is lost without IBIAS. The inputs keep their own cascode bias, node F and the bases sit near ground, node E cannot rise above the bases, and the tail, whose drive comes through XCG, carries at most a few tens of microamperes.
-     - The vce bench's sweeps without IBIAS, and the power-up bench with IBIAS arriving with I3. Read from the vce bench's raw files of the same run, the greatest V_E - V_B of any HBT but the dummies over the sweeps without IBIAS is -0.008 V (fast_hot), so no junction is reverse biased. The power-up bench's peak I4 with IBIAS arriving with I3 is at most 248 uA (fast_devices_slow_passives, IBIAS = 6 uA).
+     - The vce bench's sweeps without IBIAS, and the power-up bench with IBIAS arriving with I3. Read with a scratch script from the raw files of ``signoff sim signoff/muldiv.toml vce`` on the extracted cell of this page's revision, the greatest V_E - V_B of any HBT but the dummies over the sweeps without IBIAS is -0.008 V (fast_hot), so no junction is reverse biased. The power-up bench's peak I4 with IBIAS arriving with I3 is at most 248 uA (fast_devices_slow_passives, IBIAS = 6 uA).
    * - 40
      - The mismatch bench's trim search stopped on some samples.
      - In a 300-sample run of the previous layout, samples 242 and 278 stopped in the dc sweep of the trim code at code 30.5, where several bits ramp at once, and signoff voided both runs and left both mismatch rows unmeasured. On the first schematic of this page's cell one sample of 40 stopped the same way, at code 51.5.
