@@ -30,7 +30,9 @@ clean:
 CELL ?= muldiv
 PEX_NET ?= X
 PEX_SIGNOFF ?= signoff/muldiv.toml
-PEX_BENCHES ?= transfer ac
+PEX_BENCHES ?= transfer divide ac
+# takes muldiv's wired netlist away, so that signoff extract writes Magic's
+PEX_DEFINES ?= -D wired=
 
 .PHONY: pex
 
@@ -38,7 +40,7 @@ PEX_BENCHES ?= transfer ac
 pex: $(VENV)/installed
 	$(PYTHON) -m virtloop.build $(CELL)
 	PDK=ihp-sg13g2 $(PYTHON) -m virtloop.pex $(CELL)
-	PDK=ihp-sg13g2 signoff extract $(PEX_SIGNOFF) $(CELL)
+	PDK=ihp-sg13g2 signoff extract $(PEX_SIGNOFF) $(CELL) $(PEX_DEFINES)
 	@status=0; \
 	$(PYTHON) -m virtloop.pex $(CELL) --compare $(PEX_NET) || status=1; \
 	for bench in $(PEX_BENCHES); do \

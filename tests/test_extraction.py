@@ -11,14 +11,14 @@ from virtloop import build
 ROOT = Path(build.ROOT)
 
 
-def extract(tmp_path, cell, config="signoff/primitives.toml"):
+def extract(tmp_path, cell, config="signoff/primitives.toml", defines=()):
     """Runs `signoff extract` on a copy of the project and reads back the cell's devices."""
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
     for folder in ("signoff", "netlist"):
         shutil.copytree(ROOT / folder, tmp_path / folder)
-    build.main([cell, "--out", str(tmp_path / "build" / "gds")])
-    run = subprocess.run(["signoff", "extract", config, cell], cwd=tmp_path,
+    assert build.main([cell, "--project", str(tmp_path)]) == 0
+    run = subprocess.run(["signoff", "extract", config, cell, *defines], cwd=tmp_path,
                          capture_output=True, text=True, timeout=600, env=dict(os.environ))
     assert run.returncode == 0, run.stdout + run.stderr
     netlist = tmp_path / "build" / "extracted" / f"{cell}.spice"
@@ -53,7 +53,8 @@ def test_every_mirror_finger_stays_its_own_instance(tmp_path):
 
 def test_every_loop_unit_of_the_cell_stays_its_own_instance(tmp_path):
     # rc extraction names a net's other pieces NET__..., so nets are compared by their stem
-    devices = extract(tmp_path, "muldiv", "signoff/muldiv.toml")
+    # -D wired= takes the wired netlist away, so that signoff extract writes Magic's
+    devices = extract(tmp_path, "muldiv", "signoff/muldiv.toml", ["-D", "wired="])
     npn = Counter(tuple(node.split("__")[0].lower() for node in nodes[:3])
                   for model, nodes in devices if model == "npn13g2")
     assert npn == {("c1n", "a", "e"): 16, ("b", "b", "f"): 16, ("a", "a", "f"): 16,

@@ -9,6 +9,7 @@ from virtloop.checks import pins, raw
 
 POINT = re.compile(r"^point (\d+) at IBIAS \S+: I1 \S+ I2 \S+ I3 \S+ error (\S+) %$")
 LIMITS = {row["figure"]: row for row in tomllib.loads((ROOT / "signoff" / "muldiv.limits.toml").read_text())["spec"]}
+ROWS = {row["figure"]: row for row in tomllib.loads((ROOT / "signoff" / "muldiv.toml").read_text())["spec"]}
 UNUSED = {"i1": 0, "i2": 0, "i3": 0, "ibias": 0, "error": 0}
 
 
@@ -41,11 +42,11 @@ def test_the_transfer_error_at_one_point_is_the_printed_figure(tmp_path):
     expected = 100 * (i4 * 10e-6 / (4.5e-6 * 20e-6) - 1)
 
     rows = [POINT.match(line.strip()) for line in run.stdout.splitlines() if line.startswith("point ")]
-    assert len(rows) == 3 * 35 and all(rows)
+    assert len(rows) == 25 and all(rows)
     for row in rows:
         assert float(row.group(2)) == pytest.approx(expected if row.group(1) == "22" else 0, abs=1e-6)
     assert figures["error_pct"] == pytest.approx(expected, abs=1e-6)
-    assert figures["divide_error_pct"] == pytest.approx(0, abs=1e-6)
+    assert "divide_error_pct" not in figures
 
 
 @pytest.mark.parametrize("early, late, worst", [
@@ -68,7 +69,7 @@ def test_the_transfer_error_skips_the_ramps_between_points(tmp_path):
 
     # both errors in the raw file
     plots = raw.read(tmp_path / "transfer.raw")
-    assert len(plots) == 3
+    assert len(plots) == 1
     for plot in plots:
         errors = [100 * (-i4 * i3 / (i1 * i2) - 1)
                   for i1, i2, i3, i4 in zip(plot["i(vin1)"], plot["i(vin2)"], plot["i(vin3)"], plot["i(vout)"])]
@@ -80,8 +81,17 @@ def test_the_transfer_error_skips_the_ramps_between_points(tmp_path):
 def test_the_transfer_error_is_the_greatest_over_ibias(tmp_path, first_ibias, second_ibias):
     first = point(20e-6, 2e-6, 10e-6, -0.004, first_ibias)
     second = point(1e-6, 4.5e-6, 10e-6, 0.002, second_ibias)
-    _, figures = static(tmp_path, "transfer.sp", first, second)
+    _, figures = static(tmp_path, "divide.sp", first, second)
     assert figures["error_pct"] == pytest.approx(0.4, abs=1e-6)
+
+
+def test_the_divide_bench_leaves_the_grid_at_5u_to_the_transfer_bench(tmp_path):
+    run, figures = static(tmp_path, "divide.sp", point(20e-6, 20e-6, 10e-6, 0.03, 5e-6),
+                          point(1e-6, 1e-6, 20e-6, 0.01, 5e-6))
+    assert figures["error_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["divide_error_pct"] == pytest.approx(1.0, abs=1e-6)
+    rows = [POINT.match(line.strip()) for line in run.stdout.splitlines() if line.startswith("point ")]
+    assert len(rows) == 2 * 35 + 11 and all(rows)
 
 
 @pytest.mark.parametrize("margin", [0.01, -0.01])
@@ -96,26 +106,35 @@ def test_the_transfer_error_against_its_row(tmp_path, margin):
 def test_the_divide_figure_reads_only_the_divide_points(tmp_path, grid_error, divide_error):
     grid = point(10e-6, 4.5e-6, 10e-6, grid_error)
     divide = point(20e-6, 1e-6, 1e-6, divide_error)
-    _, figures = static(tmp_path, "transfer.sp", divide, grid)
+    _, figures = static(tmp_path, "divide.sp", divide, grid)
     assert figures["error_pct"] == pytest.approx(100 * grid_error, abs=1e-6)
     assert figures["divide_error_pct"] == pytest.approx(100 * divide_error, abs=1e-6)
 
-    _, figures = static(tmp_path, "transfer.sp", point(1e-6, 1e-6, 20e-6, divide_error))
+    _, figures = static(tmp_path, "divide.sp", point(1e-6, 1e-6, 20e-6, divide_error))
     assert figures["error_pct"] == pytest.approx(0, abs=1e-6)
     assert figures["divide_error_pct"] == pytest.approx(100 * divide_error, abs=1e-6)
 
 
 @pytest.mark.parametrize("at_50u, at_100u", [(0.021, -0.019), (-0.019, 0.021)])
 def test_the_divide_figure_reads_the_points_at_large_i3(tmp_path, at_50u, at_100u):
-    _, figures = static(tmp_path, "transfer.sp", point(20e-6, 20e-6, 50e-6, at_50u),
+    _, figures = static(tmp_path, "divide.sp", point(20e-6, 20e-6, 50e-6, at_50u),
                         point(20e-6, 20e-6, 100e-6, at_100u))
     assert figures["error_pct"] == pytest.approx(0, abs=1e-6)
     assert figures["divide_error_pct"] == pytest.approx(2.1, abs=1e-6)
 
 
+@pytest.mark.parametrize("margin", [0.01, -0.01])
+def test_the_divide_error_against_its_row(tmp_path, margin):
+    limit = ROWS["divide.divide_error_pct"]["max"]
+    _, figures = static(tmp_path, "divide.sp", point(20e-6, 20e-6, 1e-6, (limit + margin) / 100))
+    assert figures["divide_error_pct"] == pytest.approx(limit + margin, abs=1e-6)
+    assert (figures["divide_error_pct"] > limit) == (margin > 0)
+
+
+@pytest.mark.parametrize("bench", ["transfer.sp", "divide.sp"])
 @pytest.mark.parametrize("standin", ["absent.spice", "mirror_standin.spice"])
-def test_the_transfer_bench_without_its_cell_fails(tmp_path, standin):
-    run, figures = simulate(tmp_path, "transfer.sp", standin, {"scale": 0})
+def test_the_transfer_benches_without_their_cell_fail(tmp_path, bench, standin):
+    run, figures = simulate(tmp_path, bench, standin, {"scale": 0})
     assert run.returncode != 0
     assert "error_pct" not in figures
     assert "divide_error_pct" not in figures

@@ -245,7 +245,7 @@ def test_vce_leaves_out_no_bias_and_no_input_current(tmp_path):
     assert figures["loop_min_v"] == pytest.approx(0.45, abs=1e-12)
     assert ("loop_min_v is 0.4500 V on xdut.xloop.xq4_1, a unit of Q4, with I1 1 uA, I2 20 uA, I3 20 uA, "
             "IBIAS 4 uA and the I4 pin at 1.2 V" in lines)
-    assert lines[-1] == "6 HBTs, of which 4 loop units, over 35 sweeps of 358 points in all"
+    assert lines[-1] == "6 HBTs, of which 4 loop units, over 31 sweeps of 269 points in all"
 
 
 def test_the_end_of_the_path_reads_as_its_first_point(tmp_path):
@@ -285,18 +285,17 @@ def test_each_segment_steps_an_input_down_the_decades_to_zero():
 
 def test_the_path_is_swept_at_each_bias_then_the_falls_and_the_segments():
     sweeps = vce.sweeps()
-    assert len(sweeps) == 35
-    assert sweeps[:3] == [vce.Sweep("the path", bias, (0, 1, 2, 3), 26, 47) for bias in (4e-6, 5e-6, 6e-6)]
+    assert len(sweeps) == 31
+    assert sweeps[:3] == [vce.Sweep("the path", bias, (0, 1, 2), 26, 47) for bias in (4e-6, 5e-6, 6e-6)]
     falls = [(sweep.name, sweep.bias, sweep.levels, sweep.first, sweep.last) for sweep in sweeps[3:27]]
-    assert falls == [(f"the {name} fall", bias, (level,), first, first + 1) for level in (0, 3)
+    assert falls == [(f"the {name} fall", bias, (level,), first, first + 1) for level in (0, 2)
                      for bias in (4e-6, 5e-6, 6e-6, vce.ABSENT) for name, first in (("I1", 4), ("I2", 10), ("I3", 16))]
     segments = [(sweep.name, sweep.first, sweep.last) for sweep in sweeps[27:31]]
     assert segments == [("the I1 segment", 0, 4), ("the I2 segment", 6, 10), ("the I3 segment", 12, 16),
                         ("the divide segment", 18, 25)]
-    assert [(sweep.name, sweep.first, sweep.last) for sweep in sweeps[31:]] == segments
     assert {sweep.bias for sweep in sweeps[27:]} == {vce.ABSENT}
-    assert [sweep.levels for sweep in sweeps[27:]] == [(0,)] * 4 + [(3,)] * 4
-    assert [sweep.substeps for sweep in sweeps] == [16] * 27 + [64] * 8
+    assert [sweep.levels for sweep in sweeps[27:]] == [(0,)] * 4
+    assert [sweep.substeps for sweep in sweeps] == [16] * 27 + [64] * 4
 
 
 def test_only_the_falls_reach_a_zero_point_and_none_leaves_one():
@@ -320,19 +319,19 @@ def test_the_deck_resets_before_each_sweep_and_writes_base_nets_and_pins():
         return (f"alterparam pin_level = {level}\nalterparam bias_level = {bias}\nreset\n"
                 f"dc Vk {first} {last} 0.0625{steps}\n{write}")
 
-    path = "\n".join(run(0, bias, 26, 47, " Vm 0 3 1") for bias in ("4e-06", "5e-06", "6e-06"))
+    path = "\n".join(run(0, bias, 26, 47, " Vm 0 2 1") for bias in ("4e-06", "5e-06", "6e-06"))
     assert f"ended.\n{path}\n* Reach each zero point" in text
-    falls = "\n".join(run(level, bias, first, first + 1) for level in (0, 3)
+    falls = "\n".join(run(level, bias, first, first + 1) for level in (0, 2)
                       for bias in ("4e-06", "5e-06", "6e-06", "1e-09") for first in (4, 10, 16))
-    segments = "\n".join(run(level, "1e-09", first, last).replace("0.0625", "0.015625") for level in (0, 3)
+    segments = "\n".join(run(0, "1e-09", first, last).replace("0.0625", "0.015625")
                          for first, last in ((0, 4), (6, 10), (12, 16), (18, 25)))
     assert f"{falls}\n* nonzero points without IBIAS\n{segments}.endc\n" in text
-    assert text.count("\ndc ") == 35 and text.count("\nreset\n") == 35 and text.count("write ") == 35
+    assert text.count("\ndc ") == 31 and text.count("\nreset\n") == 31 and text.count("write ") == 31
     assert "alter Ibias" not in text
     assert [line for line in text.splitlines() if "option" in line] == [".option itl2=200"]
     assert ".param pin_level = 0\n.param bias_level = 0\nVk k 0 0\nVm m 0 {pin_level}\n" in text
     assert "Ibias ibiass 0 {bias_level}\n" in text
-    assert "Bout i4 0 V = pwl(v(m), 0, 1, 1, 1.2, 2, 1.5, 3, 3)\n" in text
+    assert "Bout i4 0 V = pwl(v(m), 0, 1, 1, 1.2, 2, 3)\n" in text
     assert "Bi1 i1s 0 I = pow(10, pwl(v(k), 0, -4, 1, -5, 2, -6, 3, -7, 4, -8, 5, -8, 6, -5," in text
     assert ", 25, -6, 26, -5, 27, -4, 28, -5, 29, -5, 30, -5, 31, -5," in text
     assert "* pwl(v(k), 0, 1, 1, 1, 2, 1, 3, 1, 4, 1, 5, 0, 6, 1," in text
@@ -341,33 +340,33 @@ def test_the_deck_resets_before_each_sweep_and_writes_base_nets_and_pins():
 
 def test_the_grid_keeps_the_input_points_of_every_sweep():
     kept = vce.grid(simulated())
-    assert [plot.points for plot in kept] == [88] * 3 + [2] * 24 + [5, 5, 5, 8] * 2
-    assert list(kept[1]["v(k)"]) == list(range(26, 48)) * 4
-    assert list(kept[1]["v(m)"]) == [0.0] * 22 + [1.0] * 22 + [2.0] * 22 + [3.0] * 22
+    assert [plot.points for plot in kept] == [66] * 3 + [2] * 24 + [5, 5, 5, 8]
+    assert list(kept[1]["v(k)"]) == list(range(26, 48)) * 3
+    assert list(kept[1]["v(m)"]) == [0.0] * 22 + [1.0] * 22 + [2.0] * 22
     assert list(kept[16]["v(k)"]) == [10.0, 11.0]
-    assert list(kept[16]["v(m)"]) == [3.0] * 2
-    assert list(kept[32]["v(k)"]) == [6.0, 7.0, 8.0, 9.0, 10.0]
+    assert list(kept[16]["v(m)"]) == [2.0] * 2
+    assert list(kept[28]["v(k)"]) == [6.0, 7.0, 8.0, 9.0, 10.0]
 
 
 def test_the_grid_wants_the_path_at_each_bias_the_falls_and_the_segments():
-    with pytest.raises(vce.CheckError, match="gave 34 sweeps, not 35, the path at each of 3 IBIAS values, and at each "
-                                             "of 2 output pin levels 12 falls to a zero point and 4 segments at "
-                                             "IBIAS 1 nA"):
-        vce.grid(simulated()[:34])
+    with pytest.raises(vce.CheckError, match="gave 30 sweeps, not 31, the path at each of 3 IBIAS values, at each "
+                                             "of 2 output pin levels 12 falls to a zero point, and at 1 output pin "
+                                             "level 4 segments at IBIAS 1 nA"):
+        vce.grid(simulated()[:30])
 
 
 def test_the_grid_fails_on_a_sweep_cut_short():
     plots = simulated()
     cut = plots[2]
     plots[2] = raw.Plot(cut.header, cut.names, cut.kinds, cut.values[:-1], cut.number, cut.source)
-    with pytest.raises(vce.CheckError, match="sweep 3, of the path at IBIAS 6 uA, holds 1347 of 1348 points"):
+    with pytest.raises(vce.CheckError, match="sweep 3, of the path at IBIAS 6 uA, holds 1010 of 1011 points"):
         vce.grid(plots)
 
 
 def test_the_grid_fails_on_a_fall_left_out():
     plots = simulated()
     del plots[13]
-    with pytest.raises(vce.CheckError, match="gave 34 sweeps, not 35"):
+    with pytest.raises(vce.CheckError, match="gave 30 sweeps, not 31"):
         vce.grid(plots)
     plots.append(plots[-1])
     with pytest.raises(vce.CheckError, match="sweep 14, of the I2 fall at IBIAS 1 nA and pin level 0, does not step k "
@@ -403,7 +402,7 @@ def test_the_grid_fails_on_a_path_whose_pin_levels_are_out_of_order():
     values = path.values.copy()
     values[:steps, 1], values[steps:2 * steps, 1] = 1.0, 0.0
     plots[0] = raw.Plot(path.header, path.names, path.kinds, values, path.number, path.source)
-    with pytest.raises(vce.CheckError, match="sweep 1, of the path at IBIAS 4 uA, does not step m through 0, 1, 2, 3 "
+    with pytest.raises(vce.CheckError, match="sweep 1, of the path at IBIAS 4 uA, does not step m through 0, 1, 2 "
                                              "in order"):
         vce.grid(plots)
 
@@ -456,7 +455,7 @@ def test_the_check_covers_the_output_pin_and_input_ranges(tmp_path):
     assert "on xdut.xq4, a unit of Q4," in run.stdout
     assert "on xdut.xq1, a unit of Q1, with I1 100 uA" in run.stdout
     assert "pin_min_v is 0.5000 V on v(i1) with I1 100 uA, I2 10 uA, I3 10 uA, IBIAS 4 uA" in run.stdout
-    assert "over 35 sweeps of 358 points in all" in run.stdout
+    assert "over 31 sweeps of 269 points in all" in run.stdout
 
 
 def test_the_check_takes_the_currents_to_zero(tmp_path):

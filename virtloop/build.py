@@ -1,4 +1,6 @@
 import argparse
+import shutil
+import subprocess
 import sys
 import time
 from collections import Counter
@@ -6,7 +8,7 @@ from pathlib import Path
 
 from spicelib.utils.float_unit import scan_eng
 
-from virtloop import export, schematic
+from virtloop import export, schematic, wiring
 from virtloop.cells import muldiv
 from virtloop.primitives import cmim_array, hbt_array, hv_mirror
 from virtloop.primitives.common_centroid import PlacementError
@@ -94,20 +96,77 @@ PRIMITIVES = {
 }
 CELLS = PRIMITIVES | {"muldiv": build_muldiv}
 
+# a cell signed off on its wired netlist, with the hbt array that it holds and its configuration
+WIRED = {"muldiv": ("hbt_loop", "signoff/muldiv.toml")}
+
+
+class BuildError(RuntimeError):
+    pass
+
+
+def wire(cell, project, layouts, netlist):
+    """Writes signoff's extraction of the cell with its loop's base and emitter wiring.
+
+    The configuration's `extracted` key names the wired netlist through the variable wired, and
+    `-D wired=` takes the key away so that signoff extract writes Magic's netlist. A layout that
+    does not match its schematic gets no wired netlist, and signoff's lvs and pex then fail on
+    it; the build goes on, so that a planted layout fault reaches those checks.
+    """
+    primitive, config = WIRED[cell]
+    extracted = project / "build" / "extracted"
+    wired = extracted / f"{cell}_wired.spice"
+    wired.unlink(missing_ok=True)
+    command = shutil.which("signoff")
+    if command is None:
+        raise BuildError(f"{cell}: signoff is not on PATH, so the wired netlist can't be written")
+    try:
+        done = subprocess.run([command, "extract", config, cell, "-D", "wired="], cwd=project,
+                              capture_output=True, text=True, timeout=900)
+    except subprocess.TimeoutExpired:
+        raise BuildError(f"{cell}: signoff extract took more than 900 s") from None
+    said = (done.stdout + done.stderr).strip().splitlines()
+    if done.returncode != 0:
+        refused = [line for line in said if line.startswith("FAIL")]
+        if not refused:
+            raise BuildError(f"{cell}: signoff extract exited with {done.returncode}: {' / '.join(said[-3:])}")
+        print(f"{cell}: no wired netlist, since signoff extract refused the layout: {refused[-1]}")
+        return
+    result = wiring.count(layouts / f"{cell}.gds", layouts / f"{primitive}.gds")
+    nodes = wiring.loop_nodes(netlist, cell, primitive)
+    magic = extracted / f"{cell}.spice"
+    if not magic.is_file():
+        raise BuildError(f"{cell}: signoff extract wrote no {magic}")
+    lines, resistors = wiring.annotate(magic.read_text(), result, nodes, cell)
+    title = f"* {cell}, extracted by Magic through signoff extract, with the loop wiring counted by virtloop.wiring"
+    lines = [title] + (lines[1:] if lines and lines[0].startswith("*") else lines)
+    wired.write_text("\n".join(lines) + "\n")
+    worst = max(result.ohms[(u.name, "E")] for u in result.units)
+    print(f"{cell}: wired netlist with {resistors} resistors, emitter paths up to {worst:.1f} ohm ({wired.name})")
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m virtloop.build")
     parser.add_argument("cells", nargs="*", default=list(CELLS))
-    parser.add_argument("--out", type=Path, default=ROOT / "build" / "gds")
-    parser.add_argument("--netlist", type=Path, default=ROOT / "netlist")
+    parser.add_argument("--project", type=Path, default=ROOT)
+    parser.add_argument("--out", type=Path)
+    parser.add_argument("--netlist", type=Path)
     args = parser.parse_args(argv)
+    args.out = args.out or args.project / "build" / "gds"
+    args.netlist = args.netlist or args.project / "netlist"
     unknown = [c for c in args.cells if c not in CELLS]
     if unknown:
         parser.error(f"no cell {' '.join(unknown)}; cells are {' '.join(CELLS)}")
 
+    # the hbt array that a wired cell holds is built with it, since the count reads both
+    cells = []
+    for cell in args.cells:
+        for needed in ([WIRED[cell][0]] if cell in WIRED else []) + [cell]:
+            if needed not in cells:
+                cells.append(needed)
+
     # generate every design before writing any file
     designs = {}
-    for cell in args.cells:
+    for cell in cells:
         start = time.perf_counter()
         designs[cell] = CELLS[cell](args.netlist)
         print(f"{cell}: {PATH} ({time.perf_counter() - start:.1f} s)")
@@ -116,6 +175,14 @@ def main(argv=None):
         layout = export.new_layout()
         top = export.Exporter(layout).design(design, cell)
         export.write(layout, top, args.out / f"{cell}.gds")
+
+    try:
+        for cell in cells:
+            if cell in WIRED:
+                wire(cell, args.project, args.out, args.netlist)
+    except (BuildError, wiring.WiringError, schematic.SchematicError) as error:
+        print(f"build: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

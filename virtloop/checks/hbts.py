@@ -1,5 +1,5 @@
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 # every npn13G2 variant of the kit, with its number of terminals (c b e bn, and t in the 5t ones)
@@ -32,6 +32,7 @@ class Subcircuit:
     ports: tuple
     instances: list
     source: str
+    wires: list = field(default_factory=list)
 
 
 @dataclass(frozen=True)
@@ -43,6 +44,14 @@ class Hbt:
     emitter: str
     substrate: str
     cell: str = "npn13g2"
+    # nets that resistor elements join to the base and emitter, as wires of an extraction do
+    base_wiring: frozenset = field(default=frozenset(), compare=False)
+    emitter_wiring: frozenset = field(default=frozenset(), compare=False)
+
+    def on(self, base, emitter):
+        """Whether the base and emitter sit on these nets, directly or through wiring."""
+        return ((base == self.base or base in self.base_wiring)
+                and (emitter == self.emitter or emitter in self.emitter_wiring))
 
 
 @dataclass
@@ -137,12 +146,26 @@ def read(paths):
                 shared.update(w.lower() for w in words[1:])
             elif keyword.startswith("x") and stack:
                 stack[-1].instances.append(instance([w.lower() for w in words], where))
+            elif keyword.startswith("r") and stack:
+                if len(words) < 4:
+                    raise NetlistError(f"{where}: cannot read the resistor line '{text}'")
+                stack[-1].wires.append((words[1].lower(), words[2].lower()))
         if stack:
             raise NetlistError(f"{path}: subcircuit {stack[-1].name} has no .ends")
 
     for path in paths:
         load(path)
     return Netlist(tuple(paths), subcircuits, frozenset(shared))
+
+
+def wiring(wires):
+    """Each node that resistor elements join to others, with every node of its group."""
+    group = {}
+    for a, b in wires:
+        merged = group.get(a, {a}) | group.get(b, {b})
+        for node in merged:
+            group[node] = merged
+    return group
 
 
 def find(paths, top, prefix, ports):
@@ -171,13 +194,17 @@ def find(paths, top, prefix, ports):
                 return name
             return binding.get(name, f"{path}.{name}")
 
+        joined = wiring(subcircuit.wires)
         for inst in subcircuit.instances:
             inner = f"{path}.{inst.name}"
             if inst.cell in HBT_CELLS:
                 if len(inst.nodes) != HBT_CELLS[inst.cell]:
                     raise NetlistError(f"{inst.source}: {inst.name} has {len(inst.nodes)} nodes, "
                                        f"a {inst.cell} has {HBT_CELLS[inst.cell]}")
-                found.append(Hbt(inner, *(net(n) for n in inst.nodes[:4]), inst.cell))
+                base, emitter = inst.nodes[1], inst.nodes[2]
+                found.append(Hbt(inner, *(net(n) for n in inst.nodes[:4]), inst.cell,
+                                 frozenset(net(n) for n in joined.get(base, ())),
+                                 frozenset(net(n) for n in joined.get(emitter, ()))))
             elif inst.cell in netlist.subcircuits:
                 child = netlist.subcircuits[inst.cell]
                 if child.name in parents:

@@ -146,7 +146,7 @@ def junctions(netlist, deck=DECK):
     loop = {}
     for name, base, emitter in LOOP:
         base, emitter = f"{INSTANCE}.{base}", f"{INSTANCE}.{emitter}"
-        units = [h.path for h in found if h.base == base and h.emitter == emitter]
+        units = [h.path for h in found if h.on(base, emitter)]
         if not units:
             raise ReferenceCheckError(f"no npn13G2 in {netlist} has its base on {base} and its emitter "
                                       f"on {emitter}, as {name} of the loop")
@@ -217,10 +217,12 @@ def figures(points, point=POINT):
     divide = [p for p in points if not p.grid]
     result = {
         "reference_error_pct": 100 * greatest((p.transfer_error for p in grid), "grid point"),
-        "reference_divide_error_pct": 100 * greatest((p.transfer_error for p in divide), "divide point"),
         "predicted_error_pct": 100 * greatest((p.predicted_error for p in grid), "grid point"),
-        "predicted_divide_error_pct": 100 * greatest((p.predicted_error for p in divide), "divide point"),
     }
+    # the transfer bench holds no divide point, the divide bench does
+    if divide:
+        result["reference_divide_error_pct"] = 100 * greatest((p.transfer_error for p in divide), "divide point")
+        result["predicted_divide_error_pct"] = 100 * greatest((p.predicted_error for p in divide), "divide point")
     chosen = named(points, point)
     for name in chosen.saturation:
         result[f"is_{name}_aa"] = chosen.saturation[name] * 1e18
@@ -247,10 +249,15 @@ def temperature(given):
         raise ReferenceCheckError(f"cannot read SIGNOFF_TEMP '{text}' as a temperature") from None
 
 
-def in_run_folder(name):
-    if not os.environ.get("SIGNOFF_DIR"):
+def in_run_folder(name, given=None):
+    """The file given, in the run folder when it is a bare name there, or the run folder's own."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if given:
+        path = Path(given)
+        return Path(folder) / path if folder and not path.is_absolute() and len(path.parts) == 1 else path
+    if not folder:
         raise ReferenceCheckError(f"no {name} was given and SIGNOFF_DIR is not set")
-    return Path(os.environ["SIGNOFF_DIR"]) / name
+    return Path(folder) / name
 
 
 def whole_points(plot):
@@ -290,7 +297,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m virtloop.checks.reference",
                                      description="Recomputes the transfer figures of a muldiv transfer run "
                                                  "from its pin currents with the ideal translinear law.")
-    parser.add_argument("raw", nargs="?", help="transfer.raw of one run (default: in $SIGNOFF_DIR)")
+    parser.add_argument("raw", nargs="?", help="the raw file of one run, in $SIGNOFF_DIR when that is set and "
+                                               "a bare name is given (default: transfer.raw there)")
     parser.add_argument("netlist", nargs="?", help="the cells that the run simulated (default: cells.spice "
                                                    "in $SIGNOFF_DIR)")
     parser.add_argument("--temp", type=float, help="temperature of the run in C (default: $SIGNOFF_TEMP)")
@@ -304,8 +312,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        transfer = args.raw or in_run_folder("transfer.raw")
-        netlist = args.netlist or in_run_folder("cells.spice")
+        transfer = in_run_folder("transfer.raw", args.raw)
+        netlist = in_run_folder("cells.spice", args.netlist)
         result, _ = run(transfer, netlist, temperature(args.temp), args.model, args.deck, args.plot,
                         tuple(v * 1e-6 for v in args.point), args.trim)
     except (ReferenceCheckError, raw.RawError, hbts.NetlistError) as error:

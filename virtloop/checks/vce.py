@@ -26,7 +26,8 @@ DECADES = (10e-9, 100e-9, 1e-6, 10e-6, 100e-6)
 OTHERS = 10e-6
 DIVIDE = (1e-6, 20e-6)
 INPUTS = ("I1", "I2", "I3")
-PINS = (1.0, 1.2, 1.5, "vdd")
+# The I4 pin at 1.5 V gave no worst case at any corner on the schematic, so the path leaves it out.
+PINS = (1.0, 1.2, "vdd")
 
 # loop_min_v holds where the port table rates the cell: every input from 1 uA, the I4 pin from 1.2 V
 RATED_INPUT = 1e-6
@@ -43,6 +44,11 @@ ABSENT = 1e-9
 # VDD alone. Only reverse_veb_v reads the sweeps without IBIAS, only it and pin_min_v read the zero
 # points, and the I4 pin barely moves the reverse V_EB or the input pins.
 END_PINS = (1.0, "vdd")
+
+# Run the segments without IBIAS with the I4 pin at 1.0 V alone. With IBIAS absent no row's worst
+# case lay on them at any corner on the schematic, and at two pin levels they were a third of the
+# bench's steps.
+SEGMENT_PINS = (1.0,)
 
 SUBSTEPS = 16
 
@@ -150,7 +156,7 @@ def sweeps():
             for name in INPUTS:
                 last = span[name][1]
                 found.append(Sweep(f"the {name} fall", bias, (level,), last - 1, last))
-    for level in levels:
+    for level in [PINS.index(pin) for pin in SEGMENT_PINS]:
         for name, (first, last) in span.items():
             driven = [k for k in range(first, last + 1) if min(points[k]) > 0]
             found.append(Sweep(f"the {name} segment", ABSENT, (level,), first, driven[-1], SEGMENT_SUBSTEPS))
@@ -166,7 +172,7 @@ def loop_units(devices, prefix=PREFIX):
     units = {}
     for junction, (base, emitter) in LOOP.items():
         nets = (f"{prefix}.{base}", f"{prefix}.{emitter}")
-        units[junction] = [d for d in devices if (d.base, d.emitter) == nets]
+        units[junction] = [d for d in devices if d.on(*nets)]
     missing = [junction for junction, found in units.items() if not found]
     if missing:
         wanted = ", ".join(f"{j} (base {LOOP[j][0].upper()}, emitter {LOOP[j][1].upper()})" for j in missing)
@@ -356,10 +362,10 @@ def grid(plots):
     expected = sweeps()
     if len(plots) != len(expected):
         falls = sum(sweep.name.endswith("fall") for sweep in expected) // len(END_PINS)
-        parts = sum(sweep.name.endswith("segment") for sweep in expected) // len(END_PINS)
+        parts = sum(sweep.name.endswith("segment") for sweep in expected) // len(SEGMENT_PINS)
         raise CheckError(f"the simulation gave {len(plots)} sweeps, not {len(expected)}, the path at each of "
-                         f"{len(BIASES)} IBIAS values, and at each of {len(END_PINS)} output pin levels {falls} falls "
-                         f"to a zero point and {parts} segments at IBIAS {amps(ABSENT)}")
+                         f"{len(BIASES)} IBIAS values, at each of {len(END_PINS)} output pin levels {falls} falls "
+                         f"to a zero point, and at {len(SEGMENT_PINS)} output pin level {parts} segments at IBIAS {amps(ABSENT)}")
     kept = []
     for number, (plot, sweep) in enumerate(zip(plots, expected)):
         steps = sweep.steps()

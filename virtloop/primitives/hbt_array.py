@@ -7,7 +7,7 @@ from virtloop.primitives.common_centroid import PlacementError, paired_rows
 
 # The unit is the npn13G2 template, 14 x 15 tracks. In its frame the emitter sits at
 # (3150, 3150); collector and base are taken up through a Metal1-Metal3 stack half a
-# pitch either side of it, and the emitter through a single Via2 on its own Metal2.
+# pitch either side of it, and the emitter through two columns of three Via2 cuts on its own Metal2.
 UNIT_COLUMNS = 14
 UNIT_ROWS = 15
 COLLECTOR = (2700, 4275)
@@ -26,6 +26,8 @@ TRUNK_MARGIN = 2
 # emitter straps and bars
 CUT = tech.RULES["Vn.a"]
 CUT_PITCH = CUT + tech.RULES["Vn.b"]
+EMITTER_VIA2 = [-CUT_PITCH, 0, CUT_PITCH]
+EMITTER_COLUMNS = [0, CUT_PITCH]
 # Via4 cuts stand in arrays of more than 3 x 3, so their rows keep the array space (Vn.b1).
 ARRAY_PITCH = CUT + tech.RULES["Vn.b1"]
 WIDE_SPACE = tech.RULES["Mn.e"]
@@ -145,6 +147,7 @@ def generate(name, rows, columns, counts):
                 x, y = x0 + ux, y0 + uy
                 if terminal == "E":
                     design.append(_at(vias["via23"], x, y))
+                    _emitter_column(design, x, y, net)
                 else:
                     design.append(_at(vias["via123"], x, y))
                 ty = boundary + tracks[slot]
@@ -177,11 +180,32 @@ def generate(name, rows, columns, counts):
     return design, assignment
 
 
+def _emitter_column(design, x, y, net):
+    """Two columns of three Via2 cuts on the emitter, the tap's own via among them, under Metal3.
+
+    A unit of Q4 carries 25 uA at the largest divide point, where one 9 ohm cut alone was 0.9 %
+    of I4 at -40 C.
+    """
+    for dx in EMITTER_COLUMNS:
+        for dy in EMITTER_VIA2:
+            if dx or dy:
+                _cut(design, "Via2", x + dx, y + dy, net)
+    _emitter_pad(design, x, y + min(EMITTER_VIA2), y + max(EMITTER_VIA2), net)
+
+
+def _emitter_pad(design, x, low, high, net):
+    """Metal3 over both cut columns from the cut centred at low to the one centred at high."""
+    end = CUT // 2 + tech.RULES["Vn.c1"]
+    side = CUT // 2 + tech.RULES["Vn.c"]
+    design.append(Rect(xy=[[x - side, low - end], [x + max(EMITTER_COLUMNS) + side, high + end]],
+                       layer=["Metal3", "drawing"], netname=net))
+
+
 def emitter_cuts(slot):
     """Centres of the Via3 cuts on the emitter tap of a row's first (0) or second (1) device.
 
     They are given in nm from the unit's lower edge. The second device takes the lower strap,
-    so its cuts rise from the emitter's own Via2 and its current skips the Metal3 tap. The
+    so its cuts stand on the emitter's own Via2 column and its current skips the Metal3 tap. The
     first device's cuts come down from its channel via at the top of its shorter tap.
     """
     low = EMITTER[1]
@@ -189,7 +213,7 @@ def emitter_cuts(slot):
     room = high - low - CUT - WIDE_SPACE - 2 * tech.RULES["Vn.c"]
     count = room // (2 * CUT_PITCH) + 1
     if slot == 1:
-        return [low + k * CUT_PITCH for k in range(count)]
+        return [low + k * CUT_PITCH for k in range(min(EMITTER_VIA2) // CUT_PITCH, count)]
     return [high - k * CUT_PITCH for k in range(count)]
 
 
@@ -247,11 +271,14 @@ def _emitter_layer(design, device_at, total_rows, total_columns, devices):
             taps = [c * unit_width + EMITTER[0] for c, unit_device in units if unit_device == d]
             bottom, top = (r * unit_height + y for y in straps[slot])
             left, right = bars[net]
-            x0, x1 = min(left, min(taps) - tech.END), max(right, max(taps) + tech.END)
+            x0, x1 = min(left, min(taps) - tech.END), max(right, max(taps) + max(EMITTER_COLUMNS) + tech.END)
             design.append(Rect(xy=[[x0, bottom], [x1, top]], layer=["Metal4", "drawing"], netname=net))
             for x in taps:
-                for y in emitter_cuts(slot):
-                    _cut(design, "Via3", x, r * unit_height + y, net)
+                cuts = [r * unit_height + y for y in emitter_cuts(slot)]
+                for y in cuts:
+                    for dx in EMITTER_COLUMNS:
+                        _cut(design, "Via3", x + dx, y, net)
+                _emitter_pad(design, x, min(cuts), max(cuts), net)
             _cut_array(design, "Via4", [left + margin, bottom + margin, right - margin, top - margin], net)
             drawn.append((bottom, top))
 

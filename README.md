@@ -68,7 +68,7 @@ In muldiv, I1, I2, I3 and IBIAS are the diode sides of sg13_hv_pmos mirrors. Eac
 
 ### Emitter straps of the hbt arrays
 
-Each emitter net of hbt_quad and hbt_loop has a path on Metal4 and Metal5 in parallel with its Metal3 trunk, because the 200 nm wires of Metal2 and Metal3 give a far unit some tens of ohms. Over every unit row each of the row's two devices has a Metal4 strap, 3.135 um tall, that runs from its net's bar past the last unit of that net in the row. Neighbouring straps keep 240 nm (Mn.e). The row's second device (Q2, Q4) takes the lower strap, from 1.245 to 4.38 um above the row's lower edge, and the first device (Q1, Q3) takes the upper one, from 4.62 to 7.755 um. Each unit's Metal3 emitter tap meets its strap through three Via3 cuts in a column, stacked on the emitter's Via2 under the lower strap and on the channel via under the upper one. The straps of a net end on a Metal5 bar over a dummy column through an array of Via4 cuts, E1 beside E4 on the left and E2 beside E3 on the right, so that a cell above can join E1 to E4 and E2 to E3 with a short Metal5 piece. The bars are not ports, and the Metal3 pins stay the only ones.
+Each emitter net of hbt_quad and hbt_loop has a path on Metal4 and Metal5 in parallel with its Metal3 trunk, because the 200 nm wires of Metal2 and Metal3 give a far unit some tens of ohms. Over every unit row each of the row's two devices has a Metal4 strap, 3.135 um tall, that runs from its net's bar past the last unit of that net in the row. Neighbouring straps keep 240 nm (Mn.e). The row's second device (Q2, Q4) takes the lower strap, from 1.245 to 4.38 um above the row's lower edge, and the first device (Q1, Q3) takes the upper one, from 4.62 to 7.755 um. Each unit's emitter rises from the PCell's Metal2 through two columns of three Via2 cuts, 410 nm apart, under a Metal3 pad. Its Metal3 tap meets its strap through two columns of Via3 cuts, four rows stacked on the Via2 columns under the lower strap and three rows hanging from the channel via under the upper one. The straps of a net end on a Metal5 bar over a dummy column through an array of Via4 cuts, E1 beside E4 on the left and E2 beside E3 on the right, so that a cell above can join E1 to E4 and E2 to E3 with a short Metal5 piece. The bars are not ports, and the Metal3 pins stay the only ones.
 
 | Cell | Bars, x in nm in the cell's frame | y in nm |
 |---|---|---|
@@ -154,7 +154,7 @@ Each fault is a patch in tests/faults whose first lines say that it is a deliber
 | benches/powerup.sp | muldiv | peak_i4_ua, the greatest I4 while VDD, I1 and I2 rise from zero in 1 us and I3 arrives 20 us later, with IBIAS rising with VDD and with I3, over IBIAS, and settled_error_pct, I4 after I3 has arrived against 10 uA | powerup_peak, pin_powerup |
 | `python -m virtloop.checks.vce` | muldiv | max_v, the greatest V_CE of any HBT, and loop_min_v, the least V_CE of the loop units where every input is from 1 to 100 uA and the I4 pin from 1.2 V to VDD, over IBIAS; reverse_veb_v, the greatest V_E - V_B of any HBT, also with inputs at zero and IBIAS absent; pin_min_v, the least input pin voltage | vce_max, loop_min_vce, reverse_veb, pin_vce |
 
-The vce command bench finds every HBT of the netlist that signoff simulates with `virtloop.checks.hbts` and reads V_CE and V_E - V_B from the node voltages. At IBIAS = 4, 5 and 6 uA it sweeps each input from 10 nA to 100 uA with the others at 10 uA, and the divide points, with the I4 pin at 1.0, 1.2 and 1.5 V and VDD. This path starts and ends with every input at 10 uA, where the I4 pin steps from one level to the next, and ngspice may take 200 iterations at each of its points. Without these, the pin's step at I1 = 10 nA failed to converge at slow_cold_high, and the step where a rising I3 takes the tail off its limit at slow_devices_fast_passives. Each input then falls from 10 nA to zero in a sweep of its own, and without IBIAS the same inputs and the divide points are swept again, both with the I4 pin at 1.0 V and at VDD. An absent IBIAS is taken as 1 nA, the leakage of a driver that is off, because at exactly zero the bias line floats and the dc solution on the extracted cell has no continuation that converges at every corner. Every sweep starts from a fresh operating point after a reset, and none leaves a zero point, where node X flips too steeply. The bench also prints loop_min_wide_v, the least loop V_CE over every nonzero point, which no row holds. A diode-connected Q3 at 10 nA and 125 C sits near 0.24 V, so only the rated range can hold 0.3 V.
+The vce command bench finds every HBT of the netlist that signoff simulates with `virtloop.checks.hbts` and reads V_CE and V_E - V_B from the node voltages. At IBIAS = 4, 5 and 6 uA it sweeps each input from 10 nA to 100 uA with the others at 10 uA, and the divide points, with the I4 pin at 1.0 and 1.2 V and VDD. A level of 1.5 V gave no worst case at any corner in `signoff sim signoff/muldiv.toml vce --schematic`, and it was left out to shorten the bench. This path starts and ends with every input at 10 uA, where the I4 pin steps from one level to the next, and ngspice may take 200 iterations at each of its points. Without these, the pin's step at I1 = 10 nA failed to converge at slow_cold_high, and the step where a rising I3 takes the tail off its limit at slow_devices_fast_passives. Each input then falls from 10 nA to zero in a sweep of its own, with the I4 pin at 1.0 V and at VDD, and without IBIAS the same inputs and the divide points are swept again with the pin at 1.0 V. In that schematic run no row's worst case lay on the sweeps without IBIAS, which at two pin levels were a third of the bench's steps. An absent IBIAS is taken as 1 nA, the leakage of a driver that is off, because at exactly zero the bias line floats and the dc solution on the extracted cell has no continuation that converges at every corner. Every sweep starts from a fresh operating point after a reset, and none leaves a zero point, where node X flips too steeply. The bench also prints loop_min_wide_v, the least loop V_CE over every nonzero point, which no row holds. A diode-connected Q3 at 10 nA and 125 C sits near 0.24 V, so only the rated range can hold 0.3 V.
 
 Two of the vce bench's figures were simulated again at one point each, on the extracted netlist of the typical corner from `signoff run signoff/muldiv.toml` on this revision, with a plain ngspice deck. reverse_veb_v is 0.2936 V on a unit of Q4 with I1 at 0, I2 = I3 = 10 uA, IBIAS = 6 uA and the I4 pin at 3.3 V, and the plain deck, which lowers I1 from 10 nA to 0 in steps of 0.25 nA, gives V_E - V_B = 0.2941 V on Q4 and on Q1. pin_min_v is 2.0409 V on the I1 pin at I1 = 100 uA, IBIAS = 5 uA, and the plain deck's operating point gives the same 2.0409 V. A fresh operating point at I1 = 0 finds another solution, with node E 0.47 V below the bases, so the bench reaches every zero point by a fall, which here gives the higher reading.
 
@@ -168,7 +168,7 @@ The geometry check, `python -m virtloop.checks.geometry build/gds/*.gds`, reads 
 
 ## Second extraction
 
-`make pex` extracts muldiv a second time with klayout-pex's 2.5D engine, apart from signoff and outside CI. `python -m virtloop.pex muldiv` runs kpex on a flat copy of the layout, compares the devices with the schematic, names the nets as the schematic does, and writes build/pex/muldiv.spice and the report build/pex/muldiv.md, which states the engine, the layers extracted and what was left out. The target then runs `signoff extract`, compares the capacitance on node X of the two netlists, and fails if they differ by more than a factor of 2, and it re-simulates the transfer and ac benches at the typical corner on the klayout-pex netlist through pex/muldiv.toml, a configuration that names that netlist as the cell's extraction. CI runs only signoff/*.toml and so never runs it. `make pex CELL=hv_mirror_p PEX_NET=OUT PEX_SIGNOFF=signoff/primitives.toml PEX_BENCHES=mirror` does the same for the mirror.
+`make pex` extracts muldiv a second time with klayout-pex's 2.5D engine, apart from signoff and outside CI. `python -m virtloop.pex muldiv` runs kpex on a flat copy of the layout, compares the devices with the schematic, names the nets as the schematic does, and writes build/pex/muldiv.spice and the report build/pex/muldiv.md, which states the engine, the layers extracted and what was left out. The target then runs `signoff extract`, compares the capacitance on node X of the two netlists, and fails if they differ by more than a factor of 2, and it re-simulates the transfer and ac benches at the typical corner on the klayout-pex netlist through pex/muldiv.toml, a configuration that names that netlist as the cell's extraction. CI runs only signoff/*.toml and so never runs it. `make pex CELL=hv_mirror_p PEX_NET=OUT PEX_SIGNOFF=signoff/primitives.toml PEX_BENCHES=mirror PEX_DEFINES=` does the same for the mirror.
 
 The engine runs in its capacitance mode, so the netlist holds no wiring resistance, and the taps are written as wires. In `make pex` on the layout of this revision, klayout-pex finds 45.2 fF on node X against signoff's 73.8 fF (a ratio of 0.612) and 1291 fF in all against 1987 fF. On the klayout-pex netlist at the typical corner, transfer_error is 1.67 % at 125 C and divide_error 3.16 % at -40 C, and bandwidth is 7.41 MHz, with bandwidth_low at 1.48 MHz.
 
