@@ -23,7 +23,7 @@ Findings
      - Behind pmos loads the Brokaw core collectors sit about 1 V below VDD and the emitters near 0.5 V, so V_CE reaches 1.8 V at 3.3 V and 2.1 V at 3.6 V and 125 C, beyond the 1.6 V breakdown. Only muldiv carried a vce_max row, and signoff judges no device voltage by itself.
      - high
      - Both core collectors get sg13_hv_nmos cascode clamps. The bandgap and loops specifications gain a binding vce_max row, judged at every DC point and through the start-up ramps.
-     - ``virtloop.checks.vce`` is the vce command bench of ``muldiv.toml``, with its tests in ``tests/test_vce.py`` (1.49 V and 1.51 V in both orders, a netlist without HBTs, a garbled line, a missing file, and one operating point of the cell against a hand sum of V_BE values). In the muldiv sign-off run of this page's revision, on the extracted cell, the greatest V_CE is 1.16 V at slow_cold_high. The loops and bandgap configurations do not exist yet, held by ``loops:*`` and ``bandgap:*``.
+     - ``virtloop.checks.vce`` is the vce command bench of ``muldiv.toml``, with its tests in ``tests/test_vce.py`` (1.49 V and 1.51 V in both orders, a netlist without HBTs, a garbled line, a missing file, and one operating point of the cell against a hand sum of V_BE values). In the muldiv sign-off run of this page's revision, on the wired netlist, the greatest V_CE is 1.02 V at slow_cold_high. The loops and bandgap configurations do not exist yet, held by ``loops:*`` and ``bandgap:*``.
    * - 2
      - The ideal-law reference could never disagree with the simulation.
      - With each junction's I_S taken from its own I_C and V_BE and I4 predicted from the loop currents, Kirchhoff's voltage law around the loop makes the prediction equal the simulated I_C4 for any area, corner or fault. The double_area fault and the 0.05 % recomputation would pass whatever the cell did.
@@ -41,7 +41,7 @@ Findings
      - The sg13_hv_nmos follower from node X has its body at VSS. At ss and -40 C its V_GS rises from 0.90 V to 1.14 V at 1 V of source voltage, node X reaches 2.2 V, and the cascoded I1 copy at 20 uA leaves saturation at 2.7 V.
      - high
      - Driving the tail from node X directly was simulated and rejected, because V_CE of Q1 then follows the tail's V_GS and reached 1.7 V at I1 = I2 = 20 uA. The follower stays, the tail is wide so that its V_GS stays near 0.7 V, and Q1 and Q4 are clamped from one replica bias. Node X is then at most 1.9 V at slow_cold (the plan, section Loop).
-     - The transfer bench prints x_headroom_v, the least VDD - V(X) over its points. In the muldiv sign-off run of this page's revision, on the extracted cell, it is 0.65 V at slow_cold and -40 C, and transfer_error and line_sensitivity are met at every corner (1.84 % and 0.157 %/V at worst). The crossings run has not been run, held by ``virtloop:crossings:muldiv``.
+     - The transfer bench prints x_headroom_v, the least VDD - V(X) over its points. In the muldiv sign-off run of this page's revision, on the extracted cell, it is 0.65 V at slow_cold and -40 C, and transfer_error and line_sensitivity are met at every corner (1.82 % and 0.157 %/V at worst). The crossings run has not been run, held by ``virtloop:crossings:muldiv``.
    * - 5
      - The mismatch row did not say that the trim is searched.
      - The mc bench searched the trim in every sample while the locked row was silent about it. Untrimmed, 16 units per junction give about 15 % at 3σ.
@@ -105,7 +105,7 @@ A second reading of the plan and the specification, without simulation, gave the
      - I1 = I2 = 20 uA with I3 = 1 uA asks for 400 uA at I4 and 420 uA in the tail. The feasibility deck gave -8.1 % at the typical corner and -56 % at fast_hot, because a Q4 clamp sized for 40 uA let Q4 saturate. At I3 = 20 uA and 125 C, collector-substrate leakage of the 50 nA output gave +2.7 %.
      - high
      - Q4's clamp, the replica, the tail and node X are sized for 420 uA with V_CE of Q4 at least 0.3 V at every corner. The unit's Nx is chosen from both divide points. The transfer bench adds divide_error_pct over I1, I2 in {1, 20} uA at I3 = 1 and 20 uA, a row of the project's own configuration.
-     - ``benches/transfer.sp`` prints divide_error_pct, held by the divide_error row of ``signoff/muldiv.toml``. On the extracted cell at this page's revision it is met at every corner and temperature, 3.82 % at worst (slow_cold_high, -40 C). The Q4 clamp is 400/1 um, and the vce bench reads at least 0.41 V on every loop unit at the divide points.
+     - ``benches/divide.sp`` prints divide_error_pct, held by the divide_error row of ``signoff/muldiv.toml``. On the wired netlist at this page's revision it is met at every corner and temperature, 4.52 % at worst (slow_cold_high, -40 C), against 3.82 % on Magic's netlist of the previous revision, which held no wiring (row 27). The Q4 clamp is 400/1 um, and the vce bench reads at least 0.41 V on every loop unit at the divide points.
    * - 13
      - No bench excited node F.
      - The flipped voltage follower at node F has a fixed bias while its loop gain rises with I2 + I3. Only I1 was ever stepped, and I1 reaches node F only through Q1's base current.
@@ -139,13 +139,13 @@ The fixes of rows 10 to 14 were run again on the plan's feasibility deck, and fo
      - With a capacitor alone, 4 pF overshot 20.2 % on the 50 to 100 uA step at IBIAS = 4 uA and left 5.05 MHz at fast_hot. The follower's bias alone discharges the tail gate on the falling edge.
      - high
      - Node X has 10 kOhm of rppd in series with 2 pF of cap_cmim. The follower ran at 0.8·IBIAS on the schematic and runs at 0.4·IBIAS since row 20, counted in the bias row.
-     - The step and ac benches at every corner and IBIAS = 4, 5 and 6 uA. On the extracted cell at this page's revision the greatest overshoot is 9.57 % (fast_hot) and the least bandwidth 6.46 MHz (fast_hot_high). The stretch row bandwidth_low is missed at 0.999 MHz, held in ``signoff/pending``.
+     - The step and ac benches at every corner and IBIAS = 4, 5 and 6 uA. On the extracted cell at this page's revision the greatest overshoot is 9.63 % (fast_hot) and the least bandwidth 6.47 MHz (fast_hot_high). The stretch row bandwidth_low is missed at 0.999 MHz, held in ``signoff/pending``.
    * - 16
      - The transfer row failed at IBIAS = 4 uA, and no bench read the smallest V_CE.
      - With the replica of the feasibility deck, fast_hot at IBIAS = 4 uA gave -5.35 % at I1 = I2 = 20 uA, I3 = 10 uA, with V_CE of Q4 at 0.10 V, because the clamp gates fell with IBIAS while node F rose.
      - high
      - The clamp gates come from a replica of one clamp-like nmos diode over one npn13G2 diode standing on node F, so each clamped collector follows its base and node F. The transfer bench runs at IBIAS = 4, 5 and 6 uA, and the vce bench prints loop_min_v, held by the loop_min_vce row of ``signoff/muldiv.toml`` at 0.3 V or more.
-     - On the extracted cell at this page's revision transfer_error is 1.84 % at worst (fast_hot_high, 125 C). On the schematic the point of the case gave -0.02 % at fast_hot, 125 C and IBIAS = 4 uA. loop_min_v is 0.41 V at worst (fast_hot). The row holds where every input is from 1 to 100 uA and the I4 pin from 1.2 V to VDD. Over the whole vce range the least loop V_CE, loop_min_wide_v, is 0.15 V on the extracted cell, because a diode-connected junction at 10 nA and a clamped one with the pin at 1.0 V sit below 0.3 V whatever the replica does.
+     - On the extracted cell at this page's revision transfer_error is 1.82 % at worst (fast_hot_high, 125 C). On the schematic the point of the case gave -0.02 % at fast_hot, 125 C and IBIAS = 4 uA. loop_min_v is 0.41 V at worst (fast_hot). The row holds where every input is from 1 to 100 uA and the I4 pin from 1.2 V to VDD. Over the whole vce range the least loop V_CE, loop_min_wide_v, is 0.15 V on the extracted cell, because a diode-connected junction at 10 nA and a clamped one with the pin at 1.0 V sit below 0.3 V whatever the replica does.
    * - 17
      - The CI budget had not been recounted for the larger benches.
      - One ten-step sequence took 17 to 24 s on one core on the ideal deck, so 27 of them would cost 8 to 11 minutes before the real mirrors were added.
@@ -185,13 +185,13 @@ The cell's layout was then signed off on signoff's extraction, and five more cas
      - With the fix of row 19, I1 stepped from 10 to 20 uA at I2 = 1 uA and I3 = 10 uA overshot 25.7 % at slow_cold_high and IBIAS = 6 uA. A probe deck showed the case near the edge of stability, 40 % with the follower's bias doubled and 2,584 % with the series resistor doubled, and steady with the capacitor doubled, for which the area has no room.
      - high
      - The follower from node X runs at 0.4·IBIAS. Its source then slews the tail gate more slowly and damps the loop, and the bandwidth rose (6.72 MHz against 6.50 MHz at 0.6·IBIAS, fast_hot_high, ``signoff sim`` of the step and ac benches on both variants).
-     - On the extracted cell at this page's revision the greatest overshoot is 9.57 % (fast_hot) and the least bandwidth 6.46 MHz (fast_hot_high).
+     - On the extracted cell at this page's revision the greatest overshoot is 9.63 % (fast_hot) and the least bandwidth 6.47 MHz (fast_hot_high).
    * - 21
      - The emitters of the loop array reached their pins through some tens of ohms.
      - Each unit's emitter went through a 200 nm Metal2 track and a 200 nm Metal3 trunk, 53 ohm for Q4's farthest unit and 67 ohm for the worst unit by a hand count. At the divide point I1 = I2 = 20 uA, I3 = 1 uA, 400 uA in Q4 would drop several millivolts, tens of percent of I4. signoff's extraction gives the wires to an npn13G2 no resistance, so no run showed it.
      - high
      - Each row of the array has a Metal4 strap for each of its two emitter nets, and the straps of a net end on a Metal5 bar beside the array. The cell joins the bars of Q1 and Q4 into node E and those of Q2 and Q3 into node F.
-     - By the same hand count the farthest Q4 unit now sees 14.8 ohm, 9 ohm of it its single Via2. The count stands in for a simulated check, and the pending row ``virtloop:extraction:npn_wires`` says so.
+     - The cell is now signed off on its extraction with these wires counted from the GDS (row 27).
    * - 22
      - Two benches did not converge on the extracted cell.
      - The ac bench's operating point at IBIAS = 6 uA and I1 = I2 = 1 uA failed at slow_devices_fast_passives, and the transfer sweep stopped on a loop HBT at fast_hot_high and -40 C. A run that stops gives no value, so a spec fault whose runs stop is not caught.
@@ -208,7 +208,7 @@ The cell's layout was then signed off on signoff's extraction, and five more cas
 Review of the signed-off cell
 -----------------------------
 
-A review of the signed-off cell on its extracted netlist, outside the cases of its benches, found three faults that every binding row had let through, and a review of the bandgap's plan added a fourth. Each case was first rebuilt as a bench of the project's own and confirmed on the extracted cell of the previous layout with a plain ngspice deck, at the named corner and IBIAS = 5 uA unless stated. The figures after the fix come from ``signoff run signoff/muldiv.toml`` on the extracted cell at this page's revision.
+A review of the signed-off cell on its extracted netlist, outside the cases of its benches, found three faults that every binding row had let through, and a review of the bandgap's plan added a fourth. Rows 27, 29 and 40 are the gaps that the sign-off itself left: the loop's wiring, the run's share of CI and the trim search. Each case was first rebuilt as a bench of the project's own and confirmed on the extracted cell of the previous layout with a plain ngspice deck, at the named corner and IBIAS = 5 uA unless stated. The figures after the fix come from ``signoff run signoff/muldiv.toml`` on the extracted cell at this page's revision.
 
 .. list-table::
    :header-rows: 1
@@ -225,7 +225,7 @@ A review of the signed-off cell on its extracted netlist, outside the cases of i
      - With I1 swept to 0 and I2 = I3 = 10 uA, the keep-alive current drove node E to VDD, and V_E - V_B of Q1 and Q4 reached 2.04 V at typical and 2.63 V at fast_hot_high, against the npn13G2's emitter-base breakdown of 1.0 to 1.6 V.
      - high
      - The keep-alive current of 0.4·IBIAS reaches node E through an nmos follower whose gate is the clamp gate, so node E rises at most to about the bases. Without IBIAS there is no keep-alive current, and a weak current from the cascode gate line lifts the gate of the flipped follower's lower device, which then holds node F and the bases near ground.
-     - The vce bench reads reverse_veb_v, the greatest V_E - V_B of any HBT with each input from 0 to 100 uA and IBIAS at 4, 5 and 6 uA or absent, taken as 1 nA, held at 0.9 V by the row reverse_veb. On the extracted cell the greatest is 0.437 V at fast_hot, on a unit of Q2 with I2 at zero, and 0.294 V at typical, on a unit of Q4 with I1 at zero. The plain deck of the review, on the extracted cell of this page's revision, now gives 0.280 V at typical and 0.214 V at fast_hot_high with I1 falling to zero. The fault keepalive_unheld, XKE as a diode, gives 1.63 V at typical and is caught by reverse_veb. The step bench's case 12 steps I1 from zero to 10 uA, and its overshoot is at most 1.42 % (slow_cold, IBIAS = 6 uA) against the stability row's 20 %.
+     - The vce bench reads reverse_veb_v, the greatest V_E - V_B of any HBT with each input from 0 to 100 uA and IBIAS at 4, 5 and 6 uA or absent, taken as 1 nA, held at 0.9 V by the row reverse_veb. On the extracted cell the greatest is 0.437 V at fast_hot, on a unit of Q2 with I2 at zero, and 0.293 V at typical, on a unit of Q4 with I1 at zero. The plain deck of the review, on the extracted cell of this page's revision, now gives 0.280 V at typical and 0.214 V at fast_hot_high with I1 falling to zero. The fault keepalive_unheld, XKE as a diode, gives 1.63 V at typical and is caught by reverse_veb. The step bench's case 12 steps I1 from zero to 10 uA, and its overshoot is at most 1.42 % (slow_cold, IBIAS = 6 uA) against the stability row's 20 %.
    * - 25
      - The input pins could not carry the rated 100 uA.
      - At slow_cold and IBIAS = 4 uA the I3 pin fell to 0.96 V at 80 uA and to -0.61 V at 100 uA, and the I1 pin to -0.65 V at 100 uA, because the narrow cascodes under a fixed VCAS pushed the mirror devices into triode. The transfer error at I1 = I2 = 10 uA, I3 = 100 uA was +8.0 %.
@@ -237,7 +237,19 @@ A review of the signed-off cell on its extracted netlist, outside the cases of i
      - I1 = I2 = 10 uA and I3 = 0 gave I4 = 5.73 mA at typical, and a 20 us late I3 at power-up held I4 there for the whole gap.
      - high
      - The follower from node X reaches the tail gate through XCG, a copy of XCGR at 0.4 of its current, and XCGR stands on XTRR, a copy of the tail at about 1/110 that carries IBIAS. The tail gate rises no higher than XTRR's gate. A first limit that capped the follower's drain current overshot its own value by up to 35 % on a 1 us supply ramp, because the charge of the follower's drain node reached the tail gate, and it was replaced.
-     - The power-up bench raises VDD, I1 and I2 from zero in 1 us and I3 20 us later, with IBIAS on time and with I3, and prints peak_i4_ua, held at 1 mA by the row powerup_peak. On the extracted cell the greatest is 856.6 uA (slow_cold_high, IBIAS = 6 uA, on time), and I4 settles within 0.19 % of 10 uA once I3 has arrived. The plain deck of the review, on the extracted cell of this page's revision, gives 536, 669 and 801 uA at IBIAS = 4, 5 and 6 uA with I3 = 0 at typical. The fault limit_reference_long, a limit reference three times as long, gives 1947 uA in the power-up bench at typical on the schematic.
+     - The power-up bench raises VDD, I1 and I2 from zero in 1 us and I3 20 us later, with IBIAS on time and with I3, and prints peak_i4_ua, held at 1 mA by the row powerup_peak. On the wired netlist the greatest is 856.1 uA (slow_cold_high), and I4 settles within 0.19 % of 10 uA once I3 has arrived. The plain deck of the review, on the extracted cell of this page's revision, gives 536, 669 and 801 uA at IBIAS = 4, 5 and 6 uA with I3 = 0 at typical. The fault limit_reference_long, a limit reference three times as long, gives 1947 uA in the power-up bench at typical on the schematic.
+   * - 27
+     - The loop's emitter wires were in no simulated netlist.
+     - Neither signoff's extraction nor klayout-pex gives the wires to an npn13G2 any resistance. With a uniform 14.8 ohm, a hand count of the farthest Q4 unit, in series with every loop unit's emitter, the divide point I1 = I2 = 20 uA, I3 = 1 uA moved from -3.69 % to -5.07 % at slow_cold and -40 C, past the divide row.
+     - high
+     - ``virtloop.wiring`` counts each loop unit's base and emitter path from the GDS and writes them into Magic's netlist, and ``signoff/muldiv.toml`` signs the cell off on that netlist through its ``extracted`` key (README, section Wiring of the loop). Each emitter rises through two columns of three Via2 cuts, and each Via3 connection has two columns, where one Via2 cut had been 9 ohm of the path.
+     - ``tests/test_wiring.py`` checks the count of one base path of hbt_loop against a hand count of its squares and cuts (82.25 ohm both), a second Via2 cut that reads lower, a cut emitter that names its unit, and the 64 units of the wired netlist, each with its own emitter node and resistors. On the wired netlist of the single-cut layout, ``signoff sim signoff/muldiv.toml transfer --corner slow_cold`` gave a divide error of 5.27 % at -40 C. In the muldiv sign-off run of this page's revision, on the wired netlist, divide_error is met at every corner, 4.52 % at worst (slow_cold_high, -40 C). That leaves 0.48 % of margin, short of the 1 % that the layout was asked to keep, because the PCell's own Via1 cuts and the emitter straps are shared by no other change of this layout.
+   * - 29
+     - The muldiv run took more than its share of CI.
+     - The run took 32 minutes on two cores on the first signed-off layout, 20 of them for the rows. The two spec faults simulated the transfer bench at three IBIAS values and 27 corner points each, and the vce bench was the largest of all.
+     - medium
+     - The transfer bench sweeps the grid at IBIAS = 5 uA alone, and the divide bench holds the other two IBIAS values and the divide points under the project's rows transfer_error_ibias and divide_error. The vce bench leaves out the I4 pin level of 1.5 V, which gave no worst case at any corner on the schematic, and sweeps the inputs without IBIAS at one pin level, where no row's worst case lay. .ci/run starts the sign-off runs of the configurations together and prints each one's duration.
+     - In the muldiv sign-off run of this page's revision on eight cores, the rows took 578 s and the faults 234 s. The vce bench at the typical corner took 186 s before the thinning, the largest single run of the configuration.
    * - 34
      - A late reference removed IBIAS together with I3.
      - The bandgap feeds IBIAS as well as I3, so both can be late, while I1 and I2 are present. The keep-alive current is then zero and a tail limit biased from IBIAS is unbiased (reasoned in the review, not simulated).
@@ -249,7 +261,7 @@ A review of the signed-off cell on its extracted netlist, outside the cases of i
      - In a 300-sample run of the previous layout, samples 242 and 278 stopped in the dc sweep of the trim code at code 30.5, where several bits ramp at once, and signoff voided both runs and left both mismatch rows unmeasured. On the first schematic of this page's cell one sample of 40 stopped the same way, at code 51.5.
      - medium
      - The trim search sets each code by its own sources and solves it as its own operating point.
-     - On this page's revision all 40 samples of the extracted cell ran to the end, and mismatch_3sigma is 2.91 %. The 300-sample run is not run here, held by ``virtloop:mc:muldiv_300``.
+     - On this page's revision all 40 samples of the wired netlist ran to the end, and mismatch_3sigma is 2.93 %. ``signoff sim signoff/muldiv.toml mc --corner typical --samples 300`` on the same netlist gave a value for every sample. Its 3σ bands are -2.13 to +2.77 % trimmed and -15.28 to +16.42 % untrimmed, and the printed values span -1.64 to +2.50 % and -13.94 to +14.99 %. The ``make mc`` target and its check against the 40-sample figure are not written yet, held by ``virtloop:mc:muldiv_300``.
    * - 41
      - A faster I3 copy lifted node F on a step of I3.
      - With the wider cascodes of row 25, I3 stepped from 20 to 100 uA at I1 = I2 = 10 uA drove I4 30 % below its final value at slow_cold_high on the extracted cell, the case of row 19, because the copy now followed the pin faster than the flipped follower could hold node F.
@@ -260,7 +272,7 @@ A review of the signed-off cell on its extracted netlist, outside the cases of i
 Findings inside the budgets
 ---------------------------
 
-Eight further effects stay inside their rows of the specification. The figures below are the review's hand estimates. The benches named now run on the extracted cell. In the muldiv sign-off run of this page's revision, transfer_error is 1.84 % at worst, the supply current 50.4 uA at IBIAS = 6 uA (slow_cold_high), node X is compensated by 2 pF with 10 kOhm in series (row 15), and the area is 18,774 um2. The emitter resistance of the table is the devices' own; the wires of the layout are row 21.
+Eight further effects stay inside their rows of the specification. The figures below are the review's hand estimates. The benches named now run on the extracted cell. In the muldiv sign-off run of this page's revision, transfer_error is 1.82 % at worst, the supply current 50.4 uA at IBIAS = 6 uA (slow_cold_high), node X is compensated by 2 pF with 10 kOhm in series (row 15), and the area is 18,774 um2. The emitter resistance of the table is the devices' own; the wires of the layout are row 21.
 
 ===========================  =================================  ==============  ================
 Effect                       Hand estimate                      Row             Replaced by

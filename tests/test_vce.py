@@ -101,6 +101,16 @@ def test_the_walker_resolves_nets_through_the_hierarchy():
     assert devices["xdut.xloop.xd0"] == hbts.Hbt("xdut.xloop.xd0", "0", "0", "0", "0")
 
 
+def test_wired_units_are_told_by_the_nets_their_resistors_reach():
+    devices = find("vce_wired.spice")
+    units = vce.loop_units(devices)
+    assert {name: [d.path for d in found] for name, found in units.items()} == {
+        "Q1": ["xdut.x1"], "Q2": ["xdut.x2"], "Q3": ["xdut.x3"], "Q4": ["xdut.x4"]}
+    q4 = next(d for d in devices if d.path == "xdut.x4")
+    assert q4.emitter == "xdut.e_q4_1"
+    assert q4.on("xdut.b", "xdut.e") and not q4.on("xdut.a", "xdut.e")
+
+
 def test_the_walker_maps_ports_to_bench_nets():
     devices = {d.path: d for d in hbts.find(CASES / "vce_standin.spice", "muldiv", "xdut", vce.PORTS)}
     assert devices["xdut.xq4"].collector == "i4"

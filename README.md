@@ -21,7 +21,7 @@ The project needs the `signoff` command of this machine (`signoff help` describe
 
 The specification is the set of `signoff/*.limits.toml` files, equal copies of the locked limits, each included by its configuration. `signoff/pending` lists every row, cell and fault that is not built or not met yet, with its reason.
 
-Stretch rows gate nothing, and signoff prints a missed one as a note. A missed stretch row stands in `signoff/pending` under `virtloop:stretch:CELL_ROW` with its figure, a key of the project's own that signoff leaves to the project. In `signoff run signoff/muldiv.toml` of `.ci/run` on this revision, on the extracted cell, bandwidth_low is 0.999 MHz at fast_hot_high against 5 MHz, because the node X loop slows with Q1's transconductance at I1 = 1 uA, and mismatch_untrimmed is -13.50 % to +16.97 % at 3σ over 40 samples against 4 %, as the plan expects from 16 units per junction before the trim. wide_range is met at 5.36 %.
+Stretch rows gate nothing, and signoff prints a missed one as a note. A missed stretch row stands in `signoff/pending` under `virtloop:stretch:CELL_ROW` with its figure, a key of the project's own that signoff leaves to the project. In `signoff run signoff/muldiv.toml` of `.ci/run` on this revision, on the extracted cell, bandwidth_low is 0.999 MHz at fast_hot_high against 5 MHz, because the node X loop slows with Q1's transconductance at I1 = 1 uA, and mismatch_untrimmed is -13.50 % to +16.97 % at 3σ over 40 samples against 4 %, as the plan expects from 16 units per junction before the trim. wide_range is met at 5.31 %.
 
 ## Cells
 
@@ -119,9 +119,26 @@ XCG sits between XCGR and XFOL at the left end of the nmos row, so that node S r
 
 The plan asks for interdigitated rows with dummies at both ends and an n-well guard ring round each pmos row. The rows here have neither: the matched devices of the cell sit in the mirror and loop primitives, and the trim row and the input row share one ntap1 bar. The two mirrors set the width. The cell is 126.9 um wide and 147.9 um tall, 18,774 um2 as `signoff run signoff/muldiv.toml --only drc,lvs` reports it (`muldiv.area_um2`), against the area row's 20,000 um2.
 
-The loop array's emitter bars of Q1 and Q4 are joined on Metal5 into one bar for node E, and those of Q2 and Q3 into one for node F. By a hand count over the kit's Magic extraction values (88 mOhm per square on Metal2 to Metal5, 9 ohm per Via2, Via3 or Via4 cut), the path from the farthest Q4 unit's emitter to the far end of its bar is 14.8 ohm, of which the unit's single Via2 is 9 ohm and the strap, bar and their cuts 2.7 ohm. Along the Metal3 trunk alone it was 53 ohm, and 67 ohm for the worst unit.
+The loop array's emitter bars of Q1 and Q4 are joined on Metal5 into one bar for node E, and those of Q2 and Q3 into one for node F.
 
-signoff extracts the cell with capacitance only. Magic gives the wires to an npn13G2 no resistance, and signoff says so in its pex note, so the emitter wires of the loop, the reason the plan gave for "rc", are not in any simulated netlist, while "rc" doubled the time of each run. On the cell's first layout, `signoff sim signoff/muldiv.toml transfer --corner typical` on one core took 42 s with "c" and 90 s with "rc" for its three runs.
+### Wiring of the loop
+
+signoff extracts the cell with capacitance only, and Magic gives the wires to an npn13G2 no resistance, while 1 ohm in an emitter path that carries Q4's 25 uA per unit is 0.1 % of I4 at -40 C. The cell is therefore signed off on a netlist of its own, `build/extracted/muldiv_wired.spice`, which `signoff/muldiv.toml` names through its `extracted` key. signoff accepts it because it matches the schematic and holds Magic's capacitance.
+
+`python -m virtloop.build muldiv` writes it in three steps. It builds hbt_loop and muldiv, runs `signoff extract signoff/muldiv.toml muldiv -D wired=`, which takes the `extracted` key away so that Magic's netlist is written, and then `virtloop.wiring` counts the wires from the GDS and writes them into a copy of that netlist. Every fault's build does the same, so a planted fault reaches the netlist that is simulated. A layout that signoff extract refuses gets no wired netlist, and the build says so and goes on, so that signoff's lvs and pex fail on it.
+
+`virtloop.wiring` reads the GDS with klayout.db and traces the nets of Metal1 to TopMetal1 through their cuts. It finds the loop units as the npn13G2 instances of the largest full grid whose base and emitter lie on different nets, and names each unit by its place in hbt_loop.gds, whose pin labels give its device. For each base and emitter net it keeps the shapes inside the array, cuts each metal into rectangles, and takes each rectangle as a wire along its longer side, at the kit's sheet resistance per square. The cuts of one via level between the same two rectangles count as one resistor, the kit's cut resistance divided by the number of cuts. The values come from the kit's interconnect file (libs.tech/parasitics/itf/sg13g2_typ.itf): 110 mOhm per square on Metal1, 88 mOhm on Metal2 to Metal5, 9 ohm per cut of Via1 to Via4. Where a wire of the net leaves the array, the network meets the netlist's node of the net, so the wiring outside the array stays a single node. Each unit's base and emitter get a node of their own, with resistors from it into the net's network, dead ends are dropped and chains of two resistors joined. The kit gives no temperature coefficient for its metals, and the network takes the typical values at every corner.
+
+`python -m virtloop.wiring build/gds/muldiv.gds --primitive build/gds/hbt_loop.gds` prints the resistance from each unit's terminal to the points where its net leaves the array, the other units left open. The count fails on a unit whose terminal reaches no such point, a cut without metal on both sides, and a netlist whose npn13G2 instances do not match the layout's units junction by junction. On this revision it gives the following.
+
+| Junction | Base, least and greatest (ohm) | Emitter, least and greatest (ohm) |
+|---|---|---|
+| Q1 | 43.53 (Q1_8_8), 83.73 (Q1_1_1) | 10.95 (Q1_8_1), 12.80 (Q1_1_8) |
+| Q2 | 46.11 (Q2_8_7), 80.76 (Q2_1_2) | 10.63 (Q2_8_7), 11.73 (Q2_1_2) |
+| Q3 | 48.09 (Q3_7_1), 82.34 (Q3_2_8) | 10.97 (Q3_7_8), 12.63 (Q3_2_1) |
+| Q4 | 50.26 (Q4_7_2), 78.97 (Q4_2_7) | 10.58 (Q4_6_1), 11.58 (Q4_2_7) |
+
+The base paths run along the 200 nm channel tracks and trunks and carry only base current. The emitter paths of Q1 and Q4 share the bars and trunks of node E, so most of each figure is common to both junctions, and what moves I4 is the difference between their own paths at their own currents. With a single Via2 cut on each emitter, as in the cell's first layout, the emitters read 19.6 to 21.9 ohm, and the divide point I1 = I2 = 20 uA, I3 = 1 uA gave 5.27 % at slow_cold and -40 C on the wired netlist (`signoff sim signoff/muldiv.toml transfer --corner slow_cold`), past the divide row. Three Via2 cuts in a column and a fourth Via3 row gave 4.68 %, and the second column of Via2 and Via3 cuts of this revision 4.41 %, against 3.71 % on Magic's netlist without the wires. The rest of each Q4 unit's own path is mostly the PCell's six Via1 cuts, 1.5 ohm, which the kit's generator fixes.
 
 ### Faults of the cell
 
@@ -144,7 +161,8 @@ Each fault is a patch in tests/faults whose first lines say that it is a deliber
 |---|---|---|---|
 | benches/mirror.sp | hv_mirror_p | ratio_error_pct, the greatest magnitude of Iout/Iin - 1 at 1, 10 and 20 uA with OUT at VDD - 1.2 V, and mc_error_pct, the signed error at 10 uA | mirror_ratio, mirror_mismatch |
 | benches/hbtloop.sp | hbt_loop | is_ratio_pct, the signed I_S3·I_S4/(I_S1·I_S2) - 1 with each device a diode at 10 uA | loop_scale_spread |
-| benches/transfer.sp | muldiv | error_pct over I1, I2 in {1, 2, 4.5, 10, 20} uA at I3 = 10 uA, divide_error_pct over I1, I2 in {1, 20} uA at I3 = 1 and 20 uA and over I1 = I2 = 20 uA at I3 = 50 and 100 uA, both over IBIAS = 4, 5 and 6 uA, and x_headroom_v, the least VDD - V(X) | transfer_error, divide_error, pin_transfer |
+| benches/transfer.sp | muldiv | error_pct over I1, I2 in {1, 2, 4.5, 10, 20} uA at I3 = 10 uA and IBIAS = 5 uA, and x_headroom_v, the least VDD - V(X) | transfer_error, pin_transfer |
+| benches/divide.sp | muldiv | error_pct over the same grid at IBIAS = 4 and 6 uA, divide_error_pct over I1, I2 in {1, 20} uA at I3 = 1 and 20 uA and over I1 = I2 = 20 uA at I3 = 50 and 100 uA at IBIAS = 4, 5 and 6 uA, and x_headroom_v | transfer_error_ibias, divide_error, pin_divide |
 | benches/mc.sp | muldiv | error_pct after a trim search at I1 = I2 = I3 = 10 uA, each code its own operating point, and untrimmed_error_pct at the default code, each the signed error of largest magnitude over I1, I2 in {1, 4.5, 20} uA | mismatch_3sigma, mismatch_untrimmed, pin_mc |
 | benches/line.sp | muldiv | sens_pct_per_v over VDD from 2.7 to 3.6 V in 0.1 V steps | line_sensitivity, pin_line |
 | benches/bias.sp | muldiv | iq_ua, (20·I(1 uA) - I(20 uA))/19 of the supply current, worst over IBIAS | bias_current, pin_bias |
@@ -156,11 +174,13 @@ Each fault is a patch in tests/faults whose first lines say that it is a deliber
 
 The vce command bench finds every HBT of the netlist that signoff simulates with `virtloop.checks.hbts` and reads V_CE and V_E - V_B from the node voltages. At IBIAS = 4, 5 and 6 uA it sweeps each input from 10 nA to 100 uA with the others at 10 uA, and the divide points, with the I4 pin at 1.0 and 1.2 V and VDD. A level of 1.5 V gave no worst case at any corner in `signoff sim signoff/muldiv.toml vce --schematic`, and it was left out to shorten the bench. This path starts and ends with every input at 10 uA, where the I4 pin steps from one level to the next, and ngspice may take 200 iterations at each of its points. Without these, the pin's step at I1 = 10 nA failed to converge at slow_cold_high, and the step where a rising I3 takes the tail off its limit at slow_devices_fast_passives. Each input then falls from 10 nA to zero in a sweep of its own, with the I4 pin at 1.0 V and at VDD, and without IBIAS the same inputs and the divide points are swept again with the pin at 1.0 V. In that schematic run no row's worst case lay on the sweeps without IBIAS, which at two pin levels were a third of the bench's steps. An absent IBIAS is taken as 1 nA, the leakage of a driver that is off, because at exactly zero the bias line floats and the dc solution on the extracted cell has no continuation that converges at every corner. Every sweep starts from a fresh operating point after a reset, and none leaves a zero point, where node X flips too steeply. The bench also prints loop_min_wide_v, the least loop V_CE over every nonzero point, which no row holds. A diode-connected Q3 at 10 nA and 125 C sits near 0.24 V, so only the rated range can hold 0.3 V.
 
-Two of the vce bench's figures were simulated again at one point each, on the extracted netlist of the typical corner from `signoff run signoff/muldiv.toml` on this revision, with a plain ngspice deck. reverse_veb_v is 0.2936 V on a unit of Q4 with I1 at 0, I2 = I3 = 10 uA, IBIAS = 6 uA and the I4 pin at 3.3 V, and the plain deck, which lowers I1 from 10 nA to 0 in steps of 0.25 nA, gives V_E - V_B = 0.2941 V on Q4 and on Q1. pin_min_v is 2.0409 V on the I1 pin at I1 = 100 uA, IBIAS = 5 uA, and the plain deck's operating point gives the same 2.0409 V. A fresh operating point at I1 = 0 finds another solution, with node E 0.47 V below the bases, so the bench reaches every zero point by a fall, which here gives the higher reading.
+Two of the vce bench's figures were simulated again at one point each with a plain ngspice deck, on Magic's netlist of the typical corner from `signoff run signoff/muldiv.toml` on the layout before the wiring was counted. reverse_veb_v is 0.2936 V on a unit of Q4 with I1 at 0, I2 = I3 = 10 uA, IBIAS = 6 uA and the I4 pin at 3.3 V, and the plain deck, which lowers I1 from 10 nA to 0 in steps of 0.25 nA, gives V_E - V_B = 0.2941 V on Q4 and on Q1. pin_min_v is 2.0409 V on the I1 pin at I1 = 100 uA, IBIAS = 5 uA, and the plain deck's operating point gives the same 2.0409 V. A fresh operating point at I1 = 0 finds another solution, with node E 0.47 V below the bases, so the bench reaches every zero point by a fall, which here gives the higher reading.
 
 Every bench that forces an input current writes the voltages of the I1, I2 and I3 pins to a raw file, and `python -m virtloop.checks.pins FILE` prints pin_min_v, their least value, as the bench's post command. The power-up bench reads them from 2 us on, once VDD has settled. Each pin row shares its bench's runs, at IBIAS = 4, 5 and 6 uA where the bench runs them. The rows are the project's own, at the I4 pin's compliance of 1.2 V.
 
-After each transfer run, `virtloop.checks.reference` reads `transfer.raw` and the netlist, takes I_S of each junction from its units' collector currents and its V_BE, predicts I4 from the pin currents with the ideal law, and prints the recomputed figures beside predicted_error_pct, the greatest gap between the simulated and the predicted I4.
+The transfer bench sweeps the grid at IBIAS = 5 uA alone, so that the two faults that must fail transfer_error simulate one sweep at each corner and temperature. The divide bench holds the grid at IBIAS = 4 and 6 uA and the divide points, under the project's rows transfer_error_ibias and divide_error at the same 5 % limit.
+
+After each transfer and divide run, `virtloop.checks.reference` reads the raw file and the netlist, takes I_S of each junction from its units' collector currents and its V_BE, predicts I4 from the pin currents with the ideal law, and prints the recomputed figures beside predicted_error_pct, the greatest gap between the simulated and the predicted I4.
 
 These checks read ngspice's ascii raw files through `virtloop.checks.raw`, which fails on a binary or complex plot, a header, variable or value it cannot read, a plot that ends early or runs on past its No. Points, and a vector that a check asks for and the plot lacks.
 
@@ -170,13 +190,13 @@ The geometry check, `python -m virtloop.checks.geometry build/gds/*.gds`, reads 
 
 `make pex` extracts muldiv a second time with klayout-pex's 2.5D engine, apart from signoff and outside CI. `python -m virtloop.pex muldiv` runs kpex on a flat copy of the layout, compares the devices with the schematic, names the nets as the schematic does, and writes build/pex/muldiv.spice and the report build/pex/muldiv.md, which states the engine, the layers extracted and what was left out. The target then runs `signoff extract`, compares the capacitance on node X of the two netlists, and fails if they differ by more than a factor of 2, and it re-simulates the transfer and ac benches at the typical corner on the klayout-pex netlist through pex/muldiv.toml, a configuration that names that netlist as the cell's extraction. CI runs only signoff/*.toml and so never runs it. `make pex CELL=hv_mirror_p PEX_NET=OUT PEX_SIGNOFF=signoff/primitives.toml PEX_BENCHES=mirror PEX_DEFINES=` does the same for the mirror.
 
-The engine runs in its capacitance mode, so the netlist holds no wiring resistance, and the taps are written as wires. In `make pex` on the layout of this revision, klayout-pex finds 45.2 fF on node X against signoff's 73.8 fF (a ratio of 0.612) and 1291 fF in all against 1987 fF. On the klayout-pex netlist at the typical corner, transfer_error is 1.67 % at 125 C and divide_error 3.16 % at -40 C, and bandwidth is 7.41 MHz, with bandwidth_low at 1.48 MHz.
+The engine runs in its capacitance mode, so the netlist holds no wiring resistance, and the taps are written as wires. In `make pex` on the layout before the second column of emitter cuts, when the transfer bench still held the divide points, klayout-pex finds 45.2 fF on node X against signoff's 73.8 fF (a ratio of 0.612) and 1291 fF in all against 1987 fF. On the klayout-pex netlist at the typical corner, transfer_error is 1.67 % at 125 C and divide_error 3.16 % at -40 C, and bandwidth is 7.41 MHz, with bandwidth_low at 1.48 MHz.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| virtloop/ | the library: `tech` (layers, rules, grids), `templates`, `export`, `schematic`, `build`, `primitives/`, `cells/` (`rows`, `channels`, `muldiv`), `checks/` (`geometry`, `hbts`, `raw`, `vce`, `pins`, `reference`) |
+| virtloop/ | the library: `tech` (layers, rules, grids), `templates`, `export`, `schematic`, `build`, `wiring`, `primitives/`, `cells/` (`rows`, `channels`, `muldiv`), `checks/` (`geometry`, `hbts`, `raw`, `vce`, `pins`, `reference`) |
 | netlist/ | the schematic of every cell in SPICE, each unit its own instance |
 | benches/ | the ngspice benches that print the figures of the specification |
 | signoff/ | sign-off configurations, limits and the pending list |
