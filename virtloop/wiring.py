@@ -1,4 +1,5 @@
 import argparse
+import functools
 import re
 import sys
 from collections import defaultdict
@@ -278,14 +279,14 @@ class Network:
         self.parent.append(len(self.parent))
         return len(self.parent) - 1
 
-    def _root(self, node):
+    def root(self, node):
         while self.parent[node] != node:
             self.parent[node] = self.parent[self.parent[node]]
             node = self.parent[node]
         return node
 
     def _union(self, a, b):
-        a, b = self._root(a), self._root(b)
+        a, b = self.root(a), self.root(b)
         if a != b:
             self.parent[max(a, b)] = min(a, b)
 
@@ -329,16 +330,17 @@ class Network:
             else:
                 self.edges.append((a, b, sheet * (q - p) / slab.across()))
 
-    def graph(self):
+    @functools.cached_property
+    def resistors(self):
         """Edges between merged nodes, with the nodes that no terminal or tie needs taken out."""
         edges = defaultdict(float)
         for a, b, ohms in self.edges:
-            a, b = self._root(a), self._root(b)
+            a, b = self.root(a), self.root(b)
             if a == b:
                 continue
             key = (min(a, b), max(a, b))
             edges[key] = 1 / (1 / edges[key] + 1 / ohms) if key in edges else ohms
-        keep = {self._root(n) for n in self.terminals.values()} | {self._root(self.TIE)}
+        keep = {self.root(n) for n in self.terminals.values()} | {self.root(self.TIE)}
 
         # cut dead ends, then join chains of two resistors
         changed = True
@@ -366,10 +368,10 @@ class Network:
                     break
         return dict(edges)
 
-    def resistance(self, names):
+    def resistance(self):
         """Resistance from each terminal to the ties, every other terminal left open."""
-        edges = self.graph()
-        tie = self._root(self.TIE)
+        edges = self.resistors
+        tie = self.root(self.TIE)
         reached, stack = {tie}, [tie]
         neighbours = defaultdict(list)
         for a, b in edges:
@@ -381,8 +383,8 @@ class Network:
                     reached.add(nxt)
                     stack.append(nxt)
         for key, node in self.terminals.items():
-            if self._root(node) not in reached:
-                raise WiringError(f"{self.layout.path}: unit {names[key[0]]} has no path from its "
+            if self.root(node) not in reached:
+                raise WiringError(f"{self.layout.path}: unit {key[0]} has no path from its "
                                   f"{key[1]} terminal to where its junction's units meet")
         order = sorted(n for n in reached if n != tie)
         index = {n: k for k, n in enumerate(order)}
@@ -396,7 +398,7 @@ class Network:
                     if q != tie:
                         conductance[index[p], index[q]] -= 1 / ohms
         keys = list(self.terminals)
-        columns = [index[self._root(self.terminals[k])] for k in keys]
+        columns = [index[self.root(self.terminals[k])] for k in keys]
         drive = np.zeros((len(order), len(keys)))
         for j, row in enumerate(columns):
             drive[row, j] = 1.0
@@ -462,11 +464,10 @@ def count(path, primitive=None, devices=4):
     for unit in units:
         for terminal in TERMINALS:
             by_cluster[unit.nets[terminal]][(unit.name, terminal)] = unit.points[terminal]
-    names = {u.name: u.name for u in units}
     for cluster, terminals in by_cluster.items():
         network = Network(layout, cluster, terminals, sheet, cut)
         networks[cluster] = network
-        ohms.update(network.resistance(names))
+        ohms.update(network.resistance())
     return Count(layout, units, networks, ohms)
 
 
@@ -494,23 +495,22 @@ def annotate(extracted, result, nodes, cell):
     end = next((k for k, line in enumerate(lines) if k > (start or 0) and line.lower().startswith(".ends")), None)
     if start is None or end is None:
         raise WiringError(f"the extracted netlist holds no whole subcircuit {cell}")
-    used = set()
+    used, spelled = set(), {}
     instances = defaultdict(list)
     for k in range(start + 1, end):
         tokens = lines[k].split()
         if not tokens or tokens[0].startswith("*"):
             continue
-        used.update(t.lower() for t in tokens[1:] if "=" not in t)
+        for t in tokens[1:]:
+            if "=" not in t:
+                used.add(t.lower())
+                spelled.setdefault(t.lower(), t)
         words = [t for t in tokens if "=" not in t]
         if tokens[0][0] in "Xx" and len(words) >= 6 and words[-1].lower() == HBT.lower():
             instances[tuple(w.lower() for w in words[1:4])].append(k)
         elif tokens[0][0] in "Xx" and any(t.lower() == HBT.lower() for t in tokens):
             raise WiringError(f"line {k + 1} of the extracted netlist is an {HBT} that can't be read: {lines[k]}")
 
-    spelled = {}
-    for k in range(start + 1, end):
-        for t in lines[k].split()[1:]:
-            spelled.setdefault(t.lower(), t)
     units_of = defaultdict(list)
     for unit in result.units:
         units_of[unit.device].append(unit)
@@ -542,13 +542,13 @@ def annotate(extracted, result, nodes, cell):
         if len(net) != 1:
             raise WiringError(f"one network of the layout joins the nets {sorted(net)}")
         net = net.pop()
-        names = {network._root(network.TIE): net}
+        names = {network.root(network.TIE): net}
         for k in keys:
-            root = network._root(network.terminals[k])
+            root = network.root(network.terminals[k])
             if root in names:
                 raise WiringError(f"the terminals of {k[0]} and another unit touch in the layout")
             names[root] = renamed[k]
-        for (a, b), ohms in sorted(network.graph().items()):
+        for (a, b), ohms in sorted(network.resistors.items()):
             for n in (a, b):
                 if n not in names:
                     names[n] = f"{net}_w{n}"

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from virtloop.checks import hbts, raw
+from virtloop.checks import hbts, pins, raw
 
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "transfer.sp"
@@ -250,14 +250,12 @@ def temperature(given):
 
 
 def in_run_folder(name, given=None):
-    """The file given, in the run folder when it is a bare name there, or the run folder's own."""
-    folder = os.environ.get("SIGNOFF_DIR")
+    """The file given, in the run folder when that is set, or else the run folder's own."""
     if given:
-        path = Path(given)
-        return Path(folder) / path if folder and not path.is_absolute() and len(path.parts) == 1 else path
-    if not folder:
+        return pins.located(given)
+    if not os.environ.get("SIGNOFF_DIR"):
         raise ReferenceCheckError(f"no {name} was given and SIGNOFF_DIR is not set")
-    return Path(folder) / name
+    return Path(os.environ["SIGNOFF_DIR"]) / name
 
 
 def whole_points(plot):
@@ -297,8 +295,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m virtloop.checks.reference",
                                      description="Recomputes the transfer figures of a muldiv transfer run "
                                                  "from its pin currents with the ideal translinear law.")
-    parser.add_argument("raw", nargs="?", help="the raw file of one run, in $SIGNOFF_DIR when that is set and "
-                                               "a bare name is given (default: transfer.raw there)")
+    parser.add_argument("raw", nargs="?", help="the raw file of one run, in $SIGNOFF_DIR when that is set "
+                                               "(default: transfer.raw there)")
     parser.add_argument("netlist", nargs="?", help="the cells that the run simulated (default: cells.spice "
                                                    "in $SIGNOFF_DIR)")
     parser.add_argument("--temp", type=float, help="temperature of the run in C (default: $SIGNOFF_TEMP)")
