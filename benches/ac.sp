@@ -16,6 +16,8 @@ Xdut i1 i2 i3 i4 ibias vdd 0 0 0 0 0 vdd 0 muldiv
 set num_threads=1
 set filetype=ascii
 set appendwrite
+set wr_singlescale
+set wr_vecnames
 
 let bw_mhz = 1e6
 let bw_low_mhz = 1e6
@@ -32,6 +34,8 @@ foreach ibias 4u 5u 6u
 
     ac dec 40 1k 1g
     let response = db(abs(i(vout))/abs(i(vout)[0]))
+    let phase_deg = 180/pi*cph(i(vout)/i(vout)[0])
+    wrdata response.txt response phase_deg
     meas ac f3 when response = -3.0103 fall = 1
     meas ac top max response
     let f3_mhz = f3/1e6

@@ -81,6 +81,8 @@ Xdut i1 i2 i3 i4 ibias vdd 0 0 0 0 0 vdd 0 muldiv
 set num_threads=1
 set filetype=ascii
 set appendwrite
+set wr_singlescale
+set wr_vecnames
 
 * At slow_cold, holds of 0.5 us gave the same overshoot as holds of 1 us, and I4 moved by at
 * most 1.1 % of its step over the last fifth of a hold, in case 11 with I4 near 1 uA. The time
@@ -98,6 +100,7 @@ foreach ibias 4u 5u 6u
   tran 5n $&stop 0 5n
   write pins.raw v(i1) v(i2) v(i3)
   let i4 = -i(vout)
+  wrdata i4.txt i4
   let case = 0
   while case lt 13
     let up_at = (3*case + 1)*hold

@@ -1,0 +1,138 @@
+Multiply-divide cell
+====================
+
+muldiv is a current-mode translinear cell of the IHP SG13G2 process. It sinks I4 = λ·I1·I2/I3 into its output pin, where I1, I2 and I3 are currents drawn out of its input pins and λ is set by a six-bit scale trim. At the default code 100000, λ = 1.
+
+Four npn13G2 junctions of 16 units each form an emitter-coupled loop in one common-centroid array. Q2 and Q3 are diodes on a common emitter node held near 0.4 to 0.7 V by a flipped voltage follower. Q1 and Q4 share a second emitter node, the drain of a wide sg13_hv_nmos tail that a follower from Q1's collector drives, so that Q1 carries I1. The loop's junction voltages then give V_BE3 - V_BE1 = V_BE2 - V_BE4, and Q4 carries I1·I2/I3. Low-voltage cascode sg13_hv_pmos mirrors take the inputs, sg13_hv_nmos clamps hold V_CE of Q1 and Q4 from one replica bias, and every internal bias is derived from IBIAS. The cell is drawn on laygo2 templates and signed off on its extracted netlist with the loop's base and emitter wiring.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 24 48
+
+   * - Port
+     - Kind
+     - Range
+     - Notes
+   * - I1, I2, I3
+     - input current
+     - 1 to 20 uA, rated 10 nA to 100 uA
+     - The current flows out of the pin into its driver. The pin is the diode side of a low-voltage cascode sg13_hv_pmos mirror and sits about 1.3 V below VDD at 10 uA.
+   * - I4
+     - output current
+     - 0.05 to 400 uA
+     - The current flows into the pin, which works from 1.2 V to VDD.
+   * - IBIAS
+     - bias current
+     - 5 uA, from 4 to 6 uA
+     - The current flows out of the pin into the bias source.
+   * - TRIM5 to TRIM0
+     - static digital
+     - 0 or VDD
+     - Scale trim. The default code is 100000.
+   * - VDD
+     - supply
+     - 2.7 to 3.6 V
+     -
+   * - VSS
+     - ground
+     - 0 V
+     - Substrate and every guard ring.
+
+The subcircuit's port order is I1 I2 I3 I4 IBIAS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS, and the symbol, the LEF and the Verilog-A model keep it. The pin directions let an output of one cell drive an input of another directly, because an input pin stays at 1.2 V or more up to 100 uA, which is the output pin's compliance.
+
+Operating conditions
+--------------------
+
+The specification holds at the nine corners below. Rows marked with three temperatures in the specification table are run at -40, 27 and 125 C at every corner, the others at the corner's own temperature.
+
+.. include:: muldiv/corners.rst
+
+Normal operation
+----------------
+
+Apply VDD, IBIAS and the three input currents in any order. The cell needs no reset or enable. Each input is a current drawn out of its pin by a source that can follow the pin's voltage, such as a transistor of the driving block or the output of another cell. The output pin must be held between 1.2 V and VDD by the load, which takes I4. The trim pins are static levels, tied to VSS or VDD or driven from a register, and they are read continuously.
+
+Specification
+-------------
+
+.. include:: muldiv/specification.rst
+
+Trim
+----
+
+Area mismatch of the 64 loop units scales the transfer law by a factor that does not depend on signal or temperature, so one trim at one point corrects it. The I3 copy into the loop is a fixed segment of 0.8 and six binary segments, which TRIM5 to TRIM0 switch in.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - TRIM5
+     - TRIM4
+     - TRIM3
+     - TRIM2
+     - TRIM1
+     - TRIM0
+   * - Segment of the I3 copy
+     - 0.2
+     - 0.1
+     - 0.05
+     - 0.025
+     - 0.0125
+     - 0.00625
+
+λ = 1/(0.8 + s), where s is the sum of the segments switched in, so λ runs from 1.25 at code 000000 to 1/1.19375 = 0.838 at code 111111, in steps of about 0.6 %.
+
+The production trim is done at I1 = I2 = I3 = 10 uA, IBIAS = 5 uA, VDD = 3.3 V and 27 C, with the output pin at 1.5 V.
+
+1. Measure I4 at the default code 100000 and compute the scale error e = I4/(I1·I2/I3) - 1.
+2. Compute the code c = round((1 + e - 0.8)·160), which the nominal segment weights call for.
+3. Measure the error at the five codes from c - 2 to c + 2, limited to 0 to 63, and keep the code of least magnitude.
+
+The mc bench of the sign-off run does this on every mismatch sample and then measures the error over I1 and I2 in {1, 4.5, 20} uA at I3 = 10 uA.
+
+.. include:: muldiv/trim.rst
+
+Crossings of the ranges
+-----------------------
+
+.. include:: muldiv/crossings.rst
+
+Plots
+-----
+
+.. include:: muldiv/plots.rst
+
+Outside the rated range
+-----------------------
+
+An input may fall to zero, at power-up or when its source is off. The emitter node of Q1 and Q4 then stays within about a diode drop of the bases, and no emitter-base junction sees more than reverse_veb's 0.9 V of reverse bias. When I3 is absent or arrives late, a limit on the tail bounds I4 at about 460 to 840 uA over IBIAS = 4 to 6 uA and the corners, under powerup_peak's 1 mA. When IBIAS is absent, node F and the bases stay near ground and the tail carries at most a few tens of microamperes.
+
+Below 1.2 V on the output pin, the clamp on Q4's collector and then Q4 itself leave saturation, and I4 falls below the law. The specification holds no figure there.
+
+Views
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - File
+     - Made by
+   * - schematic
+     - netlist/muldiv.spice
+     - drawn
+   * - layout
+     - build/gds/muldiv.gds
+     - ``python -m virtloop.build muldiv``
+   * - symbol
+     - views/muldiv.sym
+     - ``python -m virtloop.views symbol``
+   * - LEF
+     - views/muldiv.lef
+     - Magic's lef write, from the layout
+   * - Verilog-A model
+     - views/muldiv.va
+     - written from this page's figures, compiled by OpenVAF

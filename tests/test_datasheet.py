@@ -1,0 +1,118 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from virtloop import datasheet
+from virtloop.datasheet import DatasheetError, Row
+
+CASES = Path(__file__).parent / "cases"
+
+
+def row(low=None, high=None, stretch=False):
+    return Row("r", "b.f", "%", "", low, high, stretch, None, ())
+
+
+def run_folder(tmp_path, table="datasheet_table.md", values="datasheet_values.csv"):
+    spec = tmp_path / "run" / "spec"
+    spec.mkdir(parents=True)
+    shutil.copy(CASES / table, spec / "table.md")
+    shutil.copy(CASES / values, spec / "values.csv")
+    return tmp_path / "run"
+
+
+@pytest.mark.parametrize("values", [[("a", 1.0), ("b", 2.0)], [("b", 2.0), ("a", 1.0)]])
+def test_greatest_value_of_a_max_row_in_both_orders(values):
+    result = datasheet.judge(row(high=5), values)
+    assert (result.worst, result.where) == (2.0, "b")
+    assert result.margin == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("values", [[("a", 6.0), ("b", 7.0)], [("b", 7.0), ("a", 6.0)]])
+def test_least_value_of_a_min_row_in_both_orders(values):
+    result = datasheet.judge(row(low=5), values)
+    assert (result.worst, result.where) == (6.0, "a")
+    assert result.margin == pytest.approx(1.0)
+
+
+def test_just_past_each_limit_is_missed():
+    assert datasheet.judge(row(high=5), [("a", 5.001)]).status == "missed"
+    assert datasheet.judge(row(low=5), [("a", 4.999)]).status == "missed"
+    assert datasheet.judge(row(high=5), [("a", 5.0)]).status == "met"
+    assert datasheet.judge(row(low=5, stretch=True), [("a", 4.999)]).status == "missed, stretch"
+
+
+def test_row_without_value_fails():
+    with pytest.raises(DatasheetError, match="no value"):
+        datasheet.judge(row(high=5), [])
+
+
+def test_case_run_gives_every_row(tmp_path):
+    rows, corners = datasheet.read_config(CASES / "datasheet_config.toml")
+    run = run_folder(tmp_path)
+    judged = datasheet.results(rows, datasheet.read_table(run / "spec" / "table.md"),
+                               datasheet.read_values(run / "spec" / "values.csv"), run)
+    found = {r.row.name: (r.worst, r.where, r.status) for r in judged}
+    assert found["transfer_error"] == (1.82, "slow_cold temp -40", "met")
+    assert found["bandwidth"] == (6.47, "fast_hot_high", "met")
+    assert found["bandwidth_low"] == (0.999, "fast_hot_high", "missed, stretch")
+    assert found["mismatch_3sigma"][0] == 2.93
+    assert [c["name"] for c in corners] == ["typical"]
+    text = datasheet.specification_rst(judged, "a case run")
+    assert "``bandwidth_low (stretch)``" in text and "from a case run." in text
+
+
+def test_worst_that_disagrees_with_the_table_fails(tmp_path):
+    run = run_folder(tmp_path)
+    values = run / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("slow_cold temp -40,1.82", "slow_cold temp -40,1.5"))
+    rows, _ = datasheet.read_config(CASES / "datasheet_config.toml")
+    with pytest.raises(DatasheetError, match="transfer_error is worst at 1.5"):
+        datasheet.results(rows, datasheet.read_table(run / "spec" / "table.md"), datasheet.read_values(values), run)
+
+
+def test_row_missing_from_the_table_fails(tmp_path):
+    run = run_folder(tmp_path)
+    table = run / "spec" / "table.md"
+    table.write_text("".join(line + "\n" for line in table.read_text().splitlines() if "-3 dB" not in line))
+    rows, _ = datasheet.read_config(CASES / "datasheet_config.toml")
+    with pytest.raises(DatasheetError, match="no line for row bandwidth"):
+        datasheet.results(rows, datasheet.read_table(table), datasheet.read_values(run / "spec" / "values.csv"), run)
+
+
+def test_garbled_and_missing_inputs_fail(tmp_path):
+    with pytest.raises(DatasheetError, match="cannot read '1.8x'"):
+        datasheet.read_values(CASES / "datasheet_values_garbled.csv")
+    with pytest.raises(DatasheetError, match="no such values file"):
+        datasheet.read_values(tmp_path / "values.csv")
+    with pytest.raises(DatasheetError, match="no such table"):
+        datasheet.read_table(tmp_path / "table.md")
+    short = tmp_path / "short.md"
+    short.write_text((CASES / "datasheet_table.md").read_text() + "| cut | at most 5 |\n")
+    with pytest.raises(DatasheetError, match="short.md:7: cannot read"):
+        datasheet.read_table(short)
+    with pytest.raises(DatasheetError, match="no such configuration"):
+        datasheet.read_config(tmp_path / "none.toml")
+
+
+def test_wrdata_blocks_and_a_garbled_line():
+    blocks = datasheet.read_columns(CASES / "datasheet_response.txt", ["frequency", "response"])
+    assert len(blocks) == 2
+    assert list(blocks[1]["response"]) == [0.0, -0.6]
+
+
+def test_wrdata_garbled_line_fails(tmp_path):
+    bad = tmp_path / "response.txt"
+    bad.write_text((CASES / "datasheet_response.txt").read_text().replace("-0.6 -11.0", "-0.6"))
+    with pytest.raises(DatasheetError, match="response.txt:6: cannot read"):
+        datasheet.read_columns(bad, ["frequency", "response"])
+    with pytest.raises(DatasheetError, match="no column phase"):
+        datasheet.read_columns(CASES / "datasheet_response.txt", ["frequency", "phase"])
+
+
+def test_command_line_fails_in_one_line_on_a_missing_run(tmp_path, capsys):
+    status = datasheet.main(["--run", str(tmp_path), "--source", "none", "--out", str(tmp_path / "out")])
+    assert status == 1
+    error = capsys.readouterr().err.strip().splitlines()
+    assert len(error) == 1 and "no such table" in error[0]
+    assert not (tmp_path / "out").exists()
