@@ -15,7 +15,7 @@ def extract(tmp_path, cell, config="signoff/primitives.toml", defines=()):
     """Runs `signoff extract` on a copy of the project and reads back the cell's devices."""
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
-    for folder in ("signoff", "netlist"):
+    for folder in ("signoff", "netlist", "views"):
         shutil.copytree(ROOT / folder, tmp_path / folder)
     assert build.main([cell, "--project", str(tmp_path)]) == 0
     run = subprocess.run(["signoff", "extract", config, cell, *defines], cwd=tmp_path,

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from spicelib.utils.float_unit import scan_eng
 
-from virtloop import export, schematic, wiring
+from virtloop import export, schematic, views, wiring
 from virtloop.cells import muldiv
 from virtloop.primitives import cmim_array, hbt_array, hv_mirror
 from virtloop.primitives.common_centroid import PlacementError
@@ -180,7 +180,10 @@ def main(argv=None):
         for cell in cells:
             if cell in WIRED:
                 wire(cell, args.project, args.out, args.netlist)
-    except (BuildError, wiring.WiringError, schematic.SchematicError) as error:
+            if cell in views.VERILOG_A:
+                target = views.build(cell, args.project)
+                print(f"{cell}: Verilog-A view compiled by OpenVAF ({target.name})")
+    except (BuildError, wiring.WiringError, schematic.SchematicError, views.ViewError) as error:
         print(f"build: {error}", file=sys.stderr)
         return 1
     return 0
