@@ -8,7 +8,7 @@ from pathlib import Path
 
 from spicelib.utils.float_unit import scan_eng
 
-from virtloop import export, schematic, wiring
+from virtloop import export, schematic, views, wiring
 from virtloop.cells import muldiv
 from virtloop.primitives import cmim_array, hbt_array, hv_mirror
 from virtloop.primitives.common_centroid import PlacementError
@@ -100,8 +100,22 @@ CELLS = PRIMITIVES | {"muldiv": build_muldiv}
 WIRED = {"muldiv": ("hbt_loop", "signoff/muldiv.toml")}
 
 
+# a cell with an xschem symbol and a LEF abstract
+VIEWS = {"muldiv"}
+
+
 class BuildError(RuntimeError):
     pass
+
+
+def write_views(cell, layouts, netlist):
+    """Writes the cell's symbol and LEF into a views folder beside the layouts."""
+    built = layouts.parent / "views"
+    start = time.perf_counter()
+    symbol = views.write_symbol(built / f"{cell}.sym", netlist / f"{cell}.spice", cell)
+    lef = views.write_lef(layouts / f"{cell}.gds", built / f"{cell}.lef", netlist / f"{cell}.spice", cell)
+    views.check_lef(lef, netlist / f"{cell}.spice", cell)
+    print(f"{cell}: {symbol.name} and {lef.name} ({time.perf_counter() - start:.1f} s)")
 
 
 def wire(cell, project, layouts, netlist):
@@ -180,7 +194,10 @@ def main(argv=None):
         for cell in cells:
             if cell in WIRED:
                 wire(cell, args.project, args.out, args.netlist)
-    except (BuildError, wiring.WiringError, schematic.SchematicError) as error:
+        for cell in cells:
+            if cell in VIEWS:
+                write_views(cell, args.out, args.netlist)
+    except (BuildError, views.ViewError, wiring.WiringError, schematic.SchematicError) as error:
         print(f"build: {error}", file=sys.stderr)
         return 1
     return 0
