@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from virtloop import build, views
+from virtloop import build, veriloga
 from virtloop.checks import model, raw
 
 ROOT = Path(build.ROOT)
@@ -24,7 +24,7 @@ def patched(tmp_path, old, new):
     assert text.count(old) == 1, f"the model no longer holds '{old}' once"
     source = tmp_path / "muldiv.va"
     source.write_text(text.replace(old, new))
-    osdi = views.compile_model(source, tmp_path / "muldiv.osdi")
+    osdi = veriloga.compile_model(source, tmp_path / "muldiv.osdi")
     return source, osdi
 
 
@@ -79,7 +79,7 @@ def test_a_model_without_a_pin_fails(tmp_path, capsys, cell_run):
     source = tmp_path / "muldiv.va"
     text = SOURCE.read_text().replace(HEADER, HEADER.replace(" TRIM0,", "")).replace(INOUT, INOUT.replace(" TRIM0,", ""))
     source.write_text(text)
-    osdi = views.compile_model(source, tmp_path / "muldiv.osdi")
+    osdi = veriloga.compile_model(source, tmp_path / "muldiv.osdi")
     status, out, err = checked(capsys, "--source", source, "--osdi", osdi, "--cell-raw", cell_run[1],
                                "--work", tmp_path / "run")
     assert (status, out) == (1, "")
@@ -89,8 +89,8 @@ def test_a_model_without_a_pin_fails(tmp_path, capsys, cell_run):
 def test_a_garbled_model_does_not_compile(tmp_path):
     source = tmp_path / "muldiv.va"
     source.write_text(SOURCE.read_text().replace(LAW, LAW.rstrip(";")))
-    with pytest.raises(views.ViewError, match=rf"^openvaf failed on {source} with exit \d+: .*error"):
-        views.compile_model(source, tmp_path / "muldiv.osdi")
+    with pytest.raises(veriloga.ModelError, match=rf"^openvaf failed on {source} with exit \d+: .*error"):
+        veriloga.compile_model(source, tmp_path / "muldiv.osdi")
     assert not (tmp_path / "muldiv.osdi").exists()
 
 
@@ -203,6 +203,6 @@ def test_the_trim_code_sets_the_gain_by_hand(tmp_path, trims, gain):
 def test_the_build_fails_on_a_model_that_does_not_compile(tmp_path):
     (tmp_path / "views").mkdir()
     (tmp_path / "views" / "muldiv.va").write_text(SOURCE.read_text().replace("endmodule", ""))
-    with pytest.raises(views.ViewError, match=rf"^openvaf failed on {tmp_path / 'views' / 'muldiv.va'} with exit"):
-        views.build("muldiv", tmp_path)
+    with pytest.raises(veriloga.ModelError, match=rf"^openvaf failed on {tmp_path / 'views' / 'muldiv.va'} with exit"):
+        veriloga.build("muldiv", tmp_path)
     assert not (tmp_path / "build" / "views" / "muldiv.osdi").exists()

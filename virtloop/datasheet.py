@@ -1,6 +1,7 @@
 import argparse
 import csv
 import math
+import re
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -73,6 +74,12 @@ def read_config(path):
     return rows, corners
 
 
+def cells_of(line):
+    """The cells of a Markdown table line, where an escaped bar belongs to its cell."""
+    cells = re.split(r"(?<!\\)\|", line.strip().strip("|"))
+    return [cell.strip().replace("\\|", "|") for cell in cells]
+
+
 def read_table(path):
     """signoff's spec/table.md as a list of dictionaries, one per row."""
     path = Path(path)
@@ -81,13 +88,13 @@ def read_table(path):
     lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
     if len(lines) < 2 or not lines[0].startswith("|"):
         raise DatasheetError(f"{path}: holds no Markdown table")
-    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    header = cells_of(lines[0])
     needed = {"Row", "Limit", "Worst", "Unit", "Where", "Status"}
     if not needed <= set(header):
         raise DatasheetError(f"{path}:1: the header lacks {', '.join(sorted(needed - set(header)))}")
     entries = []
     for number, line in enumerate(lines[2:], start=3):
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        cells = cells_of(line)
         if not line.startswith("|") or len(cells) != len(header):
             raise DatasheetError(f"{path}:{number}: cannot read '{line}' as a row of {len(header)} cells")
         entries.append(dict(zip(header, cells)))

@@ -1,61 +1,342 @@
+import argparse
+import os
 import re
 import shutil
 import subprocess
+import sys
+import tempfile
 from pathlib import Path
 
+from virtloop import schematic
+
 ROOT = Path(__file__).resolve().parent.parent
+CELL = "muldiv"
+NETLIST = ROOT / "netlist" / f"{CELL}.spice"
+SYMBOL = ROOT / "views" / f"{CELL}.sym"
+LEF = ROOT / "views" / f"{CELL}.lef"
+BUILT = ROOT / "build" / "views"
+TEST_SCHEMATIC = ROOT / "tests" / "cases" / f"{CELL}_symbol_test.sch"
+LEF_SCRIPT = Path(__file__).resolve().parent / "lef.tcl"
+INSTANCE = "x1"
+TIMEOUT = 120
 
-# cell, its Verilog-A source and the compiled model
-VERILOG_A = {"muldiv": ("views/muldiv.va", "build/views/muldiv.osdi")}
+# xschem direction, LEF direction and LEF use of each kind of pin
+KINDS = {
+    "current input": ("in", "input", "analog"),
+    "current output": ("out", "output", "analog"),
+    "digital input": ("in", "input", "signal"),
+    "supply": ("inout", "inout", "power"),
+    "ground": ("inout", "inout", "ground"),
+}
 
-MODULE = re.compile(r"\bmodule\s+(\w+)\s*\(([^)]*)\)\s*;")
+PINS = {
+    "I1": "current input",
+    "I2": "current input",
+    "I3": "current input",
+    "IBIAS": "current input",
+    "I4": "current output",
+    "TRIM5": "digital input",
+    "TRIM4": "digital input",
+    "TRIM3": "digital input",
+    "TRIM2": "digital input",
+    "TRIM1": "digital input",
+    "TRIM0": "digital input",
+    "VDD": "supply",
+    "VSS": "ground",
+}
+
+PITCH = 20
+HALF_WIDTH = 100
+STUB = 20
+XSCHEM_VERSION = "xschem version=3.4.7 file_version=1.2"
 
 
 class ViewError(Exception):
     pass
 
 
-def module_ports(source):
-    """The name and the ports, in order, of the first module of a Verilog-A file."""
-    source = Path(source)
-    if not source.is_file():
-        raise ViewError(f"no Verilog-A source at {source}")
-    text = re.sub(r"/\*.*?\*/", " ", source.read_text(errors="replace"), flags=re.DOTALL)
-    text = re.sub(r"//[^\n]*", "", text)
-    found = MODULE.search(text)
-    if found is None:
-        raise ViewError(f"{source}: no module header 'module NAME(PORTS);' to read")
-    ports = [port.strip() for port in found.group(2).split(",")]
-    if not all(re.fullmatch(r"\w+", port) for port in ports):
-        raise ViewError(f"{source}: cannot read the ports of module {found.group(1)}, '{found.group(2).strip()}'")
-    return found.group(1), ports
-
-
-def compile_model(source, target, timeout=300):
-    """Compiles a Verilog-A source into an OSDI file with OpenVAF."""
-    source, target = Path(source), Path(target)
-    if not source.is_file():
-        raise ViewError(f"no Verilog-A source at {source}")
-    command = shutil.which("openvaf")
-    if command is None:
-        raise ViewError(f"openvaf is not on PATH, so {source} can't be compiled")
-    target.parent.mkdir(parents=True, exist_ok=True)
-    target.unlink(missing_ok=True)
+def shown(path):
+    path = Path(path).resolve()
     try:
-        done = subprocess.run([command, str(source), "-o", str(target)], capture_output=True, text=True,
-                              timeout=timeout)
+        return str(path.relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+def ports(netlist=NETLIST, cell=CELL):
+    """The ports of the cell's .subckt line in their order, which must be those that PINS gives a kind."""
+    try:
+        names = schematic.read(netlist, cell).ports
+    except schematic.SchematicError as error:
+        raise ViewError(str(error)) from None
+    unknown = [name for name in names if name not in PINS]
+    if unknown:
+        raise ViewError(f"{shown(netlist)}: ports {' '.join(unknown)} of {cell} have no kind in virtloop.views")
+    absent = [name for name in PINS if name not in names]
+    if absent:
+        raise ViewError(f"{shown(netlist)}: {cell} has no ports {' '.join(absent)}, which virtloop.views lists")
+    return names
+
+
+def column(names):
+    """Pin positions down one side, centred on the body's middle."""
+    return {name: PITCH * (row - (len(names) - 1) // 2) for row, name in enumerate(names) if name}
+
+
+def symbol(names, netlist=NETLIST, cell=CELL):
+    """The text of an xschem symbol whose pins follow the .subckt line's order."""
+    kinds = {name: PINS[name] for name in names}
+    inputs = [n for n in names if kinds[n] == "current input"]
+    digital = [n for n in names if kinds[n] == "digital input"]
+    left = column(inputs + [None] + digital if inputs and digital else inputs + digital)
+    right = column([n for n in names if kinds[n] == "current output"])
+    top = [n for n in names if kinds[n] == "supply"]
+    bottom = [n for n in names if kinds[n] == "ground"]
+    half_height = max([abs(y) for y in list(left.values()) + list(right.values())] + [0]) + PITCH
+    pins = {}
+    for name, y in left.items():
+        pins[name] = (-HALF_WIDTH - STUB, y)
+    for name, y in right.items():
+        pins[name] = (HALF_WIDTH + STUB, y)
+    for offset, name in enumerate(top):
+        pins[name] = (PITCH * 2 * offset - PITCH * (len(top) - 1), -half_height - STUB)
+    for offset, name in enumerate(bottom):
+        pins[name] = (PITCH * 2 * offset - PITCH * (len(bottom) - 1), half_height + STUB)
+
+    lines = [
+        f"v {{{XSCHEM_VERSION}",
+        f"* Generated by python -m virtloop.views symbol from the .subckt {cell} line of {shown(netlist)}",
+        "* and the pin kinds of virtloop.views. Edit those and generate it again.",
+        "}",
+        "G {}",
+        # Mark the symbol spice_primitive, because xschem otherwise writes an empty .subckt
+        # from the pins, there being no schematic of the cell beside it.
+        "K {type=subcircuit",
+        'format="@name @pinlist @symname"',
+        f'template="name={INSTANCE}"',
+        "spice_primitive=true",
+        "}",
+        "V {}",
+        "S {}",
+        "E {}",
+    ]
+
+    # body
+    width, height = HALF_WIDTH, half_height
+    corners = [(-width, -height), (width, -height), (width, height), (-width, height)]
+    for (x1, y1), (x2, y2) in zip(corners, corners[1:] + corners[:1]):
+        lines.append(f"L 4 {x1} {y1} {x2} {y2} {{}}")
+
+    # pin stubs
+    for name in names:
+        x, y = pins[name]
+        if abs(x) > width:
+            inner = width if x > 0 else -width
+            lines.append(f"L 4 {x} {y} {inner} {y} {{}}")
+        else:
+            inner = height if y > 0 else -height
+            lines.append(f"L 4 {x} {y} {x} {inner} {{}}")
+
+    # pins in the subcircuit's order, which xschem keeps in @pinlist
+    for name in names:
+        x, y = pins[name]
+        lines.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={name} dir={KINDS[PINS[name]][0]}}}")
+
+    # pin names
+    for name in names:
+        x, y = pins[name]
+        if x < -width:
+            lines.append(f"T {{{name}}} {-width + 5} {y} 0 0 0.2 0.2 {{vcenter=true}}")
+        elif x > width:
+            lines.append(f"T {{{name}}} {width - 5} {y} 0 1 0.2 0.2 {{vcenter=true}}")
+        else:
+            inner = -height + 10 if y < 0 else height - 10
+            lines.append(f"T {{{name}}} {x} {inner} 0 0 0.2 0.2 {{hcenter=true vcenter=true}}")
+
+    lines.append(f"T {{@symname}} 0 {-PITCH} 0 0 0.3 0.3 {{hcenter=true vcenter=true}}")
+    lines.append(f"T {{@name}} {width + 5} {-height - PITCH} 0 0 0.2 0.2 {{}}")
+    return "\n".join(lines) + "\n"
+
+
+def write_symbol(out, netlist=NETLIST, cell=CELL):
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(symbol(ports(netlist, cell), netlist, cell))
+    return out
+
+
+def said_last(done, lines=2):
+    """The last lines of a tool's errors, or of its output where it wrote no errors."""
+    for text in (done.stderr, done.stdout):
+        said = [line.strip() for line in text.splitlines() if line.strip()]
+        if said:
+            return said[-lines:]
+    return []
+
+
+def magicrc():
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    rc = root / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+    if not rc.is_file():
+        raise ViewError(f"{rc}: the kit's Magic setup is missing")
+    return rc
+
+
+def write_lef(gds, out, netlist=NETLIST, cell=CELL):
+    """Writes the cell's LEF abstract with Magic's lef write, through lef.tcl."""
+    gds, out = Path(gds), Path(out)
+    if not gds.is_file():
+        raise ViewError(f"{shown(gds)}: no layout to write the LEF from")
+    magic = shutil.which("magic")
+    if magic is None:
+        raise ViewError(f"magic is not on PATH, so {shown(out)} can't be written")
+    names = ports(netlist, cell)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    raw = out.with_name(out.name + ".magic")
+    raw.unlink(missing_ok=True)
+    environment = os.environ | {
+        "PDK": "ihp-sg13g2",
+        "LEF_GDS": str(gds.resolve()),
+        "LEF_CELL": cell,
+        "LEF_OUT": str(raw.resolve()),
+        "LEF_PINS": " ".join(f"{name} {KINDS[PINS[name]][1]} {KINDS[PINS[name]][2]}" for name in names),
+    }
+    with tempfile.TemporaryDirectory(prefix="virtloop_lef_") as folder:
+        try:
+            done = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(LEF_SCRIPT)],
+                                  cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                                  capture_output=True, text=True, timeout=TIMEOUT)
+        except subprocess.TimeoutExpired:
+            raise ViewError(f"{shown(out)}: Magic took more than {TIMEOUT} s") from None
+    if done.returncode != 0 or not raw.is_file():
+        said = said_last(done) or ["no LEF"]
+        raise ViewError(f"{shown(out)}: Magic exited with {done.returncode}: {' / '.join(said)}")
+    header = (f"# Generated by python -m virtloop.build {cell}, with Magic's lef write through virtloop/lef.tcl,\n"
+              f"# from the layout {gds.name} and the port order of {shown(netlist)}.\n")
+    out.write_text(header + raw.read_text())
+    raw.unlink()
+    return out
+
+
+def lef_pins(path, cell=CELL):
+    path = Path(path)
+    if not path.is_file():
+        raise ViewError(f"{shown(path)}: no such LEF")
+    text = path.read_text(errors="replace")
+    macro = re.search(rf"^\s*MACRO\s+{re.escape(cell)}\s*$(.*?)^\s*END\s+{re.escape(cell)}\s*$", text, re.M | re.S)
+    if macro is None:
+        raise ViewError(f"{shown(path)}: no MACRO {cell} ... END {cell}")
+    return re.findall(r"^\s*PIN\s+(\S+)\s*$", macro.group(1), re.M)
+
+
+def check_lef(path, netlist=NETLIST, cell=CELL):
+    """Every port of the subcircuit is a PIN of the LEF's macro, and no other name is."""
+    names = ports(netlist, cell)
+    found = lef_pins(path, cell)
+    missing = [name for name in names if name not in found]
+    extra = [name for name in found if name not in names]
+    if missing:
+        raise ViewError(f"{shown(path)}: no PIN {' '.join(missing)} for the ports of {cell} in {shown(netlist)}")
+    if extra:
+        raise ViewError(f"{shown(path)}: PIN {' '.join(extra)} is no port of {cell} in {shown(netlist)}")
+    return found
+
+
+def xschem_netlist(symbol_path, test_schematic, folder, cell=CELL):
+    """Netlists the test schematic with the given symbol as the cell's, and the instance's pin names."""
+    xschem = shutil.which("xschem")
+    if xschem is None:
+        raise ViewError(f"xschem is not on PATH, so {shown(symbol_path)} can't be checked")
+    library = folder / "library"
+    library.mkdir()
+    shutil.copyfile(symbol_path, library / f"{cell}.sym")
+    # Give xschem a home with a .xschem folder, because without one some runs exit 1 and write no netlist.
+    home = folder / "home"
+    (home / ".xschem").mkdir(parents=True)
+    out = folder / "netlist"
+    out.mkdir()
+    pins = folder / "pins.txt"
+    log = folder / "xschem.log"
+    path = f'set XSCHEM_LIBRARY_PATH "{library}:$XSCHEM_SHAREDIR/xschem_library/devices"'
+    listing = (f"set file [open {{{pins}}} w]; "
+               f"foreach pin [xschem pinlist {INSTANCE} name] {{puts $file [lindex $pin 1]}}; close $file")
+    command = [xschem, "-n", "-s", "-q", "-x", "-l", str(log), "--tcl", path, "--command", listing,
+               "-o", str(out), "-N", f"{cell}_symbol_test.spice", str(test_schematic)]
+    try:
+        done = subprocess.run(command, cwd=folder, env=os.environ | {"HOME": str(home)},
+                              stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=TIMEOUT)
     except subprocess.TimeoutExpired:
-        raise ViewError(f"openvaf took more than {timeout} s on {source}") from None
-    plain = re.sub(r"\x1b\[[0-9;]*m", "", done.stderr + done.stdout)
-    said = [line.strip() for line in plain.splitlines() if line.strip()]
-    if done.returncode != 0 or not target.is_file():
-        # OpenVAF names the cause in its first error line
-        cause = next((line for line in said if "error" in line.lower()), said[-1] if said else "no output")
-        raise ViewError(f"openvaf failed on {source} with exit {done.returncode}: {cause}")
-    return target
+        raise ViewError(f"{shown(test_schematic)}: xschem took more than {TIMEOUT} s") from None
+    spice = out / f"{cell}_symbol_test.spice"
+    if done.returncode != 0 or not spice.is_file():
+        logged = log.read_text(errors="replace").splitlines() if log.is_file() else []
+        errors = [line.strip() for line in logged if line.startswith("Error")]
+        said = errors[:1] or said_last(done) or ["no netlist"]
+        raise ViewError(f"{shown(symbol_path)}: xschem exited with {done.returncode} "
+                        f"on {shown(test_schematic)}: {' / '.join(said)}")
+    if not pins.is_file():
+        raise ViewError(f"{shown(symbol_path)}: xschem listed no pins of {INSTANCE}")
+    return spice.read_text(), pins.read_text().split()
 
 
-def build(cell, project=ROOT):
-    source, target = (project / path for path in VERILOG_A[cell])
-    compile_model(source, target)
-    return target
+def check_symbol(symbol_path=SYMBOL, test_schematic=TEST_SCHEMATIC, netlist=NETLIST, cell=CELL):
+    """xschem netlists the instance of the symbol with the .subckt line's ports in their order."""
+    symbol_path, test_schematic = Path(symbol_path), Path(test_schematic)
+    names = ports(netlist, cell)
+    if not symbol_path.is_file():
+        raise ViewError(f"{shown(symbol_path)}: no such symbol")
+    if not test_schematic.is_file():
+        raise ViewError(f"{shown(test_schematic)}: no such test schematic")
+    with tempfile.TemporaryDirectory(prefix="virtloop_symbol_") as folder:
+        text, pins = xschem_netlist(symbol_path, test_schematic, Path(folder), cell)
+    lines = [line.split() for line in text.splitlines()]
+    instances = [words for words in lines if words and words[0][0] in "xX" and words[-1] == cell]
+    if len(instances) != 1:
+        raise ViewError(f"{shown(symbol_path)}: xschem netlists {len(instances)} instances of {cell} "
+                        f"from {shown(test_schematic)}, not one")
+    nets = instances[0][1:-1]
+    subckt = f"the .subckt {cell} line of {shown(netlist)}"
+    if nets != names:
+        raise ViewError(f"{shown(symbol_path)}: xschem netlists {' '.join(nets) or 'no nets'} "
+                        f"where {subckt} has {' '.join(names)}")
+    if pins != names:
+        raise ViewError(f"{shown(symbol_path)}: the pins are {' '.join(pins) or 'none'} "
+                        f"where {subckt} has {' '.join(names)}")
+    return nets
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m virtloop.views")
+    parser.add_argument("--netlist", type=Path, default=NETLIST)
+    commands = parser.add_subparsers(dest="command", required=True)
+    write = commands.add_parser("symbol", help="write the xschem symbol")
+    write.add_argument("--out", type=Path, default=BUILT / f"{CELL}.sym")
+    lef = commands.add_parser("lef", help="write the LEF abstract with Magic")
+    lef.add_argument("--gds", type=Path, default=ROOT / "build" / "gds" / f"{CELL}.gds")
+    lef.add_argument("--out", type=Path, default=BUILT / f"{CELL}.lef")
+    check = commands.add_parser("check-symbol", help="netlist the test schematic with xschem")
+    check.add_argument("symbol", type=Path, nargs="?", default=SYMBOL)
+    check.add_argument("--schematic", type=Path, default=TEST_SCHEMATIC)
+    pins = commands.add_parser("check-lef", help="find a PIN for every port")
+    pins.add_argument("lef", type=Path, nargs="?", default=LEF)
+    args = parser.parse_args(argv)
+
+    try:
+        if args.command == "symbol":
+            print(f"{CELL}: symbol {shown(write_symbol(args.out, args.netlist))}")
+        elif args.command == "lef":
+            print(f"{CELL}: LEF {shown(write_lef(args.gds, args.out, args.netlist))}")
+        elif args.command == "check-symbol":
+            nets = check_symbol(args.symbol, args.schematic, args.netlist)
+            print(f"{shown(args.symbol)}: xschem netlists {INSTANCE} {' '.join(nets)} {CELL}")
+        else:
+            found = check_lef(args.lef, args.netlist)
+            print(f"{shown(args.lef)}: PIN {' '.join(found)}")
+    except (ViewError, OSError) as error:
+        print(f"views: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -13,7 +13,7 @@ figure = "transfer.error_pct"
 max = 5
 unit = "%"
 at = {temp = [-40, 27, 125]}
-about = "greatest transfer error over the grid"
+about = "greatest |I4/(I1*I2/I3) - 1| over the grid"
 
 [[spec]]
 name = "bandwidth"

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from virtloop import views
+from virtloop import veriloga
 from virtloop.checks import hbts, raw, reference
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -54,7 +54,7 @@ class Point:
 
 def check_ports(source, netlist=NETLIST, cell=CELL):
     """The subcircuit's ports, which the module must take in the same order."""
-    module, ports = views.module_ports(source)
+    module, ports = veriloga.module_ports(source)
     try:
         cells = hbts.read(netlist).subcircuits
     except hbts.NetlistError as error:
@@ -130,7 +130,7 @@ def simulate_model(source, osdi, work, deck=DECK, netlist=NETLIST, timeout=300):
     """Runs the bench's sweep on the compiled model in ngspice; returns the raw file's plot."""
     source, osdi, work = Path(source), Path(osdi), Path(work)
     ports = check_ports(source, netlist)
-    module, _ = views.module_ports(source)
+    module, _ = veriloga.module_ports(source)
     if not osdi.is_file():
         raise ModelCheckError(f"no compiled model at {osdi}; python -m virtloop.build {CELL} writes it")
     if osdi.stat().st_mtime < source.stat().st_mtime:
@@ -250,7 +250,7 @@ def main(argv=None):
         model = simulate_model(args.source, args.osdi, args.work, netlist=args.netlist)
         cell = only_plot(args.cell_raw if args.cell_raw else simulate_cell(args.work))
         found = worst(compare(model, cell))
-    except (ModelCheckError, views.ViewError, reference.ReferenceCheckError, raw.RawError) as error:
+    except (ModelCheckError, veriloga.ModelError, reference.ReferenceCheckError, raw.RawError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
