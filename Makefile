@@ -47,3 +47,27 @@ pex: $(VENV)/installed
 		PDK=ihp-sg13g2 $(PYTHON) -m virtloop.pex $(CELL) --simulate $$bench || status=1; \
 	done; \
 	exit $$status
+
+JOBS ?= $(shell nproc)
+MC_SAMPLES ?= 300
+MC_SIGNOFF_SAMPLES ?= 40
+
+.PHONY: mc crossings
+
+# the large mismatch run of the cell, checked against the sign-off run's samples
+mc: build
+	PDK=ihp-sg13g2 signoff sim signoff/muldiv.toml mc --corner typical --samples $(MC_SAMPLES) -j $(JOBS) --out build/mc/$(MC_SAMPLES)
+	PDK=ihp-sg13g2 signoff sim signoff/muldiv.toml mc --corner typical --samples $(MC_SIGNOFF_SAMPLES) -j $(JOBS) --out build/mc/$(MC_SIGNOFF_SAMPLES)
+	$(PYTHON) -m virtloop.checks.samples build/mc/$(MC_SAMPLES) build/mc/$(MC_SIGNOFF_SAMPLES) \
+		--samples $(MC_SAMPLES) $(MC_SIGNOFF_SAMPLES) --report build/mc/report.md --values build/mc/samples.csv
+
+CROSSINGS_IBIAS ?= 4u,5u,6u
+
+# the transfer bench at the crossings that the nine corners do not hold, over IBIAS
+# Ignore signoff's exit status, because a missed row sets it too. The report fails on a run without its figures.
+crossings: build
+	PDK=ihp-sg13g2 signoff sim crossings/muldiv.toml transfer -j $(JOBS) --out build/crossings/runs \
+		--corner $$($(PYTHON) -m virtloop.crossings --names --config crossings/muldiv.toml) \
+		--at ibias=$(CROSSINGS_IBIAS) || true
+	$(PYTHON) -m virtloop.crossings build/crossings/runs --config crossings/muldiv.toml --ibias $(CROSSINGS_IBIAS) \
+		--report build/crossings/report.md

@@ -35,7 +35,10 @@ Bi3 i3s 0 I = pow(10, pwl(v(k),
 + 8, -5.00000, 9, -5.00000, 10, -5.00000, 11, -5.00000, 12, -5.00000, 13, -5.00000, 14, -5.00000, 15, -5.00000,
 + 16, -5.00000, 17, -5.00000, 18, -5.00000, 19, -5.00000, 20, -5.00000, 21, -5.00000, 22, -5.00000, 23, -5.00000,
 + 24, -5.00000))
-Ibias ibiass 0 5u
+* IBIAS is a parameter with a default of 5 uA, so that make crossings can set it with --at.
+* signoff writes its parameters after the deck, and the last .param wins.
+.param ibias=5u
+Ibias ibiass 0 {ibias}
 
 * each input current drawn out of its pin through a meter
 Vin1 i1 i1s 0
@@ -63,6 +66,7 @@ let x_headroom_v = vecmin(v(vdd) - v(xdut.x) + 10*(1 - whole))
 let drawn1 = i(vin1)
 let drawn2 = i(vin2)
 let drawn3 = i(vin3)
+let bias = @ibias[dc]
 let index = 0
 while index le 24
   let row = 4*index
@@ -70,7 +74,7 @@ while index le 24
   let at2 = drawn2[row]
   let at3 = drawn3[row]
   let at_error = err[row]
-  echo "point $&index at IBIAS 5u: I1 $&at1 I2 $&at2 I3 $&at3 error $&at_error %"
+  echo "point $&index at IBIAS $&bias: I1 $&at1 I2 $&at2 I3 $&at3 error $&at_error %"
   let index = index + 1
 end
 
