@@ -7,23 +7,29 @@ import tomllib
 from pathlib import Path
 
 import pytest
+from cases.crossings import make_cases
 from test_benches import FIGURE
 
 from virtloop import build, crossings
 
 ROOT = Path(build.ROOT)
 CASES = Path(__file__).parent / "cases"
-RUNS = CASES / "crossings"
-CONFIG = RUNS / "config.toml"
 
 
-def report(case, tmp_path=None, ibias="4u,6u"):
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    root = tmp_path_factory.mktemp("crossings")
+    make_cases.write(root)
+    return root
+
+
+def report(runs, case, tmp_path=None, ibias="4u,6u"):
     extra = ["--report", str(tmp_path / "report.md")] if tmp_path else []
-    return crossings.main([str(RUNS / case), "--config", str(CONFIG), "--ibias", ibias, *extra])
+    return crossings.main([str(runs / case), "--config", str(runs / "config.toml"), "--ibias", ibias, *extra])
 
 
-def test_runs_inside_the_rows_are_tabulated_without_a_miss(tmp_path, capsys):
-    assert report("inside", tmp_path) == 0
+def test_runs_inside_the_rows_are_tabulated_without_a_miss(runs, tmp_path, capsys):
+    assert report(runs, "inside", tmp_path) == 0
     out, err = capsys.readouterr()
     assert err == ""
     assert len(out.splitlines()) == 6
@@ -33,8 +39,8 @@ def test_runs_inside_the_rows_are_tabulated_without_a_miss(tmp_path, capsys):
     assert "No run misses a row." in text
 
 
-def test_figures_just_past_each_limit_are_marked_as_misses(tmp_path, capsys):
-    assert report("past", tmp_path) == 0
+def test_figures_just_past_each_limit_are_marked_as_misses(runs, tmp_path, capsys):
+    assert report(runs, "past", tmp_path) == 0
     out = capsys.readouterr().out
     assert "at -40 C and IBIAS = 4u misses transfer_error, 5.01 % against at most 5 %" in out
     assert "at 125 C and IBIAS = 6u misses pin_transfer, 1.19 V against at least 1.2 V" in out
@@ -69,44 +75,45 @@ def test_the_least_margins_are_found_in_either_order(order):
     assert "| pin_transfer | at least 1.2 V | +0.1 V | second at 125 C, IBIAS = 5u |" in text
 
 
-def test_a_missing_figure_fails(capsys):
-    assert report("missing_figure") == 1
+def test_a_missing_figure_fails(runs, capsys):
+    assert report(runs, "missing_figure") == 1
     out, err = capsys.readouterr()
     assert out == ""
-    assert err == (f"crossings: {RUNS / 'missing_figure/spec/transfer/slow_mos_fast_hbt_ibias_6u_temp_27'}: "
+    assert err == (f"crossings: {runs / 'missing_figure/spec/transfer/slow_mos_fast_hbt_ibias_6u_temp_27'}: "
                    f"the run prints no x_headroom_v\n")
 
 
-def test_a_run_that_failed_fails(capsys):
-    assert report("failed") == 1
-    assert capsys.readouterr().err == (f"crossings: {RUNS / 'failed/spec/values.csv'}: no value of transfer_error "
+def test_a_run_that_failed_fails(runs, capsys):
+    assert report(runs, "failed") == 1
+    assert capsys.readouterr().err == (f"crossings: {runs / 'failed/spec/values.csv'}: no value of transfer_error "
                                        f"for slow_mos_fast_hbt at 125 C and IBIAS = 4u, so signoff voided the run\n")
 
 
-def test_a_missing_run_fails(capsys):
-    assert report("no_run") == 1
+def test_a_missing_run_fails(runs, capsys):
+    assert report(runs, "no_run") == 1
     assert "no run of slow_mos_fast_hbt at 27 C and IBIAS = 4u" in capsys.readouterr().err
 
 
-def test_an_ibias_that_did_not_run_fails(capsys):
-    assert report("inside", ibias="4u,5u,6u") == 1
+def test_an_ibias_that_did_not_run_fails(runs, capsys):
+    assert report(runs, "inside", ibias="4u,5u,6u") == 1
     assert "no run of slow_mos_fast_hbt at -40 C and IBIAS = 5u" in capsys.readouterr().err
 
 
-def test_a_garbled_figure_fails(capsys):
-    assert report("garbled") == 1
+def test_a_garbled_figure_fails(runs, capsys):
+    assert report(runs, "garbled") == 1
     err = capsys.readouterr().err
-    assert err == (f"crossings: {RUNS / 'garbled/spec/transfer/slow_mos_fast_hbt_ibias_6u_temp_-40/post.log'}:4: "
+    assert err == (f"crossings: {runs / 'garbled/spec/transfer/slow_mos_fast_hbt_ibias_6u_temp_-40/post.log'}:4: "
                    f"cannot read '1.7800000000O+00' as pin_min_v\n")
 
 
-def test_a_garbled_values_file_fails(capsys):
-    assert report("garbled_values_file") == 1
-    assert capsys.readouterr().err == f"crossings: {RUNS / 'garbled_values_file/spec/values.csv'}:2: 4 fields, not 5\n"
+def test_a_garbled_values_file_fails(runs, capsys):
+    assert report(runs, "garbled_values_file") == 1
+    assert capsys.readouterr().err == f"crossings: {runs / 'garbled_values_file/spec/values.csv'}:2: 4 fields, not 5\n"
 
 
-def test_a_missing_run_folder_fails_on_the_command_line(tmp_path):
-    done = subprocess.run([sys.executable, "-m", "virtloop.crossings", str(tmp_path), "--config", str(CONFIG)],
+def test_a_missing_run_folder_fails_on_the_command_line(runs, tmp_path):
+    done = subprocess.run([sys.executable, "-m", "virtloop.crossings", str(tmp_path),
+                           "--config", str(runs / "config.toml")],
                           cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert done.returncode == 1
     assert done.stdout == ""

@@ -5,29 +5,35 @@ import tomllib
 from pathlib import Path
 
 import pytest
+from cases.samples import make_cases
 
 from virtloop import build
 from virtloop.checks import samples
 
 ROOT = Path(build.ROOT)
-CASES = Path(__file__).parent / "cases" / "samples"
-LARGE = CASES / "large"
 COUNTS = ["--samples", "12", "4"]
 
 
-def check(case, *extra):
-    return samples.main([str(LARGE), str(CASES / case), *COUNTS, *extra])
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    root = tmp_path_factory.mktemp("samples")
+    make_cases.write(root)
+    return root
 
 
-def comparison(case, label):
-    large = samples.read_run(LARGE, 12)
-    small = samples.read_run(CASES / case, 4)
+def check(runs, case, *extra):
+    return samples.main([str(runs / "large"), str(runs / case), *COUNTS, *extra])
+
+
+def comparison(runs, case, label):
+    large = samples.read_run(runs / "large", 12)
+    small = samples.read_run(runs / case, 4)
     return next(item for item in samples.compare(large, small) if item.figure.label == label)
 
 
-def test_a_small_run_inside_the_bounds_passes(tmp_path, capsys):
+def test_a_small_run_inside_the_bounds_passes(runs, tmp_path, capsys):
     report, values = tmp_path / "report.md", tmp_path / "samples.csv"
-    assert check("inside", "--report", str(report), "--values", str(values)) == 0
+    assert check(runs, "inside", "--report", str(report), "--values", str(values)) == 0
     out, err = capsys.readouterr()
     assert out.splitlines()[-1] == "samples: within the bounds"
     assert err == ""
@@ -44,22 +50,22 @@ def test_a_small_run_inside_the_bounds_passes(tmp_path, capsys):
     ("sigma_low", "trimmed", "low"),
     ("untrimmed_sigma_high", "untrimmed", "high"),
 ])
-def test_a_sigma_just_past_a_bound_fails(case, label, side, capsys):
-    found = comparison(case, label)
+def test_a_sigma_just_past_a_bound_fails(runs, case, label, side, capsys):
+    found = comparison(runs, case, label)
     bound = getattr(found.sigma_bounds, side)
     assert found.small.sigma / bound == pytest.approx(1.01 if side == "high" else 0.99, abs=1e-4)
     assert not found.within
-    assert check(case) == 1
+    assert check(runs, case) == 1
     assert f"of {label} lie outside the bounds" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("case, side", [("mean_high", "high"), ("mean_low", "low")])
-def test_a_mean_just_past_a_bound_fails(case, side):
-    found = comparison(case, "trimmed")
+def test_a_mean_just_past_a_bound_fails(runs, case, side):
+    found = comparison(runs, case, "trimmed")
     assert found.small.mean - getattr(found.mean_bounds, side) == pytest.approx(0.01 if side == "high" else -0.01,
                                                                                 abs=1e-6)
     assert found.sigma_bounds.hold(found.small.sigma)
-    assert check(case) == 1
+    assert check(runs, case) == 1
 
 
 def test_the_bounds_are_those_of_chi_square_and_the_normal_distribution():
@@ -90,44 +96,44 @@ def test_the_3sigma_figure_follows_the_row_of_the_specification():
         assert rows[figure.row]["statistic"] == "3sigma"
 
 
-def test_a_sample_without_a_value_fails(capsys):
-    assert check("no_value") == 1
+def test_a_sample_without_a_value_fails(runs, capsys):
+    assert check(runs, "no_value") == 1
     out, err = capsys.readouterr()
     assert out == ""
-    assert err == (f"samples: {CASES / 'no_value/spec/mc/typical_sample_2/run.log'}: "
+    assert err == (f"samples: {runs / 'no_value/spec/mc/typical_sample_2/run.log'}: "
                    f"the sample has no value of untrimmed_error_pct\n")
 
 
-def test_a_garbled_value_fails(capsys):
-    assert check("garbled") == 1
-    assert capsys.readouterr().err == (f"samples: {CASES / 'garbled/spec/mc/typical_sample_3/run.log'}:6: "
+def test_a_garbled_value_fails(runs, capsys):
+    assert check(runs, "garbled") == 1
+    assert capsys.readouterr().err == (f"samples: {runs / 'garbled/spec/mc/typical_sample_3/run.log'}:6: "
                                        f"cannot read '0.5O7.9893435260e-01' as error_pct\n")
 
 
-def test_a_missing_values_file_fails(capsys):
-    assert check("no_values_file") == 1
-    assert capsys.readouterr().err == f"samples: {CASES / 'no_values_file/spec/values.csv'}: no values file\n"
+def test_a_missing_values_file_fails(runs, capsys):
+    assert check(runs, "no_values_file") == 1
+    assert capsys.readouterr().err == f"samples: {runs / 'no_values_file/spec/values.csv'}: no values file\n"
 
 
-def test_a_garbled_values_file_fails(capsys):
-    assert check("garbled_values_file") == 1
-    assert capsys.readouterr().err.startswith(f"samples: {CASES / 'garbled_values_file/spec/values.csv'}: "
+def test_a_garbled_values_file_fails(runs, capsys):
+    assert check(runs, "garbled_values_file") == 1
+    assert capsys.readouterr().err.startswith(f"samples: {runs / 'garbled_values_file/spec/values.csv'}: "
                                               f"the header is not")
 
 
-def test_a_sample_missing_from_the_count_fails(capsys):
-    assert samples.main([str(LARGE), str(CASES / "inside"), "--samples", "12", "5"]) == 1
+def test_a_sample_missing_from_the_count_fails(runs, capsys):
+    assert samples.main([str(runs / "large"), str(runs / "inside"), "--samples", "12", "5"]) == 1
     assert "sample 5 of 5 has no run" in capsys.readouterr().err
 
 
-def test_a_sample_past_the_count_fails(capsys):
-    assert samples.main([str(LARGE), str(CASES / "inside"), "--samples", "12", "3"]) == 1
+def test_a_sample_past_the_count_fails(runs, capsys):
+    assert samples.main([str(runs / "large"), str(runs / "inside"), "--samples", "12", "3"]) == 1
     assert "sample 4 lies past the 3 samples asked for" in capsys.readouterr().err
 
 
-def test_a_missing_run_folder_fails_on_the_command_line(tmp_path):
-    run = subprocess.run([sys.executable, "-m", "virtloop.checks.samples", str(LARGE), str(tmp_path / "absent"),
-                          *COUNTS], cwd=ROOT, capture_output=True, text=True, timeout=60)
+def test_a_missing_run_folder_fails_on_the_command_line(runs, tmp_path):
+    run = subprocess.run([sys.executable, "-m", "virtloop.checks.samples", str(runs / "large"),
+                          str(tmp_path / "absent"), *COUNTS], cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert run.returncode == 1
     assert run.stdout == ""
     assert run.stderr == f"samples: {tmp_path / 'absent'}: no run folder\n"

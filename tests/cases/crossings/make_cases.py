@@ -1,7 +1,7 @@
+import argparse
 import shutil
 from pathlib import Path
 
-HERE = Path(__file__).parent
 CORNER = "slow_mos_fast_hbt"
 TEMPS = (-40, 27, 125)
 IBIAS = ("4u", "6u")
@@ -26,8 +26,7 @@ def figures(temp, bias):
             "predicted_error_pct": error - 0.03, "pin_min_v": 1.7 - 0.002 * temp}
 
 
-def write_case(name, changes=None, dropped=(), voided=(), absent=(), garbled_log=None, garbled_table=False):
-    folder = HERE / name
+def write_case(folder, changes=None, dropped=(), voided=(), absent=(), garbled_log=None, garbled_table=False):
     if folder.exists():
         shutil.rmtree(folder)
     rows = []
@@ -59,17 +58,24 @@ def write_case(name, changes=None, dropped=(), voided=(), absent=(), garbled_log
     (folder / "spec" / "values.csv").write_text(table)
 
 
-def main():
-    (HERE / "config.toml").write_text(CONFIG)
+def write(root):
+    root.mkdir(parents=True, exist_ok=True)
+    (root / "config.toml").write_text(CONFIG)
     inside = {(-40, "4u"): {"error_pct": 4.99}, (125, "6u"): {"pin_min_v": 1.21}}
     past = {(-40, "4u"): {"error_pct": 5.01}, (125, "6u"): {"pin_min_v": 1.19}}
-    write_case("inside", inside)
-    write_case("past", past)
-    write_case("missing_figure", dropped=[(27, "6u", "x_headroom_v")])
-    write_case("failed", voided=[(125, "4u")], dropped=[(125, "4u", name) for name in figures(0, "4u")])
-    write_case("no_run", absent=[(27, "4u")])
-    write_case("garbled", garbled_log=(-40, "6u", "pin_min_v"))
-    write_case("garbled_values_file", garbled_table=True)
+    write_case(root / "inside", inside)
+    write_case(root / "past", past)
+    write_case(root / "missing_figure", dropped=[(27, "6u", "x_headroom_v")])
+    write_case(root / "failed", voided=[(125, "4u")], dropped=[(125, "4u", name) for name in figures(0, "4u")])
+    write_case(root / "no_run", absent=[(27, "4u")])
+    write_case(root / "garbled", garbled_log=(-40, "6u", "pin_min_v"))
+    write_case(root / "garbled_values_file", garbled_table=True)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Writes the cases of tests/test_crossings.py into a folder.")
+    parser.add_argument("folder", type=Path)
+    write(parser.parse_args().folder)
 
 
 if __name__ == "__main__":

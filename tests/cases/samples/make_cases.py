@@ -1,3 +1,4 @@
+import argparse
 import math
 import shutil
 from pathlib import Path
@@ -5,7 +6,6 @@ from pathlib import Path
 import numpy as np
 from scipy import stats
 
-HERE = Path(__file__).parent
 LARGE = 12
 SMALL = 4
 HEADER = "row,where,value,unit,netlist\n"
@@ -59,8 +59,8 @@ def write_run(folder, trimmed, untrimmed, codes, table=True):
         (folder / "spec" / "values.csv").write_text(HEADER + "".join(rows))
 
 
-def main():
-    write_run(HERE / "large", TRIMMED, UNTRIMMED, CODES)
+def write(root):
+    write_run(root / "large", TRIMMED, UNTRIMMED, CODES)
     trimmed_bounds, untrimmed_bounds = bounds(TRIMMED), bounds(UNTRIMMED)
     shape = np.array([-1.0, -0.4, 0.5, 0.9])
 
@@ -77,17 +77,23 @@ def main():
         "mean_low": small(trimmed_bounds[2] - 0.01, TRIMMED.std(ddof=1)),
     }
     for name, (trimmed, untrimmed) in cases.items():
-        write_run(HERE / name, trimmed, untrimmed, CODES[:SMALL])
+        write_run(root / name, trimmed, untrimmed, CODES[:SMALL])
 
     trimmed, untrimmed = cases["inside"]
-    write_run(HERE / "no_value", trimmed, [untrimmed[0], None, untrimmed[2], untrimmed[3]], CODES[:SMALL])
-    write_run(HERE / "no_values_file", trimmed, untrimmed, CODES[:SMALL], table=False)
-    write_run(HERE / "garbled", trimmed, untrimmed, CODES[:SMALL])
-    sample = HERE / "garbled" / "spec" / "mc" / "typical_sample_3" / "run.log"
+    write_run(root / "no_value", trimmed, [untrimmed[0], None, untrimmed[2], untrimmed[3]], CODES[:SMALL])
+    write_run(root / "no_values_file", trimmed, untrimmed, CODES[:SMALL], table=False)
+    write_run(root / "garbled", trimmed, untrimmed, CODES[:SMALL])
+    sample = root / "garbled" / "spec" / "mc" / "typical_sample_3" / "run.log"
     sample.write_text(sample.read_text().replace("error_pct = ", "error_pct = 0.5O", 1))
-    write_run(HERE / "garbled_values_file", trimmed, untrimmed, CODES[:SMALL])
-    table = HERE / "garbled_values_file" / "spec" / "values.csv"
+    write_run(root / "garbled_values_file", trimmed, untrimmed, CODES[:SMALL])
+    table = root / "garbled_values_file" / "spec" / "values.csv"
     table.write_text(table.read_text().replace("row,where,value", "row;where;value", 1))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Writes the cases of tests/test_samples.py into a folder.")
+    parser.add_argument("folder", type=Path)
+    write(parser.parse_args().folder)
 
 
 if __name__ == "__main__":
