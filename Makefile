@@ -71,3 +71,14 @@ crossings: build
 		--at ibias=$(CROSSINGS_IBIAS) || true
 	$(PYTHON) -m virtloop.crossings build/crossings/runs --config crossings/muldiv.toml --ibias $(CROSSINGS_IBIAS) \
 		--report build/crossings/report.md
+
+SOURCE ?=
+
+.PHONY: datasheet
+
+# the compliance run, then the datasheet's tables and plots from the last sign-off, mc and crossings runs
+datasheet: build
+	@test -n "$(SOURCE)" || { echo "make datasheet: set SOURCE to the words that name the sign-off run"; exit 1; }
+	PDK=ihp-sg13g2 signoff sim doc/muldiv.toml compliance --corner typical,slow_cold,fast_hot_high -j $(JOBS) \
+		--out build/datasheet
+	$(PYTHON) -m virtloop.datasheet --source "$(SOURCE)"

@@ -41,7 +41,7 @@ Findings
      - The sg13_hv_nmos follower from node X has its body at VSS. At ss and -40 C its V_GS rises from 0.90 V to 1.14 V at 1 V of source voltage, node X reaches 2.2 V, and the cascoded I1 copy at 20 uA leaves saturation at 2.7 V.
      - high
      - Driving the tail from node X directly was simulated and rejected, because V_CE of Q1 then follows the tail's V_GS and reached 1.7 V at I1 = I2 = 20 uA. The follower stays, the tail is wide so that its V_GS stays near 0.7 V, and Q1 and Q4 are clamped from one replica bias. Node X is then at most 1.9 V at slow_cold (the plan, section Loop).
-     - The transfer bench prints x_headroom_v, the least VDD - V(X) over its points. In the muldiv sign-off run of this page's revision, on the extracted cell, it is 0.65 V at slow_cold and -40 C, and transfer_error and line_sensitivity are met at every corner (1.82 % and 0.157 %/V at worst). The crossings run has not been run, held by ``virtloop:crossings:muldiv``.
+     - The transfer bench prints x_headroom_v, the least VDD - V(X) over its points. In the muldiv sign-off run of this page's revision, on the extracted cell, it is 0.65 V at slow_cold and -40 C, and transfer_error and line_sensitivity are met at every corner (1.82 % and 0.157 %/V at worst). ``make crossings`` runs the transfer bench at four crossings of the ranges that the nine corners do not hold, at -40, 27 and 125 C and IBIAS = 4, 5 and 6 uA, and prints x_headroom_v at each. In its run on the layout of this page's revision the least VDD - V(X) is 0.90 V, at ss devices with bcs HBTs, -40 C and IBIAS = 6 uA, and every point meets transfer_error and pin_transfer.
    * - 5
      - The mismatch row did not say that the trim is searched.
      - The mc bench searched the trim in every sample while the locked row was silent about it. Untrimmed, 16 units per junction give about 15 % at 3σ.
@@ -116,8 +116,8 @@ A second reading of the plan and the specification, without simulation, gave the
      - The IBIAS range of the port table was never run.
      - All inner bias comes from IBIAS, rated from 4 to 6 uA, yet every bench ran at 5 uA. A cell drawing 55 uA at 5 uA draws about 66 uA at 6 uA, and the node X follower loses a fifth of its bias at 4 uA.
      - medium
-     - The bias, vce, step and transfer benches report their worst value over IBIAS = 4, 5 and 6 uA in CI, and make crossings runs every bench of the cell at both limits.
-     - The transfer, bias, ac, step and vce benches take their worst value over IBIAS = 4, 5 and 6 uA. On the extracted cell at this page's revision the supply current is 50.4 uA at worst, at IBIAS = 6 uA. make crossings is not written yet, held by ``virtloop:crossings:muldiv``.
+     - The bias, vce, step and transfer benches report their worst value over IBIAS = 4, 5 and 6 uA in CI, and make crossings runs the transfer bench at both limits at each crossing.
+     - The transfer, bias, ac, step and vce benches take their worst value over IBIAS = 4, 5 and 6 uA. On the extracted cell at this page's revision the supply current is 50.4 uA at worst, at IBIAS = 6 uA. The line and wide benches run at IBIAS = 5 uA only, in CI and in make crossings.
 
 Review of the second review's fixes
 -----------------------------------
@@ -261,7 +261,7 @@ A review of the signed-off cell on its extracted netlist, outside the cases of i
      - In a 300-sample run of the previous layout, samples 242 and 278 stopped in the dc sweep of the trim code at code 30.5, where several bits ramp at once, and signoff voided both runs and left both mismatch rows unmeasured. On the first schematic of this page's cell one sample of 40 stopped the same way, at code 51.5.
      - medium
      - The trim search sets each code by its own sources and solves it as its own operating point.
-     - On this page's revision all 40 samples of the wired netlist ran to the end, and mismatch_3sigma is 2.93 %. ``signoff sim signoff/muldiv.toml mc --corner typical --samples 300`` on the same netlist gave a value for every sample. Its 3σ bands are -2.13 to +2.77 % trimmed and -15.28 to +16.42 % untrimmed, and the printed values span -1.64 to +2.50 % and -13.94 to +14.99 %. The ``make mc`` target and its check against the 40-sample figure are not written yet, held by ``virtloop:mc:muldiv_300``.
+     - On this page's revision all 40 samples of the wired netlist ran to the end, and mismatch_3sigma is 2.93 %. ``signoff sim signoff/muldiv.toml mc --corner typical --samples 300`` on the same netlist gave a value for every sample. Its 3σ bands are -2.13 to +2.77 % trimmed and -15.28 to +16.42 % untrimmed, and the printed values span -1.64 to +2.50 % and -13.94 to +14.99 %. ``make mc`` repeats that run and checks the 40-sample figures against it. The 40-sample σ, 0.905 % trimmed and 5.079 % untrimmed, lies within the 99 % bounds that the 300-sample σ gives (0.584 to 1.057 % and 3.783 to 6.845 %), and so do the means. The 40 samples use the seeds of the first 40 of the 300, so the two runs are not independent draws.
    * - 41
      - A faster I3 copy lifted node F on a step of I3.
      - With the wider cascodes of row 25, I3 stepped from 20 to 100 uA at I1 = I2 = 10 uA drove I4 30 % below its final value at slow_cold_high on the extracted cell, the case of row 19, because the copy now followed the pin faster than the flipped follower could hold node F.

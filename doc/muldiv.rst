@@ -19,7 +19,7 @@ Ports
    * - I1, I2, I3
      - input current
      - 1 to 20 uA, rated 10 nA to 100 uA
-     - The current flows out of the pin into its driver. The pin is the diode side of a low-voltage cascode sg13_hv_pmos mirror and sits about 1.3 V below VDD at 10 uA.
+     - The current flows out of the pin into its driver. The pin is the diode side of a low-voltage cascode sg13_hv_pmos mirror and sits 0.83 V below VDD at 10 uA at the typical corner.
    * - I4
      - output current
      - 0.05 to 400 uA
@@ -98,6 +98,8 @@ The mc bench of the sign-off run does this on every mismatch sample and then mea
 Crossings of the ranges
 -----------------------
 
+The nine corners cross the process, supply and temperature ranges at their ends, and the transfer rows run at three temperatures at every corner. The crossings that they leave out are the HBTs against the MOS devices and the skewed MOS corners at the low supply, where node X and the input pins have the least room. ``make crossings`` runs the transfer bench at those four corners, at -40, 27 and 125 C and with IBIAS at 4, 5 and 6 uA. The line and wide benches are not run at the IBIAS limits.
+
 .. include:: muldiv/crossings.rst
 
 Plots
@@ -110,7 +112,9 @@ Outside the rated range
 
 An input may fall to zero, at power-up or when its source is off. The emitter node of Q1 and Q4 then stays within about a diode drop of the bases, and no emitter-base junction sees more than reverse_veb's 0.9 V of reverse bias. When I3 is absent or arrives late, a limit on the tail bounds I4 at about 460 to 840 uA over IBIAS = 4 to 6 uA and the corners, under powerup_peak's 1 mA. When IBIAS is absent, node F and the bases stay near ground and the tail carries at most a few tens of microamperes.
 
-Below 1.2 V on the output pin, the clamp on Q4's collector and then Q4 itself leave saturation, and I4 falls below the law. The specification holds no figure there.
+Below 1.2 V on the output pin the cell still follows the law down to a knee near 0.6 to 0.9 V, where I4 has fallen 1 % below its value at VDD. Below the knee I4 collapses, and 0.1 to 0.25 V lower the pin reverses and sources current, some tens of microamperes at 0 V. A load that can pull the pin below 1.2 V should therefore not take I4 as a measure there. The specification holds no figure below 1.2 V. The table gives the compliance bench at three corners.
+
+.. include:: muldiv/compliance.rst
 
 Views
 -----

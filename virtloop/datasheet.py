@@ -218,6 +218,41 @@ def corners_rst(corners, source):
     return "\n".join(head + table) + "\n"
 
 
+def markdown_rst(path, source):
+    """A short Markdown report as reStructuredText: its tables as list-tables, its other lines as text."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such report")
+    lines = path.read_text().splitlines()
+    text, table = [GENERATED.format(source=source), ""], []
+
+    def flush():
+        if not table:
+            return
+        if len(table) < 2 or set(table[1].replace("|", "").strip()) - set("-: "):
+            raise DatasheetError(f"{path}: a table without a header line")
+        header = cells_of(table[0])
+        body = [cells_of(line) for line in table[2:]]
+        for number, cells in enumerate(body):
+            if len(cells) != len(header):
+                raise DatasheetError(f"{path}: row {number + 1} of a table has {len(cells)} cells, not {len(header)}")
+        text.extend(list_table(header, [[cell or " " for cell in cells] for cells in body]) + [""])
+        table.clear()
+
+    for line in lines:
+        if line.strip().startswith("|"):
+            table.append(line.strip())
+            continue
+        flush()
+        if line.startswith("#"):
+            continue
+        text.append(line.strip())
+    flush()
+    if len(text) <= 2 or not any(line.startswith(".. list-table::") for line in text):
+        raise DatasheetError(f"{path}: holds no table")
+    return "\n".join(text).rstrip() + "\n"
+
+
 def read_columns(path, names):
     """Blocks of columns from ngspice's wrdata with wr_vecnames, one block per analysis."""
     path = Path(path)
@@ -332,6 +367,136 @@ def plot_step(run, out):
     pyplot.close(figure)
 
 
+def knee(voltage, current):
+    """The pin voltage, falling from VDD, at which the current first drops 1 % below its value at VDD."""
+    ratio = current / current[0]
+    below = np.nonzero(ratio < 0.99)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise DatasheetError("the output current never falls 1 % below its value at VDD")
+    at = below[0]
+    share = (ratio[at - 1] - 0.99) / (ratio[at - 1] - ratio[at])
+    return voltage[at - 1] + share * (voltage[at] - voltage[at - 1])
+
+
+def compliance(folder):
+    """Each sweep of the compliance bench with its knee, which must agree with the deck's own measure."""
+    folder = Path(folder)
+    plots = raw.read(folder / "compliance.raw")
+    log = folder / "run.log"
+    if not log.is_file():
+        raise DatasheetError(f"{log}: no such log")
+    printed = re.findall(r'^"?point (i1=\S+ i2=\S+ i3=\S+) i4_at_vdd=\S+ knee_v=([^\s"]+)', log.read_text(), re.M)
+    if len(printed) != len(plots):
+        raise DatasheetError(f"{log}: {len(printed)} knees printed for {len(plots)} sweeps")
+    sweeps = []
+    for plot, (label, value) in zip(plots, printed):
+        voltage, current = plot["v(i4)"], -plot["i(vout)"]
+        found = knee(voltage, current)
+        try:
+            measured = float(value)
+        except ValueError:
+            raise DatasheetError(f"{log}: cannot read knee '{value}' of {label}") from None
+        if abs(found - measured) > 0.01:
+            raise DatasheetError(f"{folder}: the knee of {label} is {found:.3f} V in the raw file "
+                                 f"but {measured:.3f} V in the deck's measure")
+        sweeps.append((label, voltage, current, found))
+    return sweeps
+
+
+def plot_compliance(folder, out):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    sweeps = compliance(folder)
+    figure, axis = pyplot.subplots(figsize=(7, 3.6))
+    for label, voltage, current, found in sweeps:
+        axis.plot(voltage, current / current[0], label=f"{label.replace('=', ' = ').replace(' i', ', I').replace('i1', 'I1')}, "
+                                                       f"knee {found:.2f} V")
+    axis.axvline(1.2, color="grey", linewidth=0.8)
+    axis.set_xlabel("I4 pin voltage (V)")
+    axis.set_ylabel("I4 / I4 at VDD")
+    axis.set_ylim(-0.5, 1.1)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7)
+    figure.suptitle("Output compliance, typical corner", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out / "compliance.png", dpi=110)
+    pyplot.close(figure)
+
+
+def compliance_rst(folder, source):
+    """The knee and the current at 0 V of each sweep at each corner of the compliance run."""
+    folder = Path(folder)
+    corners = sorted(path for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
+    if not corners:
+        raise DatasheetError(f"{folder}: holds no run of the compliance bench")
+    lines = []
+    for corner in corners:
+        for label, voltage, current, found in compliance(corner):
+            inputs = ", ".join(part.replace("=", " = ").upper().replace("U", " uA") for part in label.split())
+            reversed_at = voltage[np.nonzero(current < 0)[0][0]] if (current < 0).any() else None
+            lines.append([corner.name.replace("_", " "), inputs, f"{current[0] * 1e6:.4g}", f"{found:.3f}",
+                          "none" if reversed_at is None else f"{reversed_at:.2f}", f"{-current[-1] * 1e6:.3g}"])
+    head = [GENERATED.format(source=source), ""]
+    table = list_table(["Corner", "Inputs", "I4 at VDD (uA)", "Knee (V)", "Reversed at (V)",
+                        "Current out of the pin at 0 V (uA)"],
+                       lines)
+    return "\n".join(head + table) + "\n"
+
+
+def plot_mismatch(samples, out):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    samples = Path(samples)
+    if not samples.is_file():
+        raise DatasheetError(f"{samples}: no such samples file")
+    with samples.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"trimmed_error_pct", "untrimmed_error_pct"} <= set(reader.fieldnames):
+            raise DatasheetError(f"{samples}:1: the header lacks trimmed_error_pct or untrimmed_error_pct")
+        try:
+            pairs = [(float(entry["trimmed_error_pct"]), float(entry["untrimmed_error_pct"])) for entry in reader]
+        except (TypeError, ValueError):
+            raise DatasheetError(f"{samples}: a sample without a readable error") from None
+    if not pairs:
+        raise DatasheetError(f"{samples}: holds no sample")
+    trimmed, untrimmed = np.array(pairs).T
+    figure, (left, right) = pyplot.subplots(1, 2, figsize=(9, 3.4))
+    left.hist(untrimmed, bins=30, color="tab:grey")
+    left.set_title(f"at the default code, {len(untrimmed)} samples", fontsize=9)
+    right.hist(trimmed, bins=30, color="tab:blue")
+    right.set_title(f"after the trim, {len(trimmed)} samples", fontsize=9)
+    for axis in (left, right):
+        axis.set_xlabel("signed error of largest magnitude (%)")
+        axis.set_ylabel("samples")
+        axis.grid(True, alpha=0.3)
+    figure.suptitle("Mismatch at the typical corner", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out / "mismatch.png", dpi=110)
+    pyplot.close(figure)
+
+
+def plots_rst(source, mc_source, datasheet_source):
+    figures = [
+        ("transfer.png", f"I4 and its error over the transfer grid at I3 = 10 uA, typical corner and 27 C, "
+                         f"from the transfer bench of {source}."),
+        ("bode.png", f"Response of I4 to a small signal on I1 at IBIAS = 5 uA, typical corner, "
+                     f"from the ac bench of {source}."),
+        ("step.png", f"I4 through the first two step cases at IBIAS = 5 uA, typical corner, "
+                     f"from the step bench of {source}."),
+        ("mismatch.png", f"Signed error of largest magnitude of each mismatch sample, before and after the trim, "
+                         f"from {mc_source}."),
+        ("compliance.png", f"I4 against the output pin voltage, typical corner, from {datasheet_source}."),
+    ]
+    text = [GENERATED.format(source=f"{source}, {mc_source} and {datasheet_source}"), ""]
+    for name, caption in figures:
+        text += [f".. figure:: muldiv/{name}", "   :width: 100%", "", f"   {caption}", ""]
+    return "\n".join(text).rstrip() + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m virtloop.datasheet",
                                      description="Writes the datasheet's tables and plots from sign-off runs.")
@@ -341,21 +506,40 @@ def main(argv=None):
                         help="folder of the signoff run whose spec/table.md and spec/values.csv are read")
     parser.add_argument("--source", required=True,
                         help="the run's name as the datasheet gives it, such as the command and revision")
+    parser.add_argument("--mc", type=Path, default=ROOT / "build" / "mc",
+                        help="folder of make mc, with report.md and samples.csv")
+    parser.add_argument("--mc-source", default="make mc", help="the mismatch run's name as the datasheet gives it")
+    parser.add_argument("--crossings", type=Path, default=ROOT / "build" / "crossings",
+                        help="folder of make crossings, with report.md")
+    parser.add_argument("--crossings-source", default="make crossings",
+                        help="the crossings run's name as the datasheet gives it")
+    parser.add_argument("--compliance", type=Path, default=ROOT / "build" / "datasheet" / "spec" / "compliance",
+                        help="folder of the compliance bench's runs, one folder a corner with typical among them")
+    parser.add_argument("--compliance-source", default="signoff sim doc/muldiv.toml compliance",
+                        help="the compliance run's name as the datasheet gives it")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "muldiv", help="folder of the generated files")
-    parser.add_argument("--no-plots", action="store_true", help="write the tables only")
     args = parser.parse_args(argv)
     try:
         rows, corners = read_config(args.config)
         table = read_table(args.run / "spec" / "table.md")
         values = read_values(args.run / "spec" / "values.csv")
         judged = results(rows, table, values, args.run)
+        written = {
+            "specification.rst": specification_rst(judged, args.source),
+            "corners.rst": corners_rst(corners, args.config.name),
+            "trim.rst": markdown_rst(args.mc / "report.md", args.mc_source),
+            "crossings.rst": markdown_rst(args.crossings / "report.md", args.crossings_source),
+            "plots.rst": plots_rst(args.source, args.mc_source, args.compliance_source),
+            "compliance.rst": compliance_rst(args.compliance, args.compliance_source),
+        }
         args.out.mkdir(parents=True, exist_ok=True)
-        (args.out / "specification.rst").write_text(specification_rst(judged, args.source))
-        (args.out / "corners.rst").write_text(corners_rst(corners, args.config.name))
-        if not args.no_plots:
-            plot_transfer(args.run, args.out)
-            plot_bode(args.run, args.out)
-            plot_step(args.run, args.out)
+        for name, text in written.items():
+            (args.out / name).write_text(text)
+        plot_transfer(args.run, args.out)
+        plot_bode(args.run, args.out)
+        plot_step(args.run, args.out)
+        plot_mismatch(args.mc / "samples.csv", args.out)
+        plot_compliance(args.compliance / "typical", args.out)
     except (DatasheetError, raw.RawError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -10,10 +10,10 @@ Two commands set everything up on a fresh machine with the kit in `$PDK_ROOT` (`
 
 | Command | What it does |
 |---|---|
-| `make` | creates `.venv` on Python 3.12 with the pinned packages of `requirements.lock` if it is missing, then builds every layout into `build/gds` |
+| `make` | creates `.venv` on Python 3.12 with the pinned packages of `requirements.lock` if it is missing, then builds every layout into `build/gds` and the views of the multiply-divide cell into `build/views` |
 | `make test` | builds, then runs the tests in `tests/` |
 
-`make signoff` runs `signoff run` on every configuration in `signoff/`, `make pex` the second extraction described below, and `.ci/run` does what CI does: it installs the packages it needs, builds, runs the tests and every sign-off run with its duration, and prints `signoff/pending` last.
+`make signoff` runs `signoff run` on every configuration in `signoff/`, `make pex` the second extraction described below, `make mc` and `make crossings` the cell's 300-sample and crossing runs, `make datasheet` the datasheet's generator, and `.ci/run` does what CI does: it installs the packages it needs, builds, runs the tests and every sign-off run with its duration, and prints `signoff/pending` last.
 
 ## Sign-off
 
@@ -64,7 +64,7 @@ In cmim_array, T is the top plate of every unit and VSS the bottom plate. Each p
 
 The units sit on the placement grid at a pitch of 27 um, the largest whole number of tracks that a unit's Metal5 spans, so that neighbouring bottom plates overlap. The generator also draws the bottom plate over all units as one rectangle, and the geometry check takes the array's centre from it.
 
-In muldiv, I1, I2, I3 and IBIAS are the diode sides of sg13_hv_pmos mirrors. Each input current flows out of its pin into the driver, and the pin sits about 1.3 V below VDD at 10 uA and at 1.2 V or more up to 100 uA. I4 sinks the output current and works from 1.2 V to VDD. TRIM[5:0] are static levels at 0 or VDD, and the default code is 100000.
+In muldiv, I1, I2, I3 and IBIAS are the diode sides of sg13_hv_pmos mirrors. Each input current flows out of its pin into the driver, and the pin sits 0.83 V below VDD at 10 uA at the typical corner, 0.93 V at slow_cold and 0.68 V at fast_hot, and at 1.2 V or more up to 100 uA (the transfer bench of `signoff run signoff/muldiv.toml` at revision 51171e1, at 27 C, -40 C and 125 C). I4 sinks the output current and works from 1.2 V to VDD. TRIM[5:0] are static levels at 0 or VDD, and the default code is 100000.
 
 ### Emitter straps of the hbt arrays
 
@@ -186,6 +186,64 @@ These checks read ngspice's ascii raw files through `virtloop.checks.raw`, which
 
 The geometry check, `python -m virtloop.checks.geometry build/gds/*.gds`, reads each GDS and fails when a guard ring is open or misses a transistor or HBT, or when the centroids of matched devices differ by more than 5 nm. A cmim device, whose units all share T and VSS, is matched against its array instead. The centroid of its MIM units must lie within the same limit of the centre of the bottom plate that the generator draws over them. Capacitors need no guard ring. `make test` runs the check on every built primitive. The multiply-divide cell fails it, because the rows of its own devices have no guard rings (the project's design review, row 23).
 
+## Views of the multiply-divide cell
+
+A designer takes muldiv as a hard block through four views besides its schematic and layout. `python -m virtloop.build muldiv` writes each of them into build/views after the GDS, and the symbol, the LEF and the model source are committed in views/. signoff's rebuilt check compares the committed symbol and LEF with the ones just built, and its lef check judges the LEF against the layout.
+
+| View | File | Written by | Check |
+|---|---|---|---|
+| symbol | views/muldiv.sym | `python -m virtloop.views symbol`, from the `.subckt muldiv` line of netlist/muldiv.spice and the pin kinds of `virtloop.views` | `python -m virtloop.views check-symbol`, and signoff's rebuilt |
+| LEF | views/muldiv.lef | Magic's `lef write -hide` through virtloop/lef.tcl, from build/gds/muldiv.gds read after `gds readonly true` | signoff's lef and rebuilt, and `python -m virtloop.views check-lef` |
+| Verilog-A model | views/muldiv.va, compiled into build/views/muldiv.osdi by OpenVAF | drawn from the figures of the extracted cell | `python -m virtloop.checks.model` |
+| datasheet | doc/muldiv.rst | its tables and plots by `python -m virtloop.datasheet` | each figure names its run |
+
+The pin kinds give each port its direction in the symbol and the LEF.
+
+| Kind | Pins | xschem dir | LEF DIRECTION | LEF USE |
+|---|---|---|---|---|
+| current input | I1 I2 I3 IBIAS | in | INPUT | ANALOG |
+| current output | I4 | out | OUTPUT | ANALOG |
+| digital input | TRIM5 to TRIM0 | in | INPUT | SIGNAL |
+| supply | VDD | inout | INOUT | POWER |
+| ground | VSS | inout | INOUT | GROUND |
+
+The symbol is of type subcircuit and marked spice_primitive, so xschem netlists an instance as `x1 I1 I2 I3 I4 IBIAS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS muldiv` and writes no empty `.subckt` of its own. A netlist that uses it includes netlist/muldiv.spice. The symbol check runs xschem in batch mode, with a home folder of its own, on tests/cases/muldiv_symbol_test.sch, which places the symbol with a net named after each pin, and fails unless the instance's nets and the symbol's pins follow the `.subckt` line. The test schematic is drawn to the symbol's pin positions, so a change of the symbol's drawing needs it drawn again.
+
+The LEF has a PIN for each port in the subcircuit's order, the signal pins on their labelled Metal2 shapes and the supplies on their labelled Metal4 straps. All other poly and metal up to TopMetal1 is under OBS. Magic's port command only warns about a missing name, so virtloop/lef.tcl asks for each port first and exits 1 when the layout lacks one. The LEF pin check fails unless the LEF has a PIN for every port and no other.
+
+### Verilog-A model
+
+views/muldiv.va is a behavioural model of the cell for system simulation in ngspice, with the ports in the subcircuit's order. ngspice loads it with `osdi build/views/muldiv.osdi` in .spiceinit or in .control, and a netlist places it as an N element of a model of type muldiv. The build fails when OpenVAF does.
+
+The model draws each input current out of its pin through a diode law fitted to the cell's pin voltages, and sinks I4 = scale·I1·I2/(copy·I3) into the I4 pin, with copy = fixed_segment + trim_step·code and each TRIM bit a smooth step at VDD/2. I4 passes a single pole, a tail limit proportional to IBIAS bounds it, and it falls smoothly to zero as the I4 pin drops below about 0.7 V. VDD supplies a bias current that scales with IBIAS and the copies of I1, I2 and I3.
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| scale | 1 | factor on the law, for a sample's scale error |
+| fixed_segment, trim_step | 0.8, 0.00625 | the I3 copy's fixed segment and the weight of TRIM0 |
+| pin_current, pin_threshold, pin_slope | 1.414 uA, 0.633 V, 1.44 | diode law of the I1, I2 and I3 pins |
+| bias_current | 0.367 uA | the same law's specific current on the IBIAS pin |
+| bandwidth | 7.52 MHz | the pole, bw_mhz of the ac bench at the typical corner |
+| output_limit | 668 uA | the tail limit at bias_nominal |
+| output_knee, output_width | 0.62 V, 40 mV | the fall of I4 at a low pin voltage |
+| bias_nominal, supply_current, supply_fixed | 5 uA, 41.55 uA, 2.47 uA | the zero-signal supply current at bias_nominal, and its part that does not follow IBIAS |
+
+The defaults are figures of the extracted cell at the typical corner, 3.3 V and 27 C, from `signoff sim signoff/muldiv.toml` of the transfer, ac and bias benches and from operating points of the same netlist in plain ngspice decks, which are not kept in the repository. The model follows no temperature, corner or mismatch, and it leaves out the cell's own transfer error and line sensitivity. It keeps its pole at small inputs, where the cell slows to 1.86 MHz at I1 = I2 = 1 uA, and below about 0.62 V its output current falls to zero, where the cell's I4 pin reverses and sources current. Without IBIAS its output is zero.
+
+`python -m virtloop.checks.model` checks the module's ports against the subcircuit's, runs the transfer bench's sweep on the model, runs `signoff sim signoff/muldiv.toml transfer --corner typical --at temp=27` on the signed-off extraction, and fails when I4 of the model and of the cell differ by more than 1 % at any point of the grid. `make test` runs it. On this revision the worst point is -0.274 %, at I1 = I2 = 1 uA and I3 = 10 uA, and a copy of the model with the law 2 % high fails by 1.7 to 2.1 %.
+
+## Datasheet
+
+doc/muldiv.rst is the cell's datasheet. Its specification table, its corner table and its plots are written by `python -m virtloop.datasheet` into doc/muldiv/ from the folder of a `signoff run signoff/muldiv.toml`, and each generated file names that run. The generator takes every row from the configuration, picks each row's worst value and its place from the run's spec/values.csv, and fails when that pick differs from the worst of signoff's spec/table.md, when a row lacks a line or a value, and on a file it cannot read. The trim table and the histogram come from `make mc`, and the crossings table from `make crossings`. `make datasheet SOURCE="..."` runs the generator on the last runs, with SOURCE the words that name the sign-off run.
+
+## Mismatch and crossing runs
+
+`make mc` and `make crossings` run outside CI and write their reports into build/. Both take `JOBS`, the number of cores given to signoff.
+
+`make mc` runs the mc bench at the typical corner on the extracted cell over 300 samples into build/mc/300, and over the sign-off run's 40 samples into build/mc/40. `python -m virtloop.checks.samples` then reads each sample's figures from its run log, computes the mean, σ and 3σ of the trimmed and the untrimmed error, and checks that the 40-sample σ lies within the 99 % chi-square bounds that the 300-sample σ gives for 40 samples, and the 40-sample mean within 2.576 σ/√40 of the 300-sample mean. It writes build/mc/report.md and the samples as build/mc/samples.csv for the datasheet's histogram, and fails on a bound that is missed, a sample without a value and a log it cannot read. With the default seed the 40 samples repeat the first 40 of the 300, so the check tests how well 40 samples estimate the spread, not two independent draws. In `make mc` on four cores, on the cell as this revision draws it, which took 47 minutes, the trimmed 3σ was 2.77 % and the untrimmed 16.42 % over 300 samples, and both 40-sample figures lay within their bounds.
+
+`make crossings` runs the transfer bench through crossings/muldiv.toml at the crossings of the ranges that the nine corners do not hold, the HBTs against the MOS devices and the skewed MOS corners at 2.7 V, each at the rows' three temperatures and at IBIAS = 4, 5 and 6 uA through the deck's parameter ibias. `python -m virtloop.crossings` writes build/crossings/report.md with each figure, its margin to its row and VDD - V(X), and fails on a run without its figures. In `make crossings` on the cell as this revision draws it, every run met transfer_error and pin_transfer, and the least VDD - V(X) was 0.90 V at ss devices with bcs HBTs, -40 C and IBIAS = 6 uA. The transfer grid stops at 20 uA, so VDD - V(X) at 100 uA is not measured there, and the line and wide benches do not run at the IBIAS limits.
+
 ## Second extraction
 
 `make pex` extracts muldiv a second time with klayout-pex's 2.5D engine, apart from signoff and outside CI. `python -m virtloop.pex muldiv` runs kpex on a flat copy of the layout, compares the devices with the schematic, names the nets as the schematic does, and writes build/pex/muldiv.spice and the report build/pex/muldiv.md, which states the engine, the layers extracted and what was left out. The target then runs `signoff extract`, compares the capacitance on node X of the two netlists, and fails if they differ by more than a factor of 2, and it re-simulates the transfer and ac benches at the typical corner on the klayout-pex netlist through pex/muldiv.toml, a configuration that names that netlist as the cell's extraction. CI runs only signoff/*.toml and so never runs it. `make pex CELL=hv_mirror_p PEX_NET=OUT PEX_SIGNOFF=signoff/primitives.toml PEX_BENCHES=mirror PEX_DEFINES=` does the same for the mirror.
@@ -196,10 +254,12 @@ The engine runs in its capacitance mode, so the netlist holds no wiring resistan
 
 | Folder | Contents |
 |---|---|
-| virtloop/ | the library: `tech` (layers, rules, grids), `templates`, `export`, `schematic`, `build`, `wiring`, `primitives/`, `cells/` (`rows`, `channels`, `muldiv`), `checks/` (`geometry`, `hbts`, `raw`, `vce`, `pins`, `reference`) |
+| virtloop/ | the library: `tech` (layers, rules, grids), `templates`, `export`, `schematic`, `build`, `wiring`, `views`, `veriloga`, `datasheet`, `primitives/`, `cells/` (`rows`, `channels`, `muldiv`), `checks/` (`geometry`, `hbts`, `raw`, `vce`, `pins`, `reference`, `model`) |
 | netlist/ | the schematic of every cell in SPICE, each unit its own instance |
 | benches/ | the ngspice benches that print the figures of the specification |
 | signoff/ | sign-off configurations, limits and the pending list |
 | pex/ | configurations that simulate the klayout-pex netlists, outside CI |
+| crossings/ | the configuration of make crossings, outside CI |
 | tests/ | pytest tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| doc/ | reference documents |
+| views/ | the committed symbol, LEF and Verilog-A model of the multiply-divide cell |
+| doc/ | the datasheet of the multiply-divide cell with its generated tables and plots in doc/muldiv/, the configuration of its compliance run, and the design review |
