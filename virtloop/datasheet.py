@@ -174,6 +174,11 @@ def results(rows, table, values, source):
     return judged
 
 
+def escape(text):
+    """Text with the characters that reStructuredText reads as markup made literal."""
+    return text.replace("\\", "\\\\").replace("|", "\\|").replace("*", "\\*")
+
+
 def number(value):
     return f"{value:.4g}"
 
@@ -197,7 +202,7 @@ def specification_rst(judged, source):
         name = row.name + (" (stretch)" if row.stretch else "")
         temps = ", ".join(str(t) for t in row.temperatures)
         about = row.about + (f", at {temps} C" if temps else "")
-        lines.append([f"``{name}``", about or "", f"{limit} {row.unit}".strip(),
+        lines.append([f"``{name}``", escape(about), f"{limit} {row.unit}".strip(),
                       f"{number(result.worst)} {row.unit}".strip(), result.where.replace("_", " "),
                       f"{number(result.margin)} {row.unit}".strip(), result.status])
     head = [GENERATED.format(source=source), "",
@@ -236,7 +241,8 @@ def markdown_rst(path, source):
         for number, cells in enumerate(body):
             if len(cells) != len(header):
                 raise DatasheetError(f"{path}: row {number + 1} of a table has {len(cells)} cells, not {len(header)}")
-        text.extend(list_table(header, [[cell or " " for cell in cells] for cells in body]) + [""])
+        text.extend(list_table([escape(cell) for cell in header],
+                               [[escape(cell) or " " for cell in cells] for cells in body]) + [""])
         table.clear()
 
     for line in lines:
@@ -246,7 +252,7 @@ def markdown_rst(path, source):
         flush()
         if line.startswith("#"):
             continue
-        text.append(line.strip())
+        text.append(escape(line.strip()))
     flush()
     if len(text) <= 2 or not any(line.startswith(".. list-table::") for line in text):
         raise DatasheetError(f"{path}: holds no table")
