@@ -62,8 +62,10 @@ mc: build
 		--samples $(MC_SAMPLES) $(MC_SIGNOFF_SAMPLES) --report build/mc/report.md --values build/mc/samples.csv
 
 CROSSINGS_IBIAS ?= 4u,5u,6u
+CROSSINGS_IBIAS_LIMITS ?= 4u,6u
 
-# the transfer bench at the crossings that the nine corners do not hold, over IBIAS
+# the transfer bench at the crossings that the nine corners do not hold, over IBIAS, and the benches
+# that CI runs at IBIAS = 5 uA alone at every corner at the IBIAS limits
 # Ignore signoff's exit status, because a missed row sets it too. The report fails on a run without its figures.
 crossings: build
 	PDK=ihp-sg13g2 signoff sim crossings/muldiv.toml transfer -j $(JOBS) --out build/crossings/runs \
@@ -71,6 +73,9 @@ crossings: build
 		--at ibias=$(CROSSINGS_IBIAS) || true
 	$(PYTHON) -m virtloop.crossings build/crossings/runs --config crossings/muldiv.toml --ibias $(CROSSINGS_IBIAS) \
 		--report build/crossings/report.md
+	PDK=ihp-sg13g2 signoff sim signoff/muldiv.toml line wide mc -j $(JOBS) --out build/crossings/ibias \
+		--at ibias=$(CROSSINGS_IBIAS_LIMITS) || true
+	$(PYTHON) -m virtloop.checks.table build/crossings/ibias/spec/table.md
 
 SOURCE ?=
 

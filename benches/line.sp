@@ -4,7 +4,9 @@ Vdd vdd 0 {vdd}
 Ii1 i1 0 10u
 Ii2 i2 0 10u
 Ii3 i3 0 10u
-Ibias ibias 0 5u
+* IBIAS is a parameter with a default of 5 uA, so that make crossings can set it with --at.
+.param ibias=5u
+Ibias ibias 0 {ibias}
 Vout i4 0 1.5
 Xdut i1 i2 i3 i4 ibias vdd 0 0 0 0 0 vdd 0 muldiv
 

@@ -17,7 +17,9 @@ Vk k 0 0
 Bi1 i1s 0 I = pow(10, pwl(v(k), 0, -5.00000, 1, -6.00000, 2, -5.34679, 3, -4.69897, 4, -4.69897, 5, -5.34679, 6, -6.00000, 7, -6.00000, 8, -5.34679, 9, -4.69897))
 Bi2 i2s 0 I = pow(10, pwl(v(k), 0, -5.00000, 1, -6.00000, 2, -6.00000, 3, -6.00000, 4, -5.34679, 5, -5.34679, 6, -5.34679, 7, -4.69897, 8, -4.69897, 9, -4.69897))
 Ii3 i3s 0 10u
-Ibias ibias 0 5u
+* IBIAS is a parameter with a default of 5 uA, so that make crossings can set it with --at.
+.param ibias=5u
+Ibias ibias 0 {ibias}
 
 * each input current drawn out of its pin through a meter
 Vin1 i1 i1s 0

@@ -13,7 +13,9 @@ Bi2 i2s 0 I = pow(10, pwl(v(k),
 + 0, -5.00000, 12, -5.00000, 13, -4.00000, 14, -4.30103, 15, -4.69897, 16, -5.00000, 17, -5.30103, 18, -5.69897, 19, -6.00000, 20, -6.30103,
 + 21, -6.69897, 22, -7.00000, 23, -7.30103, 24, -7.69897, 25, -8.00000))
 Ii3 i3s 0 10u
-Ibias ibias 0 5u
+* IBIAS is a parameter with a default of 5 uA, so that make crossings can set it with --at.
+.param ibias=5u
+Ibias ibias 0 {ibias}
 
 * each input current drawn out of its pin through a meter
 Vin1 i1 i1s 0
@@ -33,6 +35,7 @@ let err = 100*(-i(vout)*i(vin3)/(i(vin1)*i(vin2)) - 1)
 let point = v(k)
 let whole = abs(point - floor(point + 0.5)) lt 1e-6
 let error_pct = vecmax(abs(err)*whole)
+let x_headroom_v = vecmin(v(vdd) - v(xdut.x) + 10*(1 - whole))
 
 let drawn1 = i(vin1)
 let drawn2 = i(vin2)
@@ -47,6 +50,7 @@ while index le 25
 end
 
 print error_pct
+print x_headroom_v
 .endc
 
 .end

@@ -510,7 +510,7 @@ def main(argv=None):
                         help="folder of make mc, with report.md and samples.csv")
     parser.add_argument("--mc-source", default="make mc", help="the mismatch run's name as the datasheet gives it")
     parser.add_argument("--crossings", type=Path, default=ROOT / "build" / "crossings",
-                        help="folder of make crossings, with report.md")
+                        help="folder of make crossings, with report.md and the IBIAS run in ibias/")
     parser.add_argument("--crossings-source", default="make crossings",
                         help="the crossings run's name as the datasheet gives it")
     parser.add_argument("--compliance", type=Path, default=ROOT / "build" / "datasheet" / "spec" / "compliance",
@@ -529,6 +529,7 @@ def main(argv=None):
             "corners.rst": corners_rst(corners, args.config.name),
             "trim.rst": markdown_rst(args.mc / "report.md", args.mc_source),
             "crossings.rst": markdown_rst(args.crossings / "report.md", args.crossings_source),
+            "ibias.rst": markdown_rst(args.crossings / "ibias" / "spec" / "table.md", args.crossings_source),
             "plots.rst": plots_rst(args.source, args.mc_source, args.compliance_source),
             "compliance.rst": compliance_rst(args.compliance, args.compliance_source),
         }

@@ -1,0 +1,40 @@
+import argparse
+import sys
+
+from virtloop.datasheet import DatasheetError, read_table
+
+STATUSES = {"met", "met (stretch)", "missed (stretch)", "missed"}
+SCHEMATIC = " on the schematic"
+
+
+def missed(path):
+    """The rows of signoff's spec/table.md that miss a binding limit."""
+    rows = read_table(path)
+    for row in rows:
+        status = row["Status"].replace(SCHEMATIC, "")
+        if status not in STATUSES:
+            raise DatasheetError(f"{path}: row '{row['Row']}' has the status '{row['Status']}'")
+        row["Status"] = status
+    return [row for row in rows if row["Status"] == "missed"]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m virtloop.checks.table",
+                                     description="Fails when a signoff sim table holds a missed binding row.")
+    parser.add_argument("table", help="spec/table.md of a signoff sim or run folder")
+    args = parser.parse_args(argv)
+    try:
+        rows = missed(args.table)
+    except DatasheetError as error:
+        print(f"table: {error}", file=sys.stderr)
+        return 1
+    for row in rows:
+        print(f"table: missed, {row['Row']}: {row['Worst']} {row['Unit']} at {row['Where']}, limit {row['Limit']}")
+    if rows:
+        return 1
+    print(f"table: every binding row of {args.table} is met")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
