@@ -78,6 +78,9 @@ crossings: build
 	$(PYTHON) -m virtloop.checks.table build/crossings/ibias/spec/table.md
 
 SOURCE ?=
+MC_SOURCE ?= make mc
+CROSSINGS_SOURCE ?= make crossings
+COMPLIANCE_SOURCE ?= signoff sim doc/muldiv.toml compliance
 
 .PHONY: datasheet
 
@@ -86,4 +89,5 @@ datasheet: build
 	@test -n "$(SOURCE)" || { echo "make datasheet: set SOURCE to the words that name the sign-off run"; exit 1; }
 	PDK=ihp-sg13g2 signoff sim doc/muldiv.toml compliance --corner typical,slow_cold,fast_hot_high -j $(JOBS) \
 		--out build/datasheet
-	$(PYTHON) -m virtloop.datasheet --source "$(SOURCE)"
+	$(PYTHON) -m virtloop.datasheet --source "$(SOURCE)" --mc-source "$(MC_SOURCE)" \
+		--crossings-source "$(CROSSINGS_SOURCE)" --compliance-source "$(COMPLIANCE_SOURCE)"

@@ -61,6 +61,7 @@ def test_case_run_gives_every_row(tmp_path):
     assert [c["name"] for c in corners] == ["typical"]
     text = datasheet.specification_rst(judged, "a case run")
     assert "``bandwidth_low (stretch)``" in text and "from a case run." in text
+    assert "greatest \\|I4/(I1\\*I2/I3) - 1\\| over the grid" in text
 
 
 def test_worst_that_disagrees_with_the_table_fails(tmp_path):
