@@ -41,7 +41,7 @@ Findings
      - The sg13_hv_nmos follower from node X has its body at VSS. At ss and -40 C its V_GS rises from 0.90 V to 1.14 V at 1 V of source voltage, node X reaches 2.2 V, and the cascoded I1 copy at 20 uA leaves saturation at 2.7 V.
      - high
      - Driving the tail from node X directly was simulated and rejected, because V_CE of Q1 then follows the tail's V_GS and reached 1.7 V at I1 = I2 = 20 uA. The follower stays, the tail is wide so that its V_GS stays near 0.7 V, and Q1 and Q4 are clamped from one replica bias. Node X is then at most 1.9 V at slow_cold (the plan, section Loop).
-     - The transfer bench prints x_headroom_v, the least VDD - V(X) over its points. In the muldiv sign-off run of this page's revision, on the extracted cell, it is 0.65 V at slow_cold and -40 C, and transfer_error and line_sensitivity are met at every corner (1.82 % and 0.157 %/V at worst). ``make crossings`` runs the transfer bench at four crossings of the ranges that the nine corners do not hold, at -40, 27 and 125 C and IBIAS = 4, 5 and 6 uA, and prints x_headroom_v at each. In its run on the layout of this page's revision the least VDD - V(X) is 0.90 V, at ss devices with bcs HBTs, -40 C and IBIAS = 6 uA, and every point meets transfer_error and pin_transfer.
+     - The transfer bench prints x_headroom_v, the least VDD - V(X) over its points. In the muldiv sign-off run of this page's revision, on the extracted cell, it is 0.65 V at slow_cold and -40 C, and transfer_error and line_sensitivity are met at every corner (1.82 % and 0.157 %/V at worst). ``make crossings`` runs the transfer bench at four crossings of the ranges that the nine corners do not hold, at -40, 27 and 125 C and IBIAS = 4, 5 and 6 uA, and prints x_headroom_v at each. In its run on the layout of this page's revision the least VDD - V(X) is 0.90 V, at ss devices with bcs HBTs, -40 C and IBIAS = 6 uA, and every point meets transfer_error and pin_transfer. The same target runs the wide bench, whose inputs reach 100 uA, at IBIAS = 4 and 6 uA at every corner, where the least VDD - V(X) is 0.77 V at slow_cold and IBIAS = 6 uA. The four crossings themselves run the transfer bench alone, whose grid stops at 20 uA.
    * - 5
      - The mismatch row did not say that the trim is searched.
      - The mc bench searched the trim in every sample while the locked row was silent about it. Untrimmed, 16 units per junction give about 15 % at 3σ.
@@ -117,7 +117,7 @@ A second reading of the plan and the specification, without simulation, gave the
      - All inner bias comes from IBIAS, rated from 4 to 6 uA, yet every bench ran at 5 uA. A cell drawing 55 uA at 5 uA draws about 66 uA at 6 uA, and the node X follower loses a fifth of its bias at 4 uA.
      - medium
      - The bias, vce, step and transfer benches report their worst value over IBIAS = 4, 5 and 6 uA in CI, and make crossings runs the transfer bench at both limits at each crossing.
-     - The transfer, bias, ac, step and vce benches take their worst value over IBIAS = 4, 5 and 6 uA. On the extracted cell at this page's revision the supply current is 50.4 uA at worst, at IBIAS = 6 uA. The line and wide benches run at IBIAS = 5 uA only, in CI and in make crossings.
+     - The transfer, bias, ac, step and vce benches take their worst value over IBIAS = 4, 5 and 6 uA. On the extracted cell at this page's revision the supply current is 50.4 uA at worst, at IBIAS = 6 uA. make crossings runs the line, wide and mc benches, which CI runs at 5 uA alone, at 4 and 6 uA at every corner. In its run at revision 288def2 every binding row of the three benches holds there, line_sensitivity at 0.158 %/V, wide_range at 5.33 % and mismatch_3sigma at 2.93 % at worst.
 
 Review of the second review's fixes
 -----------------------------------

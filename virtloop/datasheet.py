@@ -229,7 +229,7 @@ def markdown_rst(path, source):
     if not path.is_file():
         raise DatasheetError(f"{path}: no such report")
     lines = path.read_text().splitlines()
-    text, table = [GENERATED.format(source=source), ""], []
+    text, table = [GENERATED.format(source=source), "", f"From {source}.", ""], []
 
     def flush():
         if not table:
@@ -254,7 +254,7 @@ def markdown_rst(path, source):
             continue
         text.append(escape(line.strip()))
     flush()
-    if len(text) <= 2 or not any(line.startswith(".. list-table::") for line in text):
+    if not any(line.startswith(".. list-table::") for line in text):
         raise DatasheetError(f"{path}: holds no table")
     return "\n".join(text).rstrip() + "\n"
 
@@ -444,7 +444,7 @@ def compliance_rst(folder, source):
             reversed_at = voltage[np.nonzero(current < 0)[0][0]] if (current < 0).any() else None
             lines.append([corner.name.replace("_", " "), inputs, f"{current[0] * 1e6:.4g}", f"{found:.3f}",
                           "none" if reversed_at is None else f"{reversed_at:.2f}", f"{-current[-1] * 1e6:.3g}"])
-    head = [GENERATED.format(source=source), ""]
+    head = [GENERATED.format(source=source), "", f"From {source}.", ""]
     table = list_table(["Corner", "Inputs", "I4 at VDD (uA)", "Knee (V)", "Reversed at (V)",
                         "Current out of the pin at 0 V (uA)"],
                        lines)

@@ -234,7 +234,7 @@ The defaults are figures of the extracted cell at the typical corner, 3.3 V and 
 
 ## Datasheet
 
-doc/muldiv.rst is the cell's datasheet. Its specification table, its corner table and its plots are written by `python -m virtloop.datasheet` into doc/muldiv/ from the folder of a `signoff run signoff/muldiv.toml`, and each generated file names that run. The generator takes every row from the configuration, picks each row's worst value and its place from the run's spec/values.csv, and fails when that pick differs from the worst of signoff's spec/table.md, when a row lacks a line or a value, and on a file it cannot read. The trim table and the histogram come from `make mc`, and the crossings table from `make crossings`. `make datasheet SOURCE="..."` runs the generator on the last runs, with SOURCE the words that name the sign-off run.
+doc/muldiv.rst is the cell's datasheet. Its specification table, its corner table and its plots are written by `python -m virtloop.datasheet` into doc/muldiv/ from the folder of a `signoff run signoff/muldiv.toml`, and each generated file names that run. The generator takes every row from the configuration, picks each row's worst value and its place from the run's spec/values.csv, and fails when that pick differs from the worst of signoff's spec/table.md, when a row lacks a line or a value, and on a file it cannot read. The trim table and the histogram come from `make mc`, and the crossings tables from `make crossings`. The output compliance comes from benches/compliance.sp, which lowers the I4 pin from VDD to 0 V at four operating points and prints the knee where I4 has fallen 1 % below its value at VDD. doc/muldiv.toml holds that bench, so only `make datasheet` runs it, at typical, slow_cold and fast_hot_high, and the generator fails when its own knee read from the raw file differs from the deck's measure by more than 10 mV. `make datasheet SOURCE="..."` runs the compliance bench and then the generator on the last runs. SOURCE, MC_SOURCE, CROSSINGS_SOURCE and COMPLIANCE_SOURCE are the words that name each run in the datasheet.
 
 ## Mismatch and crossing runs
 
