@@ -287,10 +287,23 @@ def read_columns(path, names):
     return [{name: np.array(block)[:, header.index(name)] for name in names} for block in blocks]
 
 
-def plot_transfer(run, out):
+def plotting():
+    """matplotlib's pyplot on a backend that needs no display."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
+    return pyplot
+
+
+def finish(pyplot, figure, title, path):
+    figure.suptitle(title, fontsize=10)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    pyplot.close(figure)
+
+
+def plot_transfer(run, out):
+    pyplot = plotting()
 
     plots = raw.read(run / "spec" / "transfer" / "typical_temp_27" / "transfer.raw")
     plot = plots[0]
@@ -312,16 +325,11 @@ def plot_transfer(run, out):
     right.set_ylabel("I4/(I1·I2/I3) - 1 (%)")
     for axis in (left, right):
         axis.grid(True, which="both", alpha=0.3)
-    figure.suptitle("Transfer at I3 = 10 uA, typical corner, 27 C", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(out / "transfer.png", dpi=110)
-    pyplot.close(figure)
+    finish(pyplot, figure, "Transfer at I3 = 10 uA, typical corner, 27 C", out / "transfer.png")
 
 
 def plot_bode(run, out):
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
+    pyplot = plotting()
 
     blocks = read_columns(run / "spec" / "ac" / "typical" / "response.txt", ["frequency", "response", "phase_deg"])
     if len(blocks) != 6:
@@ -341,16 +349,11 @@ def plot_bode(run, out):
     phase.set_xlabel("frequency (Hz)")
     for axis in (magnitude, phase):
         axis.grid(True, which="both", alpha=0.3)
-    figure.suptitle("Small signal on I1, I3 = 10 uA, typical corner", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(out / "bode.png", dpi=110)
-    pyplot.close(figure)
+    finish(pyplot, figure, "Small signal on I1, I3 = 10 uA, typical corner", out / "bode.png")
 
 
 def plot_step(run, out):
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
+    pyplot = plotting()
 
     blocks = read_columns(run / "spec" / "step" / "typical" / "i4.txt", ["time", "i4"])
     if len(blocks) != 3:
@@ -367,10 +370,7 @@ def plot_step(run, out):
         axis.grid(True, alpha=0.3)
     axes[0].set_title("I1 from 5 to 10 uA and back, I2 = I3 = 10 uA", fontsize=9)
     axes[1].set_title("I1 from 5 to 10 uA and back, I2 = I3 = 1 uA", fontsize=9)
-    figure.suptitle("Step response at IBIAS = 5 uA, typical corner", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(out / "step.png", dpi=110)
-    pyplot.close(figure)
+    finish(pyplot, figure, "Step response at IBIAS = 5 uA, typical corner", out / "step.png")
 
 
 def knee(voltage, current):
@@ -410,9 +410,7 @@ def compliance(folder):
 
 
 def plot_compliance(folder, out):
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
+    pyplot = plotting()
 
     sweeps = compliance(folder)
     figure, axis = pyplot.subplots(figsize=(7, 3.6))
@@ -425,10 +423,7 @@ def plot_compliance(folder, out):
     axis.set_ylim(-0.5, 1.1)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7)
-    figure.suptitle("Output compliance, typical corner", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(out / "compliance.png", dpi=110)
-    pyplot.close(figure)
+    finish(pyplot, figure, "Output compliance, typical corner", out / "compliance.png")
 
 
 def compliance_rst(folder, source):
@@ -452,9 +447,7 @@ def compliance_rst(folder, source):
 
 
 def plot_mismatch(samples, out):
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
+    pyplot = plotting()
 
     samples = Path(samples)
     if not samples.is_file():
@@ -479,10 +472,7 @@ def plot_mismatch(samples, out):
         axis.set_xlabel("signed error of largest magnitude (%)")
         axis.set_ylabel("samples")
         axis.grid(True, alpha=0.3)
-    figure.suptitle("Mismatch at the typical corner", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(out / "mismatch.png", dpi=110)
-    pyplot.close(figure)
+    finish(pyplot, figure, "Mismatch at the typical corner", out / "mismatch.png")
 
 
 def plots_rst(source, mc_source, datasheet_source):
