@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from virtloop import datasheet
+from virtloop.checks import raw
 from virtloop.datasheet import DatasheetError, Row
 
 CASES = Path(__file__).parent / "cases"
@@ -128,17 +129,30 @@ def test_knee_against_a_hand_interpolation():
         datasheet.knee(np.array(voltage), np.array([10.0] * 4))
 
 
+def compliance_run(folder, knee="0.5"):
+    """A compliance run of one sweep, written here because .raw and .log files are not committed."""
+    folder.mkdir(parents=True)
+    voltage = np.array([3.0, 2.0, 1.0, 0.0])
+    current = -np.array([10e-6, 10e-6, 9.95e-6, 9.85e-6])
+    header = [("Title", "muldiv output current against the I4 pin voltage"), ("Date", "none"),
+              ("Plotname", "DC transfer characteristic"), ("Flags", "real"), ("No. Variables", 3),
+              ("No. Points", 4)]
+    plot = raw.Plot(header, ["v-sweep", "v(i4)", "i(vout)"], ["voltage", "voltage", "current"],
+                    np.column_stack([voltage, voltage, current]), 1, "case")
+    raw.write(folder / "compliance.raw", [plot])
+    (folder / "run.log").write_text(f'"point i1=10u i2=10u i3=10u i4_at_vdd=1e-05 knee_v={knee}"\n')
+    return folder
+
+
 def test_compliance_case_and_a_knee_that_disagrees(tmp_path):
-    sweeps = datasheet.compliance(CASES / "datasheet_compliance")
+    sweeps = datasheet.compliance(compliance_run(tmp_path / "good"))
     assert [(label, round(found, 6)) for label, _, _, found in sweeps] == [("i1=10u i2=10u i3=10u", 0.5)]
-    shutil.copytree(CASES / "datasheet_compliance", tmp_path / "run")
-    log = tmp_path / "run" / "run.log"
-    log.write_text(log.read_text().replace("knee_v=0.5", "knee_v=0.52"))
     with pytest.raises(DatasheetError, match="0.500 V in the raw file but 0.520 V"):
-        datasheet.compliance(tmp_path / "run")
+        datasheet.compliance(compliance_run(tmp_path / "far", knee="0.52"))
+    log = compliance_run(tmp_path / "silent") / "run.log"
     log.write_text("")
     with pytest.raises(DatasheetError, match="0 knees printed for 1 sweeps"):
-        datasheet.compliance(tmp_path / "run")
+        datasheet.compliance(log.parent)
 
 
 def test_markdown_report_as_list_table(tmp_path):
