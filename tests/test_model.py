@@ -55,6 +55,11 @@ def test_the_committed_model_is_within_the_limit_of_the_cell(cell_run):
     print(f"the cell's typical run and the comparison took {seconds:.1f} s")
 
 
+def test_the_cell_run_stays_in_the_work_folder(cell_run):
+    _, kept, _ = cell_run
+    assert sorted(path.name for path in (kept.parent / "cell" / "spec" / "transfer").iterdir()) == ["typical_temp_27.0"]
+
+
 def test_a_model_two_percent_high_fails(tmp_path, capsys, cell_run):
     source, osdi = patched(tmp_path, LAW, LAW.replace("scale *", "1.02 * scale *"))
     status, out, err = checked(capsys, "--source", source, "--osdi", osdi, "--cell-raw", cell_run[1],

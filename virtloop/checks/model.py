@@ -170,8 +170,13 @@ def simulate_cell(work, timeout=1800):
         raise ModelCheckError("signoff is not on PATH, so the cell can't be simulated")
     _, temp = typical_corner()
     env = dict(os.environ, PDK="ihp-sg13g2")
+
+    # Run into a folder of the check's own, because signoff sim empties its --out folder first and
+    # its default is the sign-off run's build/signoff/muldiv.
+    folder = (Path(work) / "cell").resolve()
     try:
-        done = subprocess.run([command, "sim", CONFIG, BENCH, "--corner", CORNER, "--at", f"temp={temp:g}"],
+        done = subprocess.run([command, "sim", CONFIG, BENCH, "--corner", CORNER, "--at", f"temp={temp:g}",
+                               "--out", str(folder)],
                               cwd=ROOT, env=env, capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise ModelCheckError(f"signoff sim of the {BENCH} bench took more than {timeout} s") from None
@@ -179,12 +184,9 @@ def simulate_cell(work, timeout=1800):
     if done.returncode != 0:
         raise ModelCheckError(f"signoff sim of the {BENCH} bench exited with {done.returncode}: "
                               f"{said[-1] if said else 'no output'}")
-    folder = next((m.group(1) for m in (re.search(r"runs in (\S+)", line) for line in said) if m), None)
-    if folder is None:
-        raise ModelCheckError(f"signoff sim of the {BENCH} bench named no run folder")
-    found = sorted((ROOT / folder / BENCH).glob(f"{CORNER}*/{BENCH}.raw"))
+    found = sorted(folder.glob(f"spec/{BENCH}/{CORNER}*/{BENCH}.raw"))
     if len(found) != 1:
-        raise ModelCheckError(f"{len(found)} raw files of the {BENCH} bench at {CORNER} under {ROOT / folder}, not one")
+        raise ModelCheckError(f"{len(found)} raw files of the {BENCH} bench at {CORNER} under {folder}, not one")
     Path(work).mkdir(parents=True, exist_ok=True)
     kept = Path(work) / CELL_RAW
     raw.write(kept, raw.read(found[0]), list(INPUTS) + [OUTPUT])
