@@ -19,7 +19,7 @@ Ports
    * - I1, I2, I3
      - input current
      - 1 to 20 uA, rated 10 nA to 100 uA
-     - The current flows out of the pin into its driver. The pin is the diode side of a low-voltage cascode sg13_hv_pmos mirror and sits 0.83 V below VDD at 10 uA at the typical corner.
+     - The current flows out of the pin into its driver. The pin is the diode side of a low-voltage cascode sg13_hv_pmos mirror and sits 0.83 V below VDD at 10 uA at the typical corner and 27 C, in the transfer bench of the sign-off run at revision 51171e1.
    * - I4
      - output current
      - 0.05 to 400 uA
@@ -112,9 +112,9 @@ Plots
 Outside the rated range
 -----------------------
 
-An input may fall to zero, at power-up or when its source is off. The emitter node of Q1 and Q4 then stays within about a diode drop of the bases, and no emitter-base junction sees more than reverse_veb's 0.9 V of reverse bias. When I3 is absent or arrives late, a limit on the tail bounds I4 at about 460 to 840 uA over IBIAS = 4 to 6 uA and the corners, under powerup_peak's 1 mA. When IBIAS is absent, node F and the bases stay near ground and the tail carries at most a few tens of microamperes.
+An input may fall to zero, at power-up or when its source is off. The emitter node of Q1 and Q4 then stays within about a diode drop of the bases, and no emitter-base junction sees more than reverse_veb's 0.9 V of reverse bias. The vce bench of the sign-off run at revision 51171e1 gives 0.437 V at worst, at fast_hot. When I3 is absent or arrives late, a limit on the tail bounds I4. In the power-up bench of the sign-off run at revision 51171e1, where I3 arrives 20 us after VDD, I1 and I2, I4 peaks at 856 uA at worst, under powerup_peak's 1 mA. When IBIAS is absent, node F and the bases stay near ground and the tail carries at most a few tens of microamperes.
 
-Below 1.2 V on the output pin the cell still follows the law down to a knee near 0.6 to 0.9 V, where I4 has fallen 1 % below its value at VDD. Below the knee I4 collapses, and 0.1 to 0.25 V lower the pin reverses and sources current, some tens of microamperes at 0 V. A load that can pull the pin below 1.2 V should therefore not take I4 as a measure there. The specification holds no figure below 1.2 V. The table gives the compliance bench at three corners.
+Below 1.2 V on the output pin the cell still follows the law down to a knee between 0.59 and 0.87 V in the compliance run of the table below, where I4 has fallen 1 % below its value at VDD. Below the knee I4 collapses, and 0.1 to 0.25 V lower the pin reverses and sources current, some tens of microamperes at 0 V. A load that can pull the pin below 1.2 V should therefore not take I4 as a measure there. The specification holds no figure below 1.2 V. The table gives the compliance bench at three corners.
 
 .. include:: muldiv/compliance.rst
 

@@ -21,7 +21,7 @@ The project needs the `signoff` command of this machine (`signoff help` describe
 
 The specification is the set of `signoff/*.limits.toml` files, equal copies of the locked limits, each included by its configuration. `signoff/pending` lists every row, cell and fault that is not built or not met yet, with its reason.
 
-Stretch rows gate nothing, and signoff prints a missed one as a note. A missed stretch row stands in `signoff/pending` under `virtloop:stretch:CELL_ROW` with its figure, a key of the project's own that signoff leaves to the project. In `signoff run signoff/muldiv.toml` of `.ci/run` on this revision, on the extracted cell, bandwidth_low is 0.999 MHz at fast_hot_high against 5 MHz, because the node X loop slows with Q1's transconductance at I1 = 1 uA, and mismatch_untrimmed is -13.50 % to +16.97 % at 3σ over 40 samples against 4 %, as the plan expects from 16 units per junction before the trim. wide_range is met at 5.31 %.
+Stretch rows gate nothing, and signoff prints a missed one as a note. A missed stretch row stands in `signoff/pending` under `virtloop:stretch:CELL_ROW` with its figure, a key of the project's own that signoff leaves to the project. In `signoff run signoff/muldiv.toml` of `.ci/run` at revision 20c7f94, on the extracted cell, bandwidth_low is 0.999 MHz at fast_hot_high against 5 MHz, because the node X loop slows with Q1's transconductance at I1 = 1 uA, and mismatch_untrimmed is -13.50 % to +16.97 % at 3σ over 40 samples against 4 %, as the plan expects from 16 units per junction before the trim. wide_range is met at 5.31 %.
 
 ## Cells
 
@@ -230,7 +230,7 @@ The model draws each input current out of its pin through a diode law fitted to 
 
 The defaults are figures of the extracted cell at the typical corner, 3.3 V and 27 C, from `signoff sim signoff/muldiv.toml` of the transfer, ac and bias benches and from operating points of the same netlist in plain ngspice decks, which are not kept in the repository. The model follows no temperature, corner or mismatch, and it leaves out the cell's own transfer error and line sensitivity. It keeps its pole at small inputs, where the cell slows to 1.86 MHz at I1 = I2 = 1 uA, and below about 0.62 V its output current falls to zero, where the cell's I4 pin reverses and sources current. Without IBIAS its output is zero.
 
-`python -m virtloop.checks.model` checks the module's ports against the subcircuit's, runs the transfer bench's sweep on the model, runs `signoff sim signoff/muldiv.toml transfer --corner typical --at temp=27` on the signed-off extraction, and fails when I4 of the model and of the cell differ by more than 1 % at any point of the grid. `make test` runs it. On this revision the worst point is -0.274 %, at I1 = I2 = 1 uA and I3 = 10 uA, and a copy of the model with the law 2 % high fails by 1.7 to 2.1 %.
+`python -m virtloop.checks.model` checks the module's ports against the subcircuit's, runs the transfer bench's sweep on the model, runs `signoff sim signoff/muldiv.toml transfer --corner typical --at temp=27` on the signed-off extraction, and fails when I4 of the model and of the cell differ by more than 1 % at any point of the grid. `make test` runs it. Its cell run goes into build/model/cell, because signoff sim empties the folder it writes to. In `python -m virtloop.checks.model` at revision 321b52c the worst point is -0.274 %, at I1 = I2 = 1 uA and I3 = 10 uA, and in tests/test_model.py a copy of the model with the law 2 % high fails by 1.7 to 2.1 %.
 
 ## Datasheet
 
