@@ -22,7 +22,7 @@ def simulate(tmp_path, bench, standin, params):
     deck = tmp_path / bench
     # solve the stand-ins far below the default reltol, so that their arithmetic comes out exact
     deck.write_text(f"{title}\n.param vdd=3.3 {values}\n.option reltol=1e-7\n.include {CASES / standin}\n{rest}")
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
     figures = {}
     for line in run.stdout.splitlines():
         match = FIGURE.match(line.strip())

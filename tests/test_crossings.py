@@ -114,7 +114,7 @@ def test_a_garbled_values_file_fails(runs, capsys):
 def test_a_missing_run_folder_fails_on_the_command_line(runs, tmp_path):
     done = subprocess.run([sys.executable, "-m", "virtloop.crossings", str(tmp_path),
                            "--config", str(runs / "config.toml")],
-                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+                          cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 1
     assert done.stdout == ""
     assert done.stderr == f"crossings: {tmp_path / 'spec' / 'transfer'}: no runs of the transfer bench\n"
@@ -141,7 +141,7 @@ def transfer(tmp_path, monkeypatch, params, after=""):
     deck = tmp_path / "transfer.sp"
     deck.write_text(f"{title}\n.param vdd=3.3 scale=0 {values}\n.option reltol=1e-7\n"
                     f".include {CASES / 'muldiv_standin.spice'}\n{rest.rstrip()}\n{after}\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     figures = {match[1]: float(match[2]) for match in map(FIGURE.match, done.stdout.splitlines()) if match}
     return done.stdout, figures

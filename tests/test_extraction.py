@@ -19,7 +19,7 @@ def extract(tmp_path, cell, config="signoff/primitives.toml", defines=()):
         shutil.copytree(ROOT / folder, tmp_path / folder)
     assert build.main([cell, "--project", str(tmp_path)]) == 0
     run = subprocess.run(["signoff", "extract", config, cell, *defines], cwd=tmp_path,
-                         capture_output=True, text=True, timeout=600, env=dict(os.environ))
+                         capture_output=True, text=True, env=dict(os.environ))
     assert run.returncode == 0, run.stdout + run.stderr
     netlist = tmp_path / "build" / "extracted" / f"{cell}.spice"
     devices = []

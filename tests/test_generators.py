@@ -130,7 +130,7 @@ def test_every_schematic_unit_is_its_own_instance():
 @pytest.mark.parametrize("patch", sorted((Path(build.ROOT) / "tests" / "faults").glob("*.patch")))
 def test_every_fault_patch_applies_to_the_sources(patch):
     run = subprocess.run(["patch", "-p1", "--dry-run", "-s", "-i", str(patch)], cwd=build.ROOT,
-                         capture_output=True, text=True, timeout=60)
+                         capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
     assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
 

@@ -40,7 +40,7 @@ def cell_run(tmp_path_factory):
     work = tmp_path_factory.mktemp("model")
     start = time.perf_counter()
     done = subprocess.run([str(ROOT / ".venv" / "bin" / "python"), "-m", "virtloop.checks.model", "--work", str(work)],
-                          cwd=ROOT, capture_output=True, text=True, timeout=1800)
+                          cwd=ROOT, capture_output=True, text=True)
     return done, work / model.CELL_RAW, time.perf_counter() - start
 
 
@@ -193,7 +193,7 @@ print -i(vout)
 .end
 """)
     done = subprocess.run([shutil.which("ngspice"), "-b", "point.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          env=dict(os.environ, PDK="ihp-sg13g2"), timeout=120)
+                          env=dict(os.environ, PDK="ihp-sg13g2"))
     assert done.returncode == 0, done.stdout + done.stderr
     lines = [line for line in done.stdout.splitlines() if line.strip().startswith("-i(vout) =")]
     assert len(lines) == 1, done.stdout

@@ -199,14 +199,6 @@ def test_a_kpex_that_writes_no_netlist_fails(project, monkeypatch):
     assert_no_result(project)
 
 
-def test_a_kpex_that_runs_too_long_fails(project, monkeypatch):
-    monkeypatch.setattr(pex, "KPEX", fake_kpex(project / "kpex", "sleep 5"))
-    monkeypatch.setattr(pex, "TIMEOUT_S", 1)
-    with pytest.raises(pex.PexError, match="did not finish"):
-        pex.extract("probe")
-    assert_no_result(project)
-
-
 def test_a_missing_layout_fails_and_leaves_no_netlist(project):
     (project / "build" / "gds" / "probe.gds").unlink()
     with pytest.raises(pex.PexError, match="no layout"):

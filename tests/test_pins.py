@@ -103,7 +103,7 @@ def test_help_needs_no_run_folder(capsys, monkeypatch):
 def test_a_missing_file_fails_on_the_command_line(tmp_path):
     run = subprocess.run([sys.executable, "-m", "virtloop.checks.pins", "absent.raw"], cwd=ROOT,
                          env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)), capture_output=True,
-                         text=True, timeout=60)
+                         text=True)
     assert run.returncode == 1
     assert run.stdout == ""
     assert run.stderr == f"pins: no raw file at {tmp_path / 'absent.raw'}\n"

@@ -193,7 +193,7 @@ def command(*args, env=None):
     environment = {k: v for k, v in os.environ.items() if k != "SIGNOFF_TEMP"}
     environment.update(env or {})
     return subprocess.run([sys.executable, "-m", "virtloop.checks.reference", *map(str, args)], cwd=ROOT,
-                          env=environment, capture_output=True, text=True, timeout=120)
+                          env=environment, capture_output=True, text=True)
 
 
 def test_the_command_prints_the_figures_and_writes_a_trimmed_raw(tmp_path, typical):

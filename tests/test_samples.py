@@ -133,7 +133,7 @@ def test_a_sample_past_the_count_fails(runs, capsys):
 
 def test_a_missing_run_folder_fails_on_the_command_line(runs, tmp_path):
     run = subprocess.run([sys.executable, "-m", "virtloop.checks.samples", str(runs / "large"),
-                          str(tmp_path / "absent"), *COUNTS], cwd=ROOT, capture_output=True, text=True, timeout=60)
+                          str(tmp_path / "absent"), *COUNTS], cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 1
     assert run.stdout == ""
     assert run.stderr == f"samples: {tmp_path / 'absent'}: no run folder\n"

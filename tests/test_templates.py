@@ -83,6 +83,6 @@ def test_the_kit_library_loads_beside_another_build_s_temporary_files(tmp_path):
     (tmp_path / "via_stack_code_pre.py").mkdir()
     run = subprocess.run([sys.executable, "-c", "from virtloop import templates; templates.kit_library()"],
                          env=dict(os.environ, TMPDIR=str(tmp_path)), capture_output=True, text=True,
-                         timeout=300, cwd=Path(__file__).resolve().parent.parent)
+                         cwd=Path(__file__).resolve().parent.parent)
     assert run.returncode == 0, run.stdout + run.stderr
     assert [p.name for p in tmp_path.iterdir()] == ["via_stack_code_pre.py"]

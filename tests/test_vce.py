@@ -450,7 +450,7 @@ def check(tmp_path, netlist, vdd="3.0"):
                SIGNOFF_VDD=vdd)
     env.pop("SPICE_USERINIT_DIR", None)
     run = subprocess.run([sys.executable, "-m", "virtloop.checks.vce"], cwd=ROOT, env=env, capture_output=True,
-                         text=True, timeout=300)
+                         text=True)
     figures = {m.group(1): float(m.group(2)) for m in map(FIGURE.match, run.stdout.splitlines()) if m}
     return run, figures
 
@@ -586,7 +586,7 @@ write op.raw {vectors} vbe3
 .endc
 .end
 """)
-    vce.simulate(deck, timeout=120)
+    vce.simulate(deck)
     plot = raw.read(tmp_path / "op.raw")[0]
     v = {name[2:-1].removeprefix("xdut."): plot[name][0] for name in plot.names if name.startswith("v(")}
 

@@ -133,11 +133,8 @@ def wire(cell, project, layouts, netlist):
     command = shutil.which("signoff")
     if command is None:
         raise BuildError(f"{cell}: signoff is not on PATH, so the wired netlist can't be written")
-    try:
-        done = subprocess.run([command, "extract", config, cell, "-D", "wired="], cwd=project,
-                              capture_output=True, text=True, timeout=900)
-    except subprocess.TimeoutExpired:
-        raise BuildError(f"{cell}: signoff extract took more than 900 s") from None
+    done = subprocess.run([command, "extract", config, cell, "-D", "wired="], cwd=project,
+                          capture_output=True, text=True)
     said = (done.stdout + done.stderr).strip().splitlines()
     if done.returncode != 0:
         refused = [line for line in said if line.startswith("FAIL")]

@@ -3,7 +3,6 @@ import math
 import os
 import re
 import shutil
-import signal
 import subprocess
 import sys
 import tomllib
@@ -19,8 +18,6 @@ KPEX = ROOT / ".venv" / "bin" / "kpex"
 KIT = "ihp-sg13g2"
 OUT = Path("build") / "pex"
 SIGNOFF_OUT = Path("build") / "extracted"
-TIMEOUT_S = 1800
-SIMULATION_TIMEOUT_S = 3600
 FACTOR = 2.0
 SUBSTRATE = "sub!"
 GROUND = "0"
@@ -478,10 +475,7 @@ def configuration(cell):
 def kpex_version():
     if not KPEX.is_file():
         raise PexError(f"klayout-pex is not installed at {shown(KPEX)}")
-    try:
-        code, printed = bounded([str(KPEX), "--version"], 120)
-    except subprocess.TimeoutExpired:
-        raise PexError("kpex --version did not answer within 120 s") from None
+    code, printed = in_kit([str(KPEX), "--version"])
     match = re.search(r"kpex\s+(\S+)", printed)
     if code != 0 or not match:
         raise PexError(f"kpex --version failed: {printed.strip()}")
@@ -524,18 +518,11 @@ def prepared_copy(source, target, cell):
     layout.write(str(target))
 
 
-def bounded(command, seconds, output=subprocess.PIPE):
+def in_kit(command, output=subprocess.PIPE):
     """Runs command with PDK set to the kit, and returns its exit code and what it printed."""
-    process = subprocess.Popen(command, stdout=output, stderr=subprocess.STDOUT, text=True,
-                               env=dict(os.environ, PDK=KIT), cwd=ROOT, start_new_session=True)
-    try:
-        printed, _ = process.communicate(timeout=seconds)
-    except subprocess.TimeoutExpired:
-        # Kill the whole process group, because KLayout and ngspice run as children and would outlive it.
-        os.killpg(process.pid, signal.SIGKILL)
-        process.communicate()
-        raise
-    return process.returncode, printed or ""
+    done = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, text=True,
+                          env=dict(os.environ, PDK=KIT), cwd=ROOT)
+    return done.returncode, done.stdout or ""
 
 
 def run_kpex(gds, schematic, cell, folder):
@@ -543,11 +530,8 @@ def run_kpex(gds, schematic, cell, folder):
                "--threads", "1", "--gds", str(gds), "--schematic", str(schematic), "--cell", cell,
                "--out-dir", str(folder)]
     log = folder / "kpex.log"
-    try:
-        with log.open("w") as handle:
-            code, _ = bounded(command, TIMEOUT_S, handle)
-    except subprocess.TimeoutExpired:
-        raise PexError(f"kpex did not finish within {TIMEOUT_S} s, see {shown(log)}") from None
+    with log.open("w") as handle:
+        code, _ = in_kit(command, handle)
     if code != 0:
         tail = "\n".join(log.read_text(errors="replace").splitlines()[-15:])
         raise PexError(f"kpex failed with exit code {code}, see {shown(log)}:\n{tail}")
@@ -893,11 +877,7 @@ def simulate(cell, config, bench, corner):
     if shutil.which("signoff") is None:
         write_section(report, heading, [f"{quoted} did not run, because signoff is not on the path."])
         raise PexError("signoff is not on the path")
-    try:
-        code, output = bounded(command, SIMULATION_TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        write_section(report, heading, [f"{quoted} did not finish within {SIMULATION_TIMEOUT_S} s."])
-        raise PexError(f"signoff sim {bench} did not finish within {SIMULATION_TIMEOUT_S} s") from None
+    code, output = in_kit(command)
     # figures
     sys.stdout.write(output)
     printed = output.strip().splitlines()

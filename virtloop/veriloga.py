@@ -31,7 +31,7 @@ def module_ports(source):
     return found.group(1), ports
 
 
-def compile_model(source, target, timeout=300):
+def compile_model(source, target):
     """Compiles a Verilog-A source into an OSDI file with OpenVAF."""
     source, target = Path(source), Path(target)
     if not source.is_file():
@@ -41,11 +41,7 @@ def compile_model(source, target, timeout=300):
         raise ModelError(f"openvaf is not on PATH, so {source} can't be compiled")
     target.parent.mkdir(parents=True, exist_ok=True)
     target.unlink(missing_ok=True)
-    try:
-        done = subprocess.run([command, str(source), "-o", str(target)], capture_output=True, text=True,
-                              timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise ModelError(f"openvaf took more than {timeout} s on {source}") from None
+    done = subprocess.run([command, str(source), "-o", str(target)], capture_output=True, text=True)
     plain = re.sub(r"\x1b\[[0-9;]*m", "", done.stderr + done.stdout)
     said = [line.strip() for line in plain.splitlines() if line.strip()]
     if done.returncode != 0 or not target.is_file():

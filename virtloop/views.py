@@ -18,7 +18,6 @@ BUILT = ROOT / "build" / "views"
 TEST_SCHEMATIC = ROOT / "tests" / "cases" / f"{CELL}_symbol_test.sch"
 LEF_SCRIPT = Path(__file__).resolve().parent / "lef.tcl"
 INSTANCE = "x1"
-TIMEOUT = 120
 
 # xschem direction, LEF direction and LEF use of each kind of pin
 KINDS = {
@@ -202,12 +201,9 @@ def write_lef(gds, out, netlist=NETLIST, cell=CELL):
         "LEF_PINS": " ".join(f"{name} {KINDS[PINS[name]][1]} {KINDS[PINS[name]][2]}" for name in names),
     }
     with tempfile.TemporaryDirectory(prefix="virtloop_lef_") as folder:
-        try:
-            done = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(LEF_SCRIPT)],
-                                  cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                                  capture_output=True, text=True, timeout=TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise ViewError(f"{shown(out)}: Magic took more than {TIMEOUT} s") from None
+        done = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(LEF_SCRIPT)],
+                              cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                              capture_output=True, text=True)
     if done.returncode != 0 or not raw.is_file():
         said = said_last(done) or ["no LEF"]
         raise ViewError(f"{shown(out)}: Magic exited with {done.returncode}: {' / '.join(said)}")
@@ -262,11 +258,8 @@ def xschem_netlist(symbol_path, test_schematic, folder, cell=CELL):
                f"foreach pin [xschem pinlist {INSTANCE} name] {{puts $file [lindex $pin 1]}}; close $file")
     command = [xschem, "-n", "-s", "-q", "-x", "-l", str(log), "--tcl", path, "--command", listing,
                "-o", str(out), "-N", f"{cell}_symbol_test.spice", str(test_schematic)]
-    try:
-        done = subprocess.run(command, cwd=folder, env=os.environ | {"HOME": str(home)},
-                              stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise ViewError(f"{shown(test_schematic)}: xschem took more than {TIMEOUT} s") from None
+    done = subprocess.run(command, cwd=folder, env=os.environ | {"HOME": str(home)},
+                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
     spice = out / f"{cell}_symbol_test.spice"
     if done.returncode != 0 or not spice.is_file():
         logged = log.read_text(errors="replace").splitlines() if log.is_file() else []

@@ -126,7 +126,7 @@ def model_deck(deck, ports, module, vdd, temp):
     ])
 
 
-def simulate_model(source, osdi, work, deck=DECK, netlist=NETLIST, timeout=300):
+def simulate_model(source, osdi, work, deck=DECK, netlist=NETLIST):
     """Runs the bench's sweep on the compiled model in ngspice; returns the raw file's plot."""
     source, osdi, work = Path(source), Path(osdi), Path(work)
     ports = check_ports(source, netlist)
@@ -149,11 +149,7 @@ def simulate_model(source, osdi, work, deck=DECK, netlist=NETLIST, timeout=300):
     vdd, temp = typical_corner()
     (work / "model.sp").write_text(model_deck(deck, ports, module, vdd, temp))
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.parents[3]))
-    try:
-        done = subprocess.run([command, "-b", "model.sp"], cwd=work, env=env, capture_output=True, text=True,
-                              timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise ModelCheckError(f"ngspice took more than {timeout} s on {work / 'model.sp'}") from None
+    done = subprocess.run([command, "-b", "model.sp"], cwd=work, env=env, capture_output=True, text=True)
     said = done.stdout + done.stderr
     (work / "model.log").write_text(said)
     errors = [line.strip() for line in said.splitlines() if re.match(r"\s*error\b", line, re.IGNORECASE)]
@@ -163,7 +159,7 @@ def simulate_model(source, osdi, work, deck=DECK, netlist=NETLIST, timeout=300):
     return only_plot(work / MODEL_RAW)
 
 
-def simulate_cell(work, timeout=1800):
+def simulate_cell(work):
     """Runs the transfer bench on the signed-off extraction at the typical corner and 27 C; returns its raw file."""
     command = shutil.which("signoff")
     if command is None:
@@ -174,12 +170,9 @@ def simulate_cell(work, timeout=1800):
     # Run into a folder of the check's own, because signoff sim empties its --out folder first and
     # its default is the sign-off run's build/signoff/muldiv.
     folder = (Path(work) / "cell").resolve()
-    try:
-        done = subprocess.run([command, "sim", CONFIG, BENCH, "--corner", CORNER, "--at", f"temp={temp:g}",
-                               "--out", str(folder)],
-                              cwd=ROOT, env=env, capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise ModelCheckError(f"signoff sim of the {BENCH} bench took more than {timeout} s") from None
+    done = subprocess.run([command, "sim", CONFIG, BENCH, "--corner", CORNER, "--at", f"temp={temp:g}",
+                           "--out", str(folder)],
+                          cwd=ROOT, env=env, capture_output=True, text=True)
     said = (done.stdout + done.stderr).strip().splitlines()
     if done.returncode != 0:
         raise ModelCheckError(f"signoff sim of the {BENCH} bench exited with {done.returncode}: "

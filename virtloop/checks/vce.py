@@ -56,7 +56,6 @@ SUBSTEPS = 16
 # converge between 100 nA and 10 nA on the extracted cell at typical.
 SEGMENT_SUBSTEPS = 64
 
-TIMEOUT_S = 900
 ERRORS = re.compile(r"error|abort|not available|no such|can't|cannot|could not", re.IGNORECASE)
 
 
@@ -331,17 +330,15 @@ def run(sweep, write):
             f"{command}\n{write}\n")
 
 
-def simulate(path, timeout=TIMEOUT_S):
+def simulate(path):
     """Runs ngspice on a deck in its own folder and returns the log, failing on any error it reports."""
     path = Path(path)
     log = path.with_suffix(".log")
     try:
         run = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True,
-                             text=True, timeout=timeout)
+                             text=True)
     except FileNotFoundError:
         raise CheckError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise CheckError(f"ngspice ran past {timeout} s on {path}") from None
     text = run.stdout + run.stderr
     log.write_text(text)
 
