@@ -3,6 +3,9 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 SITE := $(VENV)/lib/python3.12/site-packages
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MITE_EXAMPLES := geomean sqrecip
+MITE_NETLISTS := $(MITE_EXAMPLES:%=build/netlist/%.spice)
+MITE_SOURCES := $(wildcard virtloop/mite/*.py virtloop/mite/*.j2)
 
 .PHONY: all build test signoff clean
 
@@ -15,8 +18,13 @@ $(VENV)/installed: requirements.lock
 	echo "$(CURDIR)" > $(SITE)/virtloop.pth
 	touch $@
 
-build: $(VENV)/installed
+build: $(VENV)/installed $(MITE_NETLISTS)
 	$(PYTHON) -m virtloop.build
+
+# the loops of the published examples, written from their network descriptions
+build/netlist/%.spice: examples/%.toml $(MITE_SOURCES) $(VENV)/installed
+	@mkdir -p $(@D)
+	$(PYTHON) -m virtloop.mite $< --netlist $@
 
 test: build
 	$(PYTHON) -m pytest -q
