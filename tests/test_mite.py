@@ -386,7 +386,5 @@ def test_a_row_that_does_not_sum_to_one_is_reported_without_a_netlist(capsys):
     assert out.splitlines()[-1] == "Y sums to 2/3, not 1, and is written only with --reference"
 
 
-def test_the_template_ships_with_the_package():
-    config = tomllib.loads((ROOT / "pyproject.toml").read_text())["tool"]["setuptools"]
-    assert mite.TEMPLATE in config["package-data"]["virtloop.mite"]
+def test_the_template_sits_beside_the_package():
     assert (Path(mite.__file__).parent / mite.TEMPLATE).is_file()

@@ -131,10 +131,14 @@ def read(paths):
                 if not stack:
                     raise NetlistError(f"{where}: .ends without .subckt")
                 done = stack.pop()
-                if done.name in subcircuits:
+                # Take a second definition that equals the first, as signoff writes the
+                # subcircuits that two cells share once for each cell.
+                earlier = subcircuits.get(done.name)
+                if earlier is None:
+                    subcircuits[done.name] = done
+                elif content(earlier) != content(done):
                     raise NetlistError(f"{where}: subcircuit {done.name} is defined twice, "
-                                       f"also at {subcircuits[done.name].source}")
-                subcircuits[done.name] = done
+                                       f"also at {earlier.source}, and the two differ")
             elif keyword in (".include", ".inc"):
                 if len(words) != 2:
                     raise NetlistError(f"{where}: cannot read '{text}'")
@@ -156,6 +160,10 @@ def read(paths):
     for path in paths:
         load(path)
     return Netlist(tuple(paths), subcircuits, frozenset(shared))
+
+
+def content(subcircuit):
+    return (subcircuit.ports, [(i.name, i.nodes, i.cell) for i in subcircuit.instances], subcircuit.wires)
 
 
 def wiring(wires):

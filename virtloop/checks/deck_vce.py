@@ -1,0 +1,92 @@
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+from virtloop.checks import hbts, raw
+from virtloop.checks.pins import located
+from virtloop.checks.vce import CheckError, collector_emitter, extreme
+
+
+def instances(deck, netlist):
+    """The deck's top-level instances of the netlist's subcircuits, as (name, nodes, cell)."""
+    found = []
+    depth = 0
+    control = False
+    for number, text in hbts.logical_lines(deck):
+        words = hbts.tokens(text)
+        keyword = words[0].lower()
+        if keyword == ".control":
+            control = True
+        elif keyword == ".endc":
+            control = False
+        elif keyword == ".subckt":
+            depth += 1
+        elif keyword == ".ends":
+            depth -= 1
+        elif keyword.startswith("x") and not control and depth == 0:
+            inst = hbts.instance([w.lower() for w in words], f"{deck}:{number}")
+            if inst.cell in netlist.subcircuits:
+                found.append(inst)
+    if not found:
+        raise CheckError(f"{deck} instantiates no subcircuit of {', '.join(str(p) for p in netlist.sources)}")
+    return found
+
+
+def devices_of(deck, netlist_path):
+    netlist = hbts.read(netlist_path)
+    devices = []
+    for inst in instances(deck, netlist):
+        ports = netlist.subcircuits[inst.cell].ports
+        if len(inst.nodes) != len(ports):
+            raise CheckError(f"{inst.source}: {inst.name} has {len(inst.nodes)} nodes, "
+                             f"{inst.cell} has {len(ports)} ports")
+        devices += hbts.find(netlist_path, inst.cell, inst.name, dict(zip(ports, inst.nodes)))
+    return devices
+
+
+def finite(devices, plots):
+    """Fails on a value that is not a number on any net that an HBT sits on."""
+    nets = sorted({net for d in devices for net in (d.collector, d.emitter)} - {hbts.GROUND})
+    for plot in plots:
+        for net in nets:
+            values = plot[f"v({net})"]
+            bad = [index for index, value in enumerate(values) if not math.isfinite(value)]
+            if bad:
+                raise CheckError(f"{plot.source}: plot {plot.number} holds {values[bad[0]]} for v({net}) "
+                                 f"at row {bad[0]}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m virtloop.checks.deck_vce",
+                                     description="Greatest V_CE of every npn13G2 in the cells that a deck "
+                                                 "instantiates, over every plot of its ascii raw files.")
+    parser.add_argument("deck", metavar="DECK", help="the bench deck, whose top-level instances are read")
+    parser.add_argument("raw", metavar="RAW", nargs="+", help="raw files, in $SIGNOFF_DIR when that is set")
+    parser.add_argument("--netlist", metavar="FILE",
+                        help="the cells' netlist (default: $SIGNOFF_NETLIST, which signoff sets)")
+    args = parser.parse_args(argv)
+
+    try:
+        netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST", "").strip()
+        if not netlist:
+            raise CheckError("no netlist: give --netlist or run this as a signoff post script")
+        devices = devices_of(Path(args.deck), Path(netlist))
+        plots = [plot for name in args.raw for plot in raw.read(located(name))]
+        finite(devices, plots)
+        greatest = extreme(devices, plots, greatest=True)
+    except (CheckError, raw.RawError, hbts.NetlistError) as error:
+        print(f"deck_vce: {error}", file=sys.stderr)
+        return 1
+
+    plot = plots[greatest.plot]
+    print(f"max_v = {greatest.value:.6g}")
+    print(f"max_v is {greatest.value:.4f} V on {greatest.device} in plot {plot.number} of "
+          f"{Path(plot.source).name}, at {plot.names[0]} {plot.values[greatest.row, 0]:g}")
+    print(f"{len(devices)} HBTs over {len(plots)} plots of {sum(p.points for p in plots)} points in all")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -32,6 +32,8 @@ Stretch rows gate nothing, and signoff prints a missed one as a note. A missed s
 | hv_mirror_p | a 1:1 low-voltage cascode sg13_hv_pmos mirror, 6 fingers of 10/3 um per side interdigitated with end dummies, cascodes of 2 fingers of 10/1 um, an ntap1 guard ring | signoff/primitives.toml | laygo2 placement, klayout.db export |
 | cmim_array | 2 x 1 cap_cmim units of 25.88 x 25.88 um on one Metal5 bottom plate, their top plates joined on TopMetal1, both plates brought down to Metal3 under the array | signoff/primitives.toml | laygo2 placement, klayout.db export |
 | muldiv | the multiply-divide cell, I4 = I1·I2/I3, built on hbt_loop, two hv_mirror_p and cmim_array | signoff/muldiv.toml | templates placed at computed positions, wired by the cell's own channel router, klayout.db export |
+| geomean | the geometric-mean loop, I3 = sqrt(I1·I2), one muldiv core, one copy_in and two copy_out | signoff/loops.toml | schematic only, written by `virtloop.mite` |
+| sqrecip | the squaring-reciprocal loop, I3 = I1²/I2, one muldiv core, one copy_in and two copy_out | signoff/loops.toml | schematic only, written by `virtloop.mite` |
 
 The plan's other primitives are not built yet. Each has a row in `signoff/pending` until it is built, signed off and passes the geometry check.
 
@@ -52,6 +54,7 @@ The plan's other primitives are not built yet. Each has a row in `signoff/pendin
 | hv_mirror_p | IN OUT VCAS VDD |
 | cmim_array | T VSS |
 | muldiv | I1 I2 I3 I4 IBIAS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS |
+| geomean, sqrecip | I1 I2 I3 IBIAS VDD VSS |
 
 In hv_mirror_p, IN is the diode side. The input current flows out of IN into its driver, OUT sources the copy, and VCAS biases both cascode gates.
 
@@ -186,6 +189,50 @@ These checks read ngspice's ascii raw files through `virtloop.checks.raw`, which
 
 The geometry check, `python -m virtloop.checks.geometry build/gds/*.gds`, reads each GDS and fails when a guard ring is open or misses a transistor or HBT, or when the centroids of matched devices differ by more than 5 nm. A cmim device, whose units all share T and VSS, is matched against its array instead. The centroid of its MIM units must lie within the same limit of the centre of the bottom plate that the generator draws over them. Capacitors need no guard ring. `make test` runs the check on every built primitive. The multiply-divide cell fails it, because the rows of its own devices have no guard rings (the project's design review, row 23).
 
+## Networks and loops
+
+A MITE network is described in TOML by its input matrix W_in (N x N) and output matrix W_out (M x N). `python -m virtloop.mite FILE` computes the exponent matrix Λ = W_out·W_in⁻¹ exactly in rational numbers, prints it with each row's sum and junction counts, and with `--netlist OUT` writes the network as a subcircuit.
+
+    python -m virtloop.mite examples/geomean.toml --netlist build/netlist/geomean.spice
+
+| Key | Value |
+|---|---|
+| w_in | N rows of N weights, each an integer or a fraction in a string such as "1/2" |
+| w_out | M rows of N weights |
+| inputs | N port names, I1 to IN when left out |
+| outputs | M port names, O1 to OM when left out |
+| name | the subcircuit's name, the file's stem when left out |
+
+A row of Λ that sums to 1 describes a loop that is independent of process and temperature. A row with another sum is printed with a note, and `--netlist` refuses it unless `--reference` is given, which adds the input IREF with the exponent that makes the row sum to 1. A singular W_in, a weight that is not a number, a ragged or empty matrix and a shape mismatch each stop the command with one line that names the file and, for a matrix, the row and column. Nothing is written then, and `--debug` shows the traceback.
+
+Each row becomes a chain of muldiv cores at the default trim code. With d the common denominator of the row and p = d·Λ, input n appears p_n times as a numerator where p_n > 0 and -p_n times as a denominator where p_n < 0, and d - 1 copies of the row's own output are further denominators. The first core multiplies two numerators and divides by the first denominator, and each further core multiplies the previous core's I4 by the next numerator and divides by the next denominator. A current that feeds one pin is wired straight to it. One that feeds several goes into a copy_in and comes out of one copy_out for each pin. IBIAS goes straight to a single core and is copied to each of several.
+
+| Subcircuit | Ports | Function |
+|---|---|---|
+| copy_in | IN VCAS VDD VSS | takes the current drawn from IN through a cascoded sg13_hv_pmos diode, as a muldiv input pin does, and biases VCAS |
+| copy_out | IN VCAS OUT VDD VSS | sinks a copy of the current at IN from OUT, through a cascoded sg13_hv_pmos leg and an sg13_hv_nmos mirror with a stacked-diode cascode |
+
+Their schematics are netlist/copy_in.spice and netlist/copy_out.spice. The written subcircuit has the ports of the inputs, then IREF where it was added, the outputs, IBIAS, VDD and VSS, and holds only muldiv, copy_in and copy_out instances.
+
+| Example | W_in | W_out | Λ | Written as |
+|---|---|---|---|---|
+| examples/geomean.toml | [[2,0],[0,2]] | [[1,1]] | [1/2, 1/2] | one core on I1 and I2, divided by a copy of its own output, with a second copy as the output I3 |
+| examples/sqrecip.toml | [[1,1],[0,2]] | [[2,0]] | [2, -1] | one core on two copies of I1, divided by I2, its I4 the output I3 |
+| examples/multrecip.toml | [[1,0,1],[0,1,1],[0,0,2]] | [[1,1,0]] | [1, 1, -1] | the bare core, I4 = I1·I2/I3 |
+
+The examples are the networks of Multiple-Input Translinear Element Networks, Section VI. `make build` writes the geometric-mean and squaring-reciprocal loops into build/netlist, and signoff/loops.toml judges them as the cells geomean and sqrecip, whose ports are I1 I2 I3 IBIAS VDD VSS. Neither is laid out yet, so each of their rows stands in `signoff/pending` and is held on the schematics alone.
+
+| Bench | Cell | Figures | Row |
+|---|---|---|---|
+| benches/geomean.sp | geomean | error_pct, the greatest magnitude of I3/sqrt(I1·I2) - 1 over I1, I2 in {1, 2, 4.5, 10, 20} uA | geomean_error |
+| benches/sqrecip.sp | sqrecip | error_pct, the greatest magnitude of I3·I2/I1² - 1 over I1 from 2 to 20 uA at I2 = 10 uA and I2 from 5 to 20 uA at I1 = 10 uA | sqrecip_error |
+| benches/geomean_powerup.sp | geomean | settled_error_pct, the greatest magnitude of I3/10 uA - 1 20 us after VDD rises from zero in 1 us and in 20 us, and settling_us | powerup_error |
+| benches/loops_vce.sp | both | max_v, the greatest V_CE of any HBT over the points of both error benches and both ramps of both loops | vce_max |
+
+The geometric-mean loop divides by a copy of its own output, so zero output is also an operating point. powerup_error is the project's own row that holds the loop away from it. Its inputs are drawn by sinks that follow their currents only while the pins stay above about 0.2 V, as in the muldiv power-up bench. The outputs are held at 1.5 V in every bench.
+
+The vce bench saves only the nets of the HBTs of each core, and `python -m virtloop.checks.deck_vce DECK RAW` prints max_v as its post command. It finds the cells among the deck's instances, walks their netlist with `virtloop.checks.hbts`, and fails on a net that the raw file lacks or holds as not a number, and on a deck that instantiates none of the cells. tests/test_deck_vce.py checks that the bench saves every net that the walker finds in the built loops.
+
 ## Views of the multiply-divide cell
 
 A designer takes muldiv as a hard block through four views besides its schematic and layout. `python -m virtloop.build muldiv` writes each of them into build/views after the GDS, and the symbol, the LEF and the model source are committed in views/. signoff's rebuilt check compares the committed symbol and LEF with the ones just built, and its lef check judges the LEF against the layout.
@@ -254,7 +301,8 @@ The engine runs in its capacitance mode, so the netlist holds no wiring resistan
 
 | Folder | Contents |
 |---|---|
-| virtloop/ | the library: `tech` (layers, rules, grids), `templates`, `export`, `schematic`, `build`, `wiring`, `views`, `veriloga`, `datasheet`, `primitives/`, `cells/` (`rows`, `channels`, `muldiv`), `checks/` (`geometry`, `hbts`, `raw`, `vce`, `pins`, `reference`, `model`) |
+| virtloop/ | the library: `tech` (layers, rules, grids), `templates`, `export`, `schematic`, `build`, `wiring`, `views`, `veriloga`, `datasheet`, `primitives/`, `cells/` (`rows`, `channels`, `muldiv`), `mite` (network description to netlist), `checks/` (`geometry`, `hbts`, `raw`, `vce`, `deck_vce`, `pins`, `reference`, `model`) |
+| examples/ | the network descriptions of the published examples |
 | netlist/ | the schematic of every cell in SPICE, each unit its own instance |
 | benches/ | the ngspice benches that print the figures of the specification |
 | signoff/ | sign-off configurations, limits and the pending list |
