@@ -229,6 +229,15 @@ The examples are the networks of Multiple-Input Translinear Element Networks, Se
 | benches/geomean_powerup.sp | geomean | settled_error_pct, the greatest magnitude of I3/10 uA - 1 20 us after VDD rises from zero in 1 us and in 20 us, and settling_us | powerup_error |
 | benches/loops_vce.sp | both | max_v, the greatest V_CE of any HBT over the points of both error benches and both ramps of both loops | vce_max |
 
+In `signoff run signoff/loops.toml` at revision 6f70c7b, which took 73 s on six cores, every row was met on the schematics.
+
+| Row | Limit | Worst | Corner | Where |
+|---|---|---|---|---|
+| geomean_error | 5 % | 0.274 % | fast_hot | I1 = I2 = 1 uA |
+| sqrecip_error | 5 % | 1.009 % | fast_hot | I1 = 2 uA, I2 = 10 uA |
+| vce_max | 1.5 V | 1.108 V | slow_cold | a loop unit of the geometric-mean core, 4.8 us into the 1 us ramp |
+| powerup_error | 5 % | 0.042 % | fast_hot | both ramps |
+
 The geometric-mean loop divides by a copy of its own output, so zero output is also an operating point. powerup_error is the project's own row that holds the loop away from it. Its inputs are drawn by sinks that follow their currents only while the pins stay above about 0.2 V, as in the muldiv power-up bench. The outputs are held at 1.5 V in every bench.
 
 The vce bench saves only the nets of the HBTs of each core, and `python -m virtloop.checks.deck_vce DECK RAW` prints max_v as its post command. It finds the cells among the deck's instances, walks their netlist with `virtloop.checks.hbts`, and fails on a net that the raw file lacks or holds as not a number, and on a deck that instantiates none of the cells. tests/test_deck_vce.py checks that the bench saves every net that the walker finds in the built loops.
