@@ -98,7 +98,9 @@ The mc bench of the sign-off run does this on every mismatch sample and then mea
 Crossings of the ranges
 -----------------------
 
-The nine corners cross the process, supply and temperature ranges at their ends, and the transfer rows run at three temperatures at every corner. The crossings that they leave out are the HBTs against the MOS devices and the skewed MOS corners at the low supply, where node X and the input pins have the least room. ``make crossings`` runs the transfer bench at those four corners, at -40, 27 and 125 C and with IBIAS at 4, 5 and 6 uA. .. include:: muldiv/crossings.rst
+The nine corners cross the process, supply and temperature ranges at their ends, and the transfer rows run at three temperatures at every corner. The crossings that they leave out are the HBTs against the MOS devices and the skewed MOS corners at the low supply, where node X and the input pins have the least room. ``make crossings`` runs the transfer bench at those four corners, at -40, 27 and 125 C and with IBIAS at 4, 5 and 6 uA.
+
+.. include:: muldiv/crossings.rst
 
 The bias, ac, step, vce, divide and power-up benches take IBIAS = 4, 5 and 6 uA in the sign-off run. ``make crossings`` also runs the line, wide and mc benches, which the sign-off runs at 5 uA alone, at 4 and 6 uA at every corner, and the table gives signoff's verdict on their rows there. The wide bench prints x_headroom_v, the least VDD - V(X) with I1 and then I2 up to 100 uA.
 
