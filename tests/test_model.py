@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from virtloop import build, veriloga
+from virtloop import build, kit, veriloga
 from virtloop.checks import model, raw
 
 ROOT = Path(build.ROOT)
@@ -175,7 +175,7 @@ def run_point(tmp_path, trims):
     """I4 of the compiled model at I1 = I2 = I3 = 10 uA, IBIAS = 5 uA and the I4 pin at 1.5 V."""
     levels = " ".join("vdd" if bit == "1" else "0" for bit in trims)
     (tmp_path / ".spiceinit").write_text(
-        (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / model.KIT_INIT).read_text() + f"\nosdi '{model.OSDI}'\n")
+        (kit.root() / model.KIT_INIT).read_text() + f"\nosdi '{model.OSDI}'\n")
     (tmp_path / "point.sp").write_text(f"""muldiv model at one point
 .model muldiv_model muldiv
 Vdd vdd 0 3.3

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from virtloop import tech, templates
+from virtloop import kit, tech, templates
 
 
 def all_templates():
@@ -69,10 +69,10 @@ def test_an_unknown_tap_raises():
 
 
 def test_a_missing_kit_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(tech, "kit_root", lambda: tmp_path / "nokit")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     templates.kit_library.cache_clear()
     try:
-        with pytest.raises(templates.TemplateError, match="missing"):
+        with pytest.raises(kit.KitError, match="PDK_ROOT must name the folder that holds ihp-sg13g2"):
             templates.kit_library()
     finally:
         templates.kit_library.cache_clear()

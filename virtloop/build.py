@@ -8,7 +8,7 @@ from pathlib import Path
 
 from spicelib.utils.float_unit import scan_eng
 
-from virtloop import export, schematic, veriloga, views, wiring
+from virtloop import export, kit, schematic, veriloga, views, wiring
 from virtloop.cells import muldiv
 from virtloop.primitives import cmim_array, hbt_array, hv_mirror
 from virtloop.primitives.common_centroid import PlacementError
@@ -134,7 +134,7 @@ def wire(cell, project, layouts, netlist):
     if command is None:
         raise BuildError(f"{cell}: signoff is not on PATH, so the wired netlist can't be written")
     done = subprocess.run([command, "extract", config, cell, "-D", "wired="], cwd=project,
-                          capture_output=True, text=True)
+                          env=kit.environment(), capture_output=True, text=True)
     said = (done.stdout + done.stderr).strip().splitlines()
     if done.returncode != 0:
         refused = [line for line in said if line.startswith("FAIL")]

@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -11,6 +10,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from virtloop import kit
 from virtloop.checks import hbts
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -521,7 +521,7 @@ def prepared_copy(source, target, cell):
 def in_kit(command, output=subprocess.PIPE):
     """Runs command with PDK set to the kit, and returns its exit code and what it printed."""
     done = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, text=True,
-                          env=dict(os.environ, PDK=KIT), cwd=ROOT)
+                          env=kit.environment(PDK=KIT), cwd=ROOT)
     return done.returncode, done.stdout or ""
 
 

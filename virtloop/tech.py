@@ -1,6 +1,3 @@
-import os
-from pathlib import Path
-
 import numpy as np
 from laygo2.object.grid import (
     CircularMapping,
@@ -10,14 +7,13 @@ from laygo2.object.grid import (
     RoutingGrid,
 )
 
-KIT = "ihp-sg13g2"
+from virtloop import kit
+
+KIT = kit.NAME
+kit_root = kit.root
 
 # Coordinates are integers in nanometres, the database unit of every GDS written here.
 DBU_UM = 0.001
-
-
-def kit_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT
 
 
 def um(value):

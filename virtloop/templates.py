@@ -8,7 +8,7 @@ import numpy as np
 from laygo2.object.physical import Pin
 from laygo2.object.template import NativeInstanceTemplate
 
-from virtloop import tech
+from virtloop import kit, tech
 
 KIT_LIBRARY = "SG13_dev"
 OWN_LIBRARY = "virtloop"
@@ -21,9 +21,7 @@ class TemplateError(ValueError):
 @lru_cache(maxsize=1)
 def kit_library():
     """Loads the kit's PCell library SG13_dev into the standalone klayout module."""
-    python = tech.kit_root() / "libs.tech" / "klayout" / "python"
-    if not python.is_dir():
-        raise TemplateError(f"the kit's KLayout python folder is missing: {python}")
+    python = kit.path("libs.tech", "klayout", "python")
     for folder in (python, python / "pycell4klayout-api" / "source" / "python"):
         if str(folder) not in sys.path:
             sys.path.append(str(folder))

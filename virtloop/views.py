@@ -7,7 +7,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from virtloop import schematic
+from virtloop import kit, schematic
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "muldiv"
@@ -174,11 +174,7 @@ def said_last(done, lines=2):
 
 
 def magicrc():
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    rc = root / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
-    if not rc.is_file():
-        raise ViewError(f"{rc}: the kit's Magic setup is missing")
-    return rc
+    return kit.path("libs.tech", "magic", f"{kit.NAME}.magicrc")
 
 
 def write_lef(gds, out, netlist=NETLIST, cell=CELL):
@@ -193,8 +189,8 @@ def write_lef(gds, out, netlist=NETLIST, cell=CELL):
     out.parent.mkdir(parents=True, exist_ok=True)
     raw = out.with_name(out.name + ".magic")
     raw.unlink(missing_ok=True)
-    environment = os.environ | {
-        "PDK": "ihp-sg13g2",
+    environment = kit.environment() | {
+        "PDK": kit.NAME,
         "LEF_GDS": str(gds.resolve()),
         "LEF_CELL": cell,
         "LEF_OUT": str(raw.resolve()),

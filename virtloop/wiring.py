@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 import numpy as np
 
-from virtloop import schematic, tech
+from virtloop import kit, schematic, tech
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
@@ -27,7 +27,7 @@ class WiringError(ValueError):
 
 def kit_resistance(path=None):
     """Sheet resistance of each metal in ohm per square and of one cut of each via level in ohm."""
-    path = Path(path) if path else tech.kit_root() / ITF
+    path = Path(path) if path else kit.path(ITF)
     if not path.is_file():
         raise WiringError(f"no interconnect file of the kit at {path}")
     text = path.read_text()

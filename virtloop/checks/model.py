@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -11,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from virtloop import veriloga
+from virtloop import kit, veriloga
 from virtloop.checks import hbts, raw, reference
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -25,7 +24,7 @@ LIMITS = ROOT / "signoff" / "muldiv.limits.toml"
 BENCH = "transfer"
 CORNER = "typical"
 WORK = ROOT / "build" / "model"
-KIT_INIT = Path("ihp-sg13g2/libs.tech/ngspice/.spiceinit")
+KIT_INIT = Path("libs.tech/ngspice/.spiceinit")
 
 LIMIT_PCT = 1.0
 INPUTS = ("i(vin1)", "i(vin2)", "i(vin3)")
@@ -135,20 +134,18 @@ def simulate_model(source, osdi, work, deck=DECK, netlist=NETLIST):
         raise ModelCheckError(f"no compiled model at {osdi}; python -m virtloop.build {CELL} writes it")
     if osdi.stat().st_mtime < source.stat().st_mtime:
         raise ModelCheckError(f"{osdi} is older than {source}; python -m virtloop.build {CELL} compiles it again")
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_INIT
-    if not kit.is_file():
-        raise ModelCheckError(f"no ngspice setup of the kit at {kit}")
+    setup = kit.path(KIT_INIT)
     command = shutil.which("ngspice")
     if command is None:
         raise ModelCheckError("ngspice is not on PATH")
 
     work.mkdir(parents=True, exist_ok=True)
     (work / MODEL_RAW).unlink(missing_ok=True)
-    init = kit.read_text().rstrip("\n") + f"\nosdi '{osdi.resolve()}'\n"
+    init = setup.read_text().rstrip("\n") + f"\nosdi '{osdi.resolve()}'\n"
     (work / ".spiceinit").write_text(init)
     vdd, temp = typical_corner()
     (work / "model.sp").write_text(model_deck(deck, ports, module, vdd, temp))
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.parents[3]))
+    env = kit.environment(PDK=kit.NAME)
     done = subprocess.run([command, "-b", "model.sp"], cwd=work, env=env, capture_output=True, text=True)
     said = done.stdout + done.stderr
     (work / "model.log").write_text(said)
@@ -165,7 +162,7 @@ def simulate_cell(work):
     if command is None:
         raise ModelCheckError("signoff is not on PATH, so the cell can't be simulated")
     _, temp = typical_corner()
-    env = dict(os.environ, PDK="ihp-sg13g2")
+    env = kit.environment(PDK=kit.NAME)
 
     # Run into a folder of the check's own, because signoff sim empties its --out folder first and
     # its default is the sign-off run's build/signoff/muldiv.

@@ -8,11 +8,12 @@ from pathlib import Path
 
 import numpy as np
 
+from virtloop import kit
 from virtloop.checks import hbts, pins, raw
 
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "transfer.sp"
-CARD = Path("ihp-sg13g2/libs.tech/ngspice/models/sg13g2_hbt_mod.lib")
+CARD = Path("libs.tech/ngspice/models/sg13g2_hbt_mod.lib")
 
 # ngspice's own constants, so that V_T matches the simulator's
 BOLTZMANN = 1.38064852e-23
@@ -232,9 +233,7 @@ def figures(points, point=POINT):
 def model_path(given):
     if given:
         return Path(given)
-    if not os.environ.get("PDK_ROOT"):
-        raise ReferenceCheckError("PDK_ROOT is not set and no --model was given")
-    return Path(os.environ["PDK_ROOT"]) / CARD
+    return kit.path(CARD)
 
 
 def temperature(given):
