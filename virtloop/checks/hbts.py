@@ -2,14 +2,46 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+# the ports of every subcircuit of the kit's ngspice models, in lower case
+KIT_PORTS = {
+    "sg13_lv_nmos": ("d", "g", "s", "b"),
+    "sg13_lv_pmos": ("d", "g", "s", "b"),
+    "sg13_hv_nmos": ("d", "g", "s", "b"),
+    "sg13_hv_pmos": ("d", "g", "s", "b"),
+    "sg13_hv_svaricap": ("g1", "w", "g2", "bn"),
+    "npn13g2": ("c", "b", "e", "bn"),
+    "npn13g2l": ("c", "b", "e", "bn"),
+    "npn13g2v": ("c", "b", "e", "bn"),
+    "npn13g2_5t": ("c", "b", "e", "bn", "t"),
+    "npn13g2l_5t": ("c", "b", "e", "bn", "t"),
+    "npn13g2v_5t": ("c", "b", "e", "bn", "t"),
+    "pnpmpa": ("c", "b", "e"),
+    "rsil": ("1", "2", "bn"),
+    "rppd": ("1", "2", "bn"),
+    "rhigh": ("1", "2", "bn"),
+    "rparasitic": ("1", "2"),
+    "ntap1": ("1", "2"),
+    "ptap1": ("1", "2"),
+    "cap_cmim": ("plus", "minus"),
+    "cap_rfcmim": ("plus", "minus", "bn"),
+    "cparasitic": ("plus", "minus"),
+    "dantenna": ("1", "2"),
+    "dpantenna": ("1", "2"),
+    "ddnwpsub": ("nwell", "bn"),
+    "dpwdnw": ("isosub", "nwell"),
+    "isolbox": ("isosub", "nwell", "bn"),
+    "schottky_nbl1": ("a", "c", "s"),
+    "bondpad": ("pad",),
+    "diodevdd_2kv": ("vdd", "pad", "vss"),
+    "diodevdd_4kv": ("vdd", "pad", "vss"),
+    "diodevss_2kv": ("vdd", "pad", "vss"),
+    "diodevss_4kv": ("vdd", "pad", "vss"),
+    "nmoscl_2": ("vdd", "vss"),
+    "nmoscl_4": ("vdd", "vss"),
+}
 # every npn13G2 variant of the kit, with its number of terminals (c b e bn, and t in the 5t ones)
-HBT_CELLS = {"npn13g2": 4, "npn13g2l": 4, "npn13g2v": 4, "npn13g2_5t": 5, "npn13g2l_5t": 5, "npn13g2v_5t": 5}
-KIT_CELLS = frozenset({
-    "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "sg13_hv_svaricap",
-    "rsil", "rppd", "rhigh", "cap_cmim", "cap_rfcmim", "pnpmpa", "dantenna", "dpantenna",
-    "ddnwpsub", "dpwdnw", "schottky_nbl1", "ntap1", "ptap1", "isolbox", "bondpad", "rparasitic",
-    "cparasitic", "diodevdd_2kv", "diodevdd_4kv", "diodevss_2kv", "diodevss_4kv", "nmoscl_2", "nmoscl_4",
-})
+HBT_CELLS = {name: len(ports) for name, ports in KIT_PORTS.items() if name.startswith("npn13g2")}
+KIT_CELLS = frozenset(KIT_PORTS) - frozenset(HBT_CELLS)
 GROUND = "0"
 TOKEN = re.compile(r"(?:\{[^}]*\}|'[^']*'|[^\s{'])+")
 
