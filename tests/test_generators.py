@@ -22,46 +22,56 @@ def test_the_same_source_gives_the_same_gds(tmp_path):
         assert first == second, cell
 
 
-def test_an_unfit_unit_count_raises_before_any_file(tmp_path):
+def refused(argv, capsys, out):
+    """Runs the build, which must fail in one line before it writes any file; returns the line."""
+    assert build.main(argv) == 1
+    captured = capsys.readouterr()
+    assert not out.exists() or not any(out.iterdir())
+    lines = captured.err.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("build: "), captured.err
+    return lines[0]
+
+
+def test_an_unfit_unit_count_fails_before_any_file(tmp_path, capsys):
     netlist = tmp_path / "netlist"
     shutil.copytree(NETLIST, netlist)
     quad = netlist / "hbt_quad.spice"
     # one unit of device 2 handed to device 1, so the counts are 3 and 1
     quad.write_text(quad.read_text().replace("XQ2_1_2 C2 B2 E2", "XQ2_1_2 C1 B1 E1"))
     out = tmp_path / "gds"
-    with pytest.raises(PlacementError, match="3 and 1"):
-        build.main(["hbt_loop", "hbt_quad", "--out", str(out), "--netlist", str(netlist)])
-    assert not out.exists() or not any(out.iterdir())
+    line = refused(["hbt_loop", "hbt_quad", "--out", str(out), "--netlist", str(netlist)], capsys, out)
+    assert line == f"build: {quad}: devices 0 and 1 have 3 and 1 units, not equal"
 
 
-def test_a_missing_dummy_raises(tmp_path):
+def test_a_missing_dummy_fails(tmp_path, capsys):
     netlist = tmp_path / "netlist"
     shutil.copytree(NETLIST, netlist)
     loop = netlist / "hbt_loop.spice"
     loop.write_text("".join(line for line in loop.read_text().splitlines(True)
                             if not line.startswith("XD0_0 ")))
-    with pytest.raises(PlacementError, match="35 dummies"):
-        build.main(["hbt_loop", "--out", str(tmp_path / "gds"), "--netlist", str(netlist)])
+    line = refused(["hbt_loop", "--out", str(tmp_path / "gds"), "--netlist", str(netlist)], capsys, tmp_path / "gds")
+    assert line == f"build: {loop}: 35 dummies in the schematic, the ring holds 36"
 
 
-def test_a_mirror_schematic_that_differs_raises(tmp_path):
+def test_a_mirror_schematic_that_differs_fails(tmp_path, capsys):
     netlist = tmp_path / "netlist"
     shutil.copytree(NETLIST, netlist)
     mirror = netlist / "hv_mirror_p.spice"
     mirror.write_text(mirror.read_text().replace("XB6 N2 IN VDD VDD sg13_hv_pmos w=10u l=3u",
                                                  "XB6 N2 IN VDD VDD sg13_hv_pmos w=10u l=2u"))
-    with pytest.raises(PlacementError, match="fingers"):
-        build.main(["hv_mirror_p", "--out", str(tmp_path / "gds"), "--netlist", str(netlist)])
+    line = refused(["hv_mirror_p", "--out", str(tmp_path / "gds"), "--netlist", str(netlist)], capsys, tmp_path / "gds")
+    assert line.startswith(f"build: {mirror}: the schematic's fingers ")
 
 
-def test_capacitor_units_of_two_sizes_raise(tmp_path):
+def test_capacitor_units_of_two_sizes_fail(tmp_path, capsys):
     netlist = tmp_path / "netlist"
     shutil.copytree(NETLIST, netlist)
     capacitor = netlist / "cmim_array.spice"
     capacitor.write_text(capacitor.read_text().replace("XC2 T VSS cap_cmim w=25.88u l=25.88u",
                                                        "XC2 T VSS cap_cmim w=20u l=20u"))
-    with pytest.raises(PlacementError, match="differ in size"):
-        build.main(["cmim_array", "--out", str(tmp_path / "gds"), "--netlist", str(netlist)])
+    line = refused(["cmim_array", "--out", str(tmp_path / "gds"), "--netlist", str(netlist)], capsys, tmp_path / "gds")
+    assert line == (f"build: {capacitor}: the units differ in size, "
+                    "{(25880, 25880): 1, (20000, 20000): 1} (w, l in nm)")
 
 
 def test_the_capacitor_ports_end_below_every_other_shape():
@@ -145,29 +155,29 @@ def muldiv_with(tmp_path, old, new):
     return ["muldiv", "--out", str(tmp_path / "gds"), "--netlist", str(netlist)]
 
 
-def test_a_cell_device_that_no_row_holds_raises(tmp_path):
+def test_a_cell_device_that_no_row_holds_fails(tmp_path, capsys):
     argv = muldiv_with(tmp_path, "XFOL VDD X S VSS", "XFOLLOWER VDD X S VSS")
-    with pytest.raises(PlacementError, match="no instance XFOL"):
-        build.main(argv)
+    line = refused(argv, capsys, tmp_path / "gds")
+    assert line.startswith(f"build: {tmp_path / 'netlist' / 'muldiv.spice'}: ") and "no instance XFOL" in line
 
 
-def test_a_cell_device_outside_every_row_raises(tmp_path):
+def test_a_cell_device_outside_every_row_fails(tmp_path, capsys):
     argv = muldiv_with(tmp_path, "XFOL VDD X S VSS sg13_hv_nmos w=4u l=1u ng=1\n",
                        "XFOL VDD X S VSS sg13_hv_nmos w=4u l=1u ng=1\nXSPARE VDD X S VSS sg13_hv_nmos w=4u l=1u ng=1\n")
-    with pytest.raises(PlacementError, match="no row holds XSPARE"):
-        build.main(argv)
+    line = refused(argv, capsys, tmp_path / "gds")
+    assert line.startswith(f"build: {tmp_path / 'netlist' / 'muldiv.spice'}: ") and "no row holds XSPARE" in line
 
 
-def test_parallel_fingers_of_unequal_size_raise(tmp_path):
+def test_parallel_fingers_of_unequal_size_fail(tmp_path, capsys):
     argv = muldiv_with(tmp_path, "XI3A10 N3I I3 VDD VDD sg13_hv_pmos w=6u", "XI3A10 N3I I3 VDD VDD sg13_hv_pmos w=5u")
-    with pytest.raises(PlacementError, match="unequal sizes"):
-        build.main(argv)
+    line = refused(argv, capsys, tmp_path / "gds")
+    assert line.startswith(f"build: {tmp_path / 'netlist' / 'muldiv.spice'}: ") and "unequal sizes" in line
 
 
-def test_a_broken_series_chain_raises(tmp_path):
+def test_a_broken_series_chain_fails(tmp_path, capsys):
     argv = muldiv_with(tmp_path, "XT0C T0M3 T0G T0M2 VDD", "XT0C T0M3 T0G T0M1 VDD")
-    with pytest.raises(PlacementError, match="does not continue the chain"):
-        build.main(argv)
+    line = refused(argv, capsys, tmp_path / "gds")
+    assert line.startswith(f"build: {tmp_path / 'netlist' / 'muldiv.spice'}: ") and "does not continue the chain" in line
 
 
 def test_the_cell_holds_every_schematic_device_once():

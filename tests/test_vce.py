@@ -539,7 +539,7 @@ def test_the_check_fails_on_a_cut_off_raw_file(tmp_path, monkeypatch, capsys):
         path.write_text(path.read_text().rsplit(" 1\t", 1)[0])
 
     monkeypatch.setattr(vce, "simulate", simulate)
-    assert vce.main() == 1
+    assert vce.main([]) == 1
     out, err = capsys.readouterr()
     assert out == ""
     assert re.match(r"vce: \S+vce\.raw: plot 1 is truncated: 3 of 6 entries", err), err

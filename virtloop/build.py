@@ -4,11 +4,12 @@ import subprocess
 import sys
 import time
 from collections import Counter
+from contextlib import contextmanager
 from pathlib import Path
 
 from spicelib.utils.float_unit import scan_eng
 
-from virtloop import export, kit, schematic, veriloga, views, wiring
+from virtloop import command, export, kit, schematic, templates, veriloga, views, wiring
 from virtloop.cells import muldiv
 from virtloop.primitives import cmim_array, hbt_array, hv_mirror
 from virtloop.primitives.common_centroid import PlacementError
@@ -108,6 +109,15 @@ class BuildError(RuntimeError):
     pass
 
 
+@contextmanager
+def drawn_from(path, cell):
+    """Names the schematic in an error of the layout drawn from it."""
+    try:
+        yield
+    except (PlacementError, templates.TemplateError) as error:
+        raise BuildError(f"{path}: {str(error).removeprefix(f'{cell}: ')}") from None
+
+
 def write_views(cell, layouts, netlist):
     """Writes the cell's symbol and LEF into a views folder beside the layouts."""
     built = layouts.parent / "views"
@@ -156,21 +166,34 @@ def wire(cell, project, layouts, netlist):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m virtloop.build")
-    parser.add_argument("cells", nargs="*", default=list(CELLS))
-    parser.add_argument("--project", type=Path, default=ROOT)
-    parser.add_argument("--out", type=Path)
-    parser.add_argument("--netlist", type=Path)
+    parser = argparse.ArgumentParser(
+        prog="python -m virtloop.build",
+        description="Builds cells from their schematics into GDS, with the wired netlist and the views of the "
+                    "cells that have them. Every layout is generated before the first file is written.")
+    parser.add_argument("cells", nargs="*", default=list(CELLS), metavar="CELL",
+                        help=f"a cell to build, one of {', '.join(CELLS)} (default: all of them)")
+    parser.add_argument("--project", type=Path, default=ROOT, metavar="FOLDER",
+                        help="the project, where signoff extract runs and build/ lies (default: this checkout)")
+    parser.add_argument("--out", type=Path, metavar="FOLDER", help="folder of the GDS files (default: PROJECT/build/gds)")
+    parser.add_argument("--netlist", type=Path, metavar="FOLDER",
+                        help="folder of the schematics, one CELL.spice for each cell (default: PROJECT/netlist)")
+    parser.add_argument("--debug", action="store_true", help=command.DEBUG)
     args = parser.parse_args(argv)
-    args.out = args.out or args.project / "build" / "gds"
-    args.netlist = args.netlist or args.project / "netlist"
-    unknown = [c for c in args.cells if c not in CELLS]
+    with command.reported("build", args.debug):
+        build(args.cells, args.project, args.out or args.project / "build" / "gds",
+              args.netlist or args.project / "netlist")
+        return 0
+    return 1
+
+
+def build(names, project, out, netlist):
+    unknown = [c for c in names if c not in CELLS]
     if unknown:
-        parser.error(f"no cell {' '.join(unknown)}; cells are {' '.join(CELLS)}")
+        raise BuildError(f"no cell {' '.join(unknown)}; cells are {' '.join(CELLS)}")
 
     # the hbt array that a wired cell holds is built with it, since the count reads both
     cells = []
-    for cell in args.cells:
+    for cell in names:
         for needed in ([WIRED[cell][0]] if cell in WIRED else []) + [cell]:
             if needed not in cells:
                 cells.append(needed)
@@ -179,28 +202,24 @@ def main(argv=None):
     designs = {}
     for cell in cells:
         start = time.perf_counter()
-        designs[cell] = CELLS[cell](args.netlist)
+        with drawn_from(netlist / f"{cell}.spice", cell):
+            designs[cell] = CELLS[cell](netlist)
         print(f"{cell}: {PATH} ({time.perf_counter() - start:.1f} s)")
 
     for cell, design in designs.items():
         layout = export.new_layout()
         top = export.Exporter(layout).design(design, cell)
-        export.write(layout, top, args.out / f"{cell}.gds")
+        export.write(layout, top, out / f"{cell}.gds")
 
-    try:
-        for cell in cells:
-            if cell in WIRED:
-                wire(cell, args.project, args.out, args.netlist)
-        for cell in cells:
-            if cell in VIEWS:
-                write_views(cell, args.out, args.netlist)
-            if cell in veriloga.VERILOG_A:
-                target = veriloga.build(cell, args.project)
-                print(f"{cell}: Verilog-A view compiled by OpenVAF ({target.name})")
-    except (BuildError, views.ViewError, veriloga.ModelError, wiring.WiringError, schematic.SchematicError) as error:
-        print(f"build: {error}", file=sys.stderr)
-        return 1
-    return 0
+    for cell in cells:
+        if cell in WIRED:
+            wire(cell, project, out, netlist)
+    for cell in cells:
+        if cell in VIEWS:
+            write_views(cell, out, netlist)
+        if cell in veriloga.VERILOG_A:
+            target = veriloga.build(cell, project)
+            print(f"{cell}: Verilog-A view compiled by OpenVAF ({target.name})")
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from virtloop import build
+from virtloop import build, command
 
 ROOT = Path(build.ROOT)
 BENCH = "transfer"
@@ -233,9 +233,10 @@ def main(argv=None):
     parser.add_argument("--ibias", default="5u", help="the IBIAS values of the run, with commas between them")
     parser.add_argument("--report", type=Path, help="Markdown report to write")
     parser.add_argument("--names", action="store_true", help="print the crossings' names, with commas between them")
+    parser.add_argument("--debug", action="store_true", help=command.DEBUG)
     args = parser.parse_args(argv)
 
-    try:
+    with command.reported("crossings", args.debug):
         corners = crossings(args.config)
         if args.names:
             print(",".join(corner["name"] for corner in corners))
@@ -247,21 +248,19 @@ def main(argv=None):
             raise CrossingsError(f"cannot read the IBIAS values '{args.ibias}'")
         rows, temps = bench_rows(args.rows)
         runs = read_runs(args.out, corners, ibias, temps, rows)
-    except CrossingsError as error:
-        print(f"crossings: {error}", file=sys.stderr)
-        return 1
 
-    text = report(runs, rows, corners, args.out, args.config)
-    if args.report:
-        args.report.parent.mkdir(parents=True, exist_ok=True)
-        args.report.write_text(text)
-    for run in runs:
-        print(f"{run.corner:<20} {run.temp:>5g} C {run.ibias:>4}  "
-              + "  ".join(f"{name} {run.figures[name]:.4g}" for name in FIGURES))
-    for run, row in misses(runs, rows):
-        print(f"crossings: {run.corner} at {run.temp:g} C and IBIAS = {run.ibias} misses {row.name}, "
-              f"{run.figures[row.figure]:.4g} {row.unit} against {row.words}")
-    return 0
+        text = report(runs, rows, corners, args.out, args.config)
+        if args.report:
+            args.report.parent.mkdir(parents=True, exist_ok=True)
+            args.report.write_text(text)
+        for run in runs:
+            print(f"{run.corner:<20} {run.temp:>5g} C {run.ibias:>4}  "
+                  + "  ".join(f"{name} {run.figures[name]:.4g}" for name in FIGURES))
+        for run, row in misses(runs, rows):
+            print(f"crossings: {run.corner} at {run.temp:g} C and IBIAS = {run.ibias} misses {row.name}, "
+                  f"{run.figures[row.figure]:.4g} {row.unit} against {row.words}")
+        return 0
+    return 1
 
 
 if __name__ == "__main__":

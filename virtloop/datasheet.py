@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from virtloop import command
 from virtloop.checks import raw
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -514,8 +515,9 @@ def main(argv=None):
     parser.add_argument("--compliance-source", default="signoff sim doc/muldiv.toml compliance",
                         help="the compliance run's name as the datasheet gives it")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "muldiv", help="folder of the generated files")
+    parser.add_argument("--debug", action="store_true", help=command.DEBUG)
     args = parser.parse_args(argv)
-    try:
+    with command.reported("datasheet", args.debug):
         rows, corners = read_config(args.config)
         table = read_table(args.run / "spec" / "table.md")
         values = read_values(args.run / "spec" / "values.csv")
@@ -537,13 +539,11 @@ def main(argv=None):
         plot_step(args.run, args.out)
         plot_mismatch(args.mc / "samples.csv", args.out)
         plot_compliance(args.compliance / "typical", args.out)
-    except (DatasheetError, raw.RawError) as error:
-        print(f"datasheet: {error}", file=sys.stderr)
-        return 1
-    for result in judged:
-        print(f"{result.row.name}: {result.worst:.4g} {result.row.unit} at {result.where}, "
-              f"margin {result.margin:.4g}, {result.status}")
-    return 0
+        for result in judged:
+            print(f"{result.row.name}: {result.worst:.4g} {result.row.unit} at {result.where}, "
+                  f"margin {result.margin:.4g}, {result.status}")
+        return 0
+    return 1
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from virtloop import kit
+from virtloop import command, kit
 from virtloop.checks import hbts
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -903,18 +903,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m virtloop.pex",
                                      description="klayout-pex 2.5D extraction of a cell, its comparison with "
                                                  "signoff's extraction and its re-simulation")
-    parser.add_argument("cell")
+    parser.add_argument("cell", metavar="CELL", help="the cell, whose layout is build/gds/CELL.gds")
     task = parser.add_mutually_exclusive_group()
     task.add_argument("--compare", metavar="NET",
                       help="compare the capacitance of NET in build/pex/CELL.spice and build/extracted/CELL.spice")
     task.add_argument("--simulate", metavar="BENCH", help="run BENCH of pex/CELL.toml through signoff sim")
     parser.add_argument("--pex", type=Path, help="klayout-pex's netlist (default build/pex/CELL.spice)")
     parser.add_argument("--signoff", type=Path, help="signoff's netlist (default build/extracted/CELL.spice)")
-    parser.add_argument("--factor", type=float, default=FACTOR)
+    parser.add_argument("--factor", type=float, default=FACTOR,
+                        help=f"the ratio of the two capacitances that --compare accepts either way (default {FACTOR:g})")
     parser.add_argument("--config", type=Path, help="configuration for --simulate (default pex/CELL.toml)")
-    parser.add_argument("--corner", default="typical")
+    parser.add_argument("--corner", default="typical", help="the corner that --simulate runs (default typical)")
+    parser.add_argument("--debug", action="store_true", help=command.DEBUG)
     args = parser.parse_args(argv)
-    try:
+    with command.reported("pex", args.debug):
         if args.compare:
             compare_command(args.cell, args.compare, args.pex or ROOT / OUT / f"{args.cell}.spice",
                             args.signoff or ROOT / SIGNOFF_OUT / f"{args.cell}.spice", args.factor)
@@ -922,10 +924,8 @@ def main(argv=None):
             simulate(args.cell, args.config or Path("pex") / f"{args.cell}.toml", args.simulate, args.corner)
         else:
             extract(args.cell)
-    except (PexError, hbts.NetlistError) as error:
-        print(f"pex: {error}", file=sys.stderr)
-        return 1
-    return 0
+        return 0
+    return 1
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from virtloop import kit, schematic
+from virtloop import command, kit, schematic
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "muldiv"
@@ -295,22 +295,35 @@ def check_symbol(symbol_path=SYMBOL, test_schematic=TEST_SCHEMATIC, netlist=NETL
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m virtloop.views")
-    parser.add_argument("--netlist", type=Path, default=NETLIST)
-    commands = parser.add_subparsers(dest="command", required=True)
-    write = commands.add_parser("symbol", help="write the xschem symbol")
-    write.add_argument("--out", type=Path, default=BUILT / f"{CELL}.sym")
-    lef = commands.add_parser("lef", help="write the LEF abstract with Magic")
-    lef.add_argument("--gds", type=Path, default=ROOT / "build" / "gds" / f"{CELL}.gds")
-    lef.add_argument("--out", type=Path, default=BUILT / f"{CELL}.lef")
-    check = commands.add_parser("check-symbol", help="netlist the test schematic with xschem")
-    check.add_argument("symbol", type=Path, nargs="?", default=SYMBOL)
-    check.add_argument("--schematic", type=Path, default=TEST_SCHEMATIC)
-    pins = commands.add_parser("check-lef", help="find a PIN for every port")
-    pins.add_argument("lef", type=Path, nargs="?", default=LEF)
+    parser = argparse.ArgumentParser(prog="python -m virtloop.views",
+                                     description=f"Writes and checks the xschem symbol and the LEF abstract of {CELL}.")
+    parser.add_argument("--netlist", type=Path, default=NETLIST,
+                        help=f"the schematic whose .subckt {CELL} line gives the ports (default: {shown(NETLIST)})")
+    parser.add_argument("--debug", action="store_true", help=command.DEBUG)
+    commands = parser.add_subparsers(dest="command", required=True, metavar="COMMAND",
+                                     help="one of symbol, lef, check-symbol and check-lef")
+    write = commands.add_parser("symbol", help="write the xschem symbol", description="Writes the xschem symbol.")
+    write.add_argument("--out", type=Path, default=BUILT / f"{CELL}.sym",
+                       help=f"the symbol to write (default: {shown(BUILT / f'{CELL}.sym')})")
+    lef = commands.add_parser("lef", help="write the LEF abstract with Magic",
+                              description="Writes the LEF abstract with Magic.")
+    lef.add_argument("--gds", type=Path, default=ROOT / "build" / "gds" / f"{CELL}.gds",
+                     help=f"the layout (default: build/gds/{CELL}.gds)")
+    lef.add_argument("--out", type=Path, default=BUILT / f"{CELL}.lef",
+                     help=f"the LEF to write (default: {shown(BUILT / f'{CELL}.lef')})")
+    check = commands.add_parser("check-symbol", help="netlist the test schematic with xschem",
+                                description="Netlists the test schematic with xschem and compares the instance's "
+                                            "nets with the .subckt line.")
+    check.add_argument("symbol", type=Path, nargs="?", default=SYMBOL,
+                       help=f"the symbol to check (default: {shown(SYMBOL)})")
+    check.add_argument("--schematic", type=Path, default=TEST_SCHEMATIC,
+                       help=f"the test schematic that places it (default: {shown(TEST_SCHEMATIC)})")
+    pins = commands.add_parser("check-lef", help="find a PIN for every port",
+                               description="Finds a PIN for every port of the .subckt line and no other.")
+    pins.add_argument("lef", type=Path, nargs="?", default=LEF, help=f"the LEF to check (default: {shown(LEF)})")
     args = parser.parse_args(argv)
 
-    try:
+    with command.reported("views", args.debug):
         if args.command == "symbol":
             print(f"{CELL}: symbol {shown(write_symbol(args.out, args.netlist))}")
         elif args.command == "lef":
@@ -321,10 +334,8 @@ def main(argv=None):
         else:
             found = check_lef(args.lef, args.netlist)
             print(f"{shown(args.lef)}: PIN {' '.join(found)}")
-    except (ViewError, OSError) as error:
-        print(f"views: {error}", file=sys.stderr)
-        return 1
-    return 0
+        return 0
+    return 1
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 import numpy as np
 
-from virtloop import kit, schematic, tech
+from virtloop import command, kit, schematic, tech
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
@@ -589,8 +589,9 @@ def main(argv=None):
     parser.add_argument("--extracted", type=Path, help="signoff's extracted netlist of the cell")
     parser.add_argument("--schematic", type=Path, default=Path("netlist"), help="folder of the schematics")
     parser.add_argument("--out", type=Path, help="the wired netlist to write")
+    parser.add_argument("--debug", action="store_true", help=command.DEBUG)
     args = parser.parse_args(argv)
-    try:
+    with command.reported("wiring", args.debug):
         result = count(args.layout, args.primitive)
         print(table(result))
         if args.out:
@@ -604,10 +605,8 @@ def main(argv=None):
             args.out.parent.mkdir(parents=True, exist_ok=True)
             args.out.write_text("\n".join(lines) + "\n")
             print(f"wrote {args.out} with {resistors} resistors of wiring")
-    except (WiringError, schematic.SchematicError) as error:
-        print(f"wiring: {error}", file=sys.stderr)
-        return 1
-    return 0
+        return 0
+    return 1
 
 
 if __name__ == "__main__":

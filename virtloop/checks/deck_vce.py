@@ -4,6 +4,7 @@ import os
 import sys
 from pathlib import Path
 
+from virtloop import command
 from virtloop.checks import hbts, raw
 from virtloop.checks.pins import located
 from virtloop.checks.vce import CheckError, collector_emitter, extreme
@@ -66,9 +67,10 @@ def main(argv=None):
     parser.add_argument("raw", metavar="RAW", nargs="+", help="raw files, in $SIGNOFF_DIR when that is set")
     parser.add_argument("--netlist", metavar="FILE",
                         help="the cells' netlist (default: $SIGNOFF_NETLIST, which signoff sets)")
+    parser.add_argument("--debug", action="store_true", help=command.DEBUG)
     args = parser.parse_args(argv)
 
-    try:
+    with command.reported("deck_vce", args.debug):
         netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST", "").strip()
         if not netlist:
             raise CheckError("no netlist: give --netlist or run this as a signoff post script")
@@ -76,16 +78,14 @@ def main(argv=None):
         plots = [plot for name in args.raw for plot in raw.read(located(name))]
         finite(devices, plots)
         greatest = extreme(devices, plots, greatest=True)
-    except (CheckError, raw.RawError, hbts.NetlistError) as error:
-        print(f"deck_vce: {error}", file=sys.stderr)
-        return 1
 
-    plot = plots[greatest.plot]
-    print(f"max_v = {greatest.value:.6g}")
-    print(f"max_v is {greatest.value:.4f} V on {greatest.device} in plot {plot.number} of "
-          f"{Path(plot.source).name}, at {plot.names[0]} {plot.values[greatest.row, 0]:g}")
-    print(f"{len(devices)} HBTs over {len(plots)} plots of {sum(p.points for p in plots)} points in all")
-    return 0
+        plot = plots[greatest.plot]
+        print(f"max_v = {greatest.value:.6g}")
+        print(f"max_v is {greatest.value:.4f} V on {greatest.device} in plot {plot.number} of "
+              f"{Path(plot.source).name}, at {plot.names[0]} {plot.values[greatest.row, 0]:g}")
+        print(f"{len(devices)} HBTs over {len(plots)} plots of {sum(p.points for p in plots)} points in all")
+        return 0
+    return 1
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from virtloop import tech
+from virtloop import command, tech
 
 LIMIT_NM = 5.0
 
@@ -353,13 +353,17 @@ def table(rows, out):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m virtloop.checks.geometry",
                                      description="Guard ring and common-centroid check of primitive layouts.")
-    parser.add_argument("gds", nargs="+", type=Path)
+    parser.add_argument("gds", nargs="+", type=Path, metavar="GDS",
+                        help="a layout with one top cell, whose rings and matched groups are checked")
+    parser.add_argument("--debug", action="store_true", help=command.DEBUG)
     args = parser.parse_args(argv)
-    results = [measure(path) for path in args.gds]
-    report(results)
-    failed = sum(not r.passed for r in results)
-    print(f"\ngeometry: {len(results) - failed} of {len(results)} files pass (centroid limit {LIMIT_NM:g} nm)")
-    return 1 if failed else 0
+    with command.reported("geometry", args.debug):
+        results = [measure(path) for path in args.gds]
+        report(results)
+        failed = sum(not r.passed for r in results)
+        print(f"\ngeometry: {len(results) - failed} of {len(results)} files pass (centroid limit {LIMIT_NM:g} nm)")
+        return 1 if failed else 0
+    return 1
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from virtloop import kit, veriloga
+from virtloop import command, kit, veriloga
 from virtloop.checks import hbts, raw, reference
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -236,24 +236,23 @@ def main(argv=None):
                              "(default: run signoff sim for it)")
     parser.add_argument("--netlist", type=Path, default=NETLIST, help="the schematic that holds subcircuit muldiv")
     parser.add_argument("--work", type=Path, default=WORK, help="the folder for the model's run")
+    parser.add_argument("--debug", action="store_true", help=command.DEBUG)
     args = parser.parse_args(argv)
 
-    try:
+    with command.reported("model", args.debug):
         model = simulate_model(args.source, args.osdi, args.work, netlist=args.netlist)
         cell = only_plot(args.cell_raw if args.cell_raw else simulate_cell(args.work))
         found = worst(compare(model, cell))
-    except (ModelCheckError, veriloga.ModelError, reference.ReferenceCheckError, raw.RawError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
 
-    figure = 100 * found.error
-    print(f"model_error_pct = {figure:.6g}")
-    print(f"model_error_pct is at {describe(found)}")
-    if abs(figure) > LIMIT_PCT:
-        print(f"model: the model is {figure:+.3f} % off the cell at {describe(found)}, "
-              f"past the limit of {LIMIT_PCT:g} %", file=sys.stderr)
-        return 1
-    return 0
+        figure = 100 * found.error
+        print(f"model_error_pct = {figure:.6g}")
+        print(f"model_error_pct is at {describe(found)}")
+        if abs(figure) > LIMIT_PCT:
+            print(f"model: the model is {figure:+.3f} % off the cell at {describe(found)}, "
+                  f"past the limit of {LIMIT_PCT:g} %", file=sys.stderr)
+            return 1
+        return 0
+    return 1
 
 
 if __name__ == "__main__":

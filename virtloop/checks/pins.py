@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from virtloop import command
 from virtloop.checks import raw
 
 PINS = ("v(i1)", "v(i2)", "v(i3)")
@@ -84,17 +85,16 @@ def main(argv=None):
     parser.add_argument("raw", metavar="FILE", help="the raw file, in $SIGNOFF_DIR when that is set")
     parser.add_argument("--after", type=float, metavar="SECONDS",
                         help="read only the rows at or after this time, in transient plots alone")
+    parser.add_argument("--debug", action="store_true", help=command.DEBUG)
     args = parser.parse_args(argv)
 
-    try:
+    with command.reported("pins", args.debug):
         plots = raw.read(located(args.raw))
         lowest = least(plots, after=args.after)
-    except (PinCheckError, raw.RawError) as error:
-        print(f"pins: {error}", file=sys.stderr)
-        return 1
-    print(f"pin_min_v = {lowest.value:.6g}")
-    print(f"pin_min_v is {where(lowest, plots)}")
-    return 0
+        print(f"pin_min_v = {lowest.value:.6g}")
+        print(f"pin_min_v is {where(lowest, plots)}")
+        return 0
+    return 1
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from virtloop import kit
+from virtloop import command, kit
 from virtloop.checks import hbts, pins, raw
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -299,26 +299,25 @@ def main(argv=None):
     parser.add_argument("netlist", nargs="?", help="the cells that the run simulated (default: cells.spice "
                                                    "in $SIGNOFF_DIR)")
     parser.add_argument("--temp", type=float, help="temperature of the run in C (default: $SIGNOFF_TEMP)")
-    parser.add_argument("--model", help="npn13G2 model card (default: the kit's under $PDK_ROOT)")
+    parser.add_argument("--model", help="npn13G2 model card (default: the kit's, in ihp-sg13g2 under $PDK_ROOT)")
     parser.add_argument("--deck", default=str(DECK), help="the bench deck that instantiates xdut")
     parser.add_argument("--plot", type=int, action="append", default=[],
                         help="read only this plot, counted from 1; repeat for more")
     parser.add_argument("--point", type=float, nargs=4, metavar=("I1", "I2", "I3", "IBIAS"),
                         default=[v * 1e6 for v in POINT], help="point in uA whose saturation currents are printed")
     parser.add_argument("--trim", help="write the plots read, with only the vectors the reference reads, to this file")
+    parser.add_argument("--debug", action="store_true", help=command.DEBUG)
     args = parser.parse_args(argv)
 
-    try:
+    with command.reported("reference", args.debug):
         transfer = in_run_folder("transfer.raw", args.raw)
         netlist = in_run_folder("cells.spice", args.netlist)
         result, _ = run(transfer, netlist, temperature(args.temp), args.model, args.deck, args.plot,
                         tuple(v * 1e-6 for v in args.point), args.trim)
-    except (ReferenceCheckError, raw.RawError, hbts.NetlistError) as error:
-        print(f"reference: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.10g}")
-    return 0
+        for name, value in result.items():
+            print(f"{name} = {value:.10g}")
+        return 0
+    return 1
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 from scipy import stats
 
-from virtloop import build
+from virtloop import build, command
 
 BENCH = "mc"
 CORNER = "typical"
@@ -308,10 +308,11 @@ def main(argv=None):
     parser.add_argument("--report", type=Path, help="Markdown report to write")
     parser.add_argument("--values", type=Path, help="CSV of the large run's samples to write")
     parser.add_argument("--limits", type=Path, default=LIMITS, help="the limits file that holds the rows")
+    parser.add_argument("--debug", action="store_true", help=command.DEBUG)
     args = parser.parse_args(argv)
 
     large_count, small_count = args.samples
-    try:
+    with command.reported("samples", args.debug):
         if not 2 <= small_count < large_count:
             raise SampleCheckError(f"the small run's {small_count} samples must be 2 or more and fewer than "
                                    f"the large run's {large_count}")
@@ -319,26 +320,24 @@ def main(argv=None):
         large_values = read_run(args.large, large_count)
         small_values = read_run(args.small, small_count)
         comparisons = compare(large_values, small_values)
-    except SampleCheckError as error:
-        print(f"samples: {error}", file=sys.stderr)
-        return 1
 
-    print(printed_table(comparisons))
-    within = all(comparison.within for comparison in comparisons)
-    if args.report:
-        args.report.parent.mkdir(parents=True, exist_ok=True)
-        args.report.write_text(report(comparisons, rows, (args.large, args.small),
-                                      repeated(large_values, small_values)))
-    if args.values:
-        args.values.parent.mkdir(parents=True, exist_ok=True)
-        write_values(args.values, large_values)
-    if not within:
-        missed = ", ".join(comparison.figure.label for comparison in comparisons if not comparison.within)
-        print(f"samples: the {small_count}-sample figures of {missed} lie outside the bounds of the "
-              f"{large_count}-sample run", file=sys.stderr)
-        return 1
-    print("samples: within the bounds")
-    return 0
+        print(printed_table(comparisons))
+        within = all(comparison.within for comparison in comparisons)
+        if args.report:
+            args.report.parent.mkdir(parents=True, exist_ok=True)
+            args.report.write_text(report(comparisons, rows, (args.large, args.small),
+                                          repeated(large_values, small_values)))
+        if args.values:
+            args.values.parent.mkdir(parents=True, exist_ok=True)
+            write_values(args.values, large_values)
+        if not within:
+            missed = ", ".join(comparison.figure.label for comparison in comparisons if not comparison.within)
+            print(f"samples: the {small_count}-sample figures of {missed} lie outside the bounds of the "
+                  f"{large_count}-sample run", file=sys.stderr)
+            return 1
+        print("samples: within the bounds")
+        return 0
+    return 1
 
 
 if __name__ == "__main__":

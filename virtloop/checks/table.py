@@ -1,6 +1,7 @@
 import argparse
 import sys
 
+from virtloop import command
 from virtloop.datasheet import DatasheetError, read_table
 
 STATUSES = {"met", "met (stretch)", "missed (stretch)", "missed"}
@@ -22,18 +23,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m virtloop.checks.table",
                                      description="Fails when a signoff sim table holds a missed binding row.")
     parser.add_argument("table", help="spec/table.md of a signoff sim or run folder")
+    parser.add_argument("--debug", action="store_true", help=command.DEBUG)
     args = parser.parse_args(argv)
-    try:
+    with command.reported("table", args.debug):
         rows = missed(args.table)
-    except DatasheetError as error:
-        print(f"table: {error}", file=sys.stderr)
-        return 1
-    for row in rows:
-        print(f"table: missed, {row['Row']}: {row['Worst']} {row['Unit']} at {row['Where']}, limit {row['Limit']}")
-    if rows:
-        return 1
-    print(f"table: every binding row of {args.table} is met")
-    return 0
+        for row in rows:
+            print(f"table: missed, {row['Row']}: {row['Worst']} {row['Unit']} at {row['Where']}, limit {row['Limit']}")
+        if rows:
+            return 1
+        print(f"table: every binding row of {args.table} is met")
+        return 0
+    return 1
 
 
 if __name__ == "__main__":

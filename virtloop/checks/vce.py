@@ -1,3 +1,4 @@
+import argparse
 import math
 import os
 import re
@@ -8,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from virtloop import command
 from virtloop.checks import hbts, pins, raw
 
 CELL = "muldiv"
@@ -475,14 +477,20 @@ def figures(plots, devices, units, vdd):
     ]
 
 
-def main():
-    try:
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python -m virtloop.checks.vce",
+        description=f"The V_CE bench of {CELL}, which signoff runs as a command bench. It takes the run folder, "
+                    "the corner's header, the netlist and the supply from SIGNOFF_DIR, SIGNOFF_HEADER, "
+                    "SIGNOFF_NETLIST and SIGNOFF_VDD, which signoff sets, sweeps the inputs in ngspice and "
+                    "prints max_v, loop_min_v, loop_min_wide_v, reverse_veb_v and pin_min_v.")
+    parser.add_argument("--debug", action="store_true", help=command.DEBUG)
+    args = parser.parse_args(argv)
+    with command.reported("vce", args.debug):
         lines = measure()
-    except (CheckError, pins.PinCheckError, raw.RawError, hbts.NetlistError) as error:
-        print(f"vce: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+        print("\n".join(lines))
+        return 0
+    return 1
 
 
 if __name__ == "__main__":

@@ -1,7 +1,8 @@
 import argparse
 import sys
 
-from virtloop.mite import MiteError, fraction, read, render, rows, synthesize, write
+from virtloop import command
+from virtloop.mite import fraction, read, render, rows, synthesize, write
 
 
 def table(found):
@@ -44,17 +45,13 @@ def main(argv=None):
     parser.add_argument("--reference", action="store_true",
                         help="add a reference input current IREF with the power 1 minus the sum to each row "
                              "that does not sum to 1, instead of refusing the netlist")
-    parser.add_argument("--debug", action="store_true", help="show the traceback of an error")
+    parser.add_argument("--debug", action="store_true", help=command.DEBUG)
     args = parser.parse_args(argv)
 
-    try:
+    with command.reported("virtloop.mite", args.debug):
         run(args)
-    except MiteError as error:
-        if args.debug:
-            raise
-        print(f"virtloop.mite: {error}", file=sys.stderr)
-        return 1
-    return 0
+        return 0
+    return 1
 
 
 if __name__ == "__main__":
