@@ -9,9 +9,8 @@ from pathlib import Path
 
 from spicelib.utils.float_unit import scan_eng
 
-from virtloop import command, export, kit, schematic, templates, veriloga, views, wiring
+from virtloop import command, export, kit, library, schematic, templates, veriloga, views, wiring
 from virtloop.cells import muldiv
-from virtloop.primitives import cmim_array, hbt_array, hv_mirror
 from virtloop.primitives.common_centroid import PlacementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -42,8 +41,7 @@ def build_hbt(netlist, name, rows, columns, devices):
     ring = 2 * (rows + columns) + 4
     if dummies != ring:
         raise PlacementError(f"{name}: {dummies} dummies in the schematic, the ring holds {ring}")
-    design, _ = hbt_array.generate(name, rows, columns, counts)
-    return design
+    return library.hbt_array(rows, columns, counts, name=name).design
 
 
 def build_mirror(netlist, name, fingers, cascode_fingers, length=3000, cascode_length=1000):
@@ -55,8 +53,7 @@ def build_mirror(netlist, name, fingers, cascode_fingers, length=3000, cascode_l
               ("VDD", "VDD", length): 2, ("VDD", "VDD", cascode_length): 2}
     if dict(units) != wanted:
         raise PlacementError(f"{name}: the schematic's fingers {dict(units)} are not the layout's {wanted}")
-    design, _ = hv_mirror.generate(name, fingers, cascode_fingers, length, cascode_length)
-    return design
+    return library.hv_mirror_p(fingers, cascode_fingers, length / 1000, cascode_length / 1000, name=name).design
 
 
 def build_cmim(netlist, name, rows):
@@ -78,7 +75,8 @@ def build_cmim(netlist, name, rows):
         raise PlacementError(f"{name}: units of {width} x {length} nm are not square")
     if units % rows:
         raise PlacementError(f"{name}: {units} units do not fill {rows} rows")
-    return cmim_array.generate(name, rows, units // rows, width)
+    cell = library.cmim_array(rows, units // rows, width / 1000, name=name)
+    return cell.design, cell.ports
 
 
 def build_muldiv(netlist):

@@ -198,6 +198,12 @@ def measure(path):
     except GeometryError as error:
         result.failures.append(str(error))
         return result
+    return measure_layout(layout, top, result.path)
+
+
+def measure_layout(layout, top, path):
+    """The figures of measure for a cell of a layout in memory, under the name path. It flattens top."""
+    result = Measurement(Path(path))
     result.cell = top.name
 
     # devices and taps

@@ -1,0 +1,81 @@
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import virtloop.primitives.cmim_array
+import virtloop.primitives.hbt_array
+import virtloop.primitives.hv_mirror
+from virtloop import export, primitives, tech
+from virtloop.checks import geometry
+
+
+@dataclass
+class Cell:
+    """A primitive as its generator drew it, which can be checked and written to GDS.
+
+    design is the laygo2 design. placement is what the generator placed where, and ports holds
+    the positions that it reports of the ports, in nm in the cell's frame.
+    """
+    name: str
+    design: object
+    placement: object = None
+    ports: dict = field(default_factory=dict)
+
+    def layout(self):
+        """The cell in a new klayout.db layout, the kit's PCells under it; returns the layout and the cell."""
+        layout = export.new_layout()
+        return layout, export.Exporter(layout).design(self.design, self.name)
+
+    def check(self):
+        """Runs the geometry check on the cell and returns its figures; raises GeometryError if it fails."""
+        layout, top = self.layout()
+        result = geometry.measure_layout(layout, top, f"{self.name}.gds")
+        if not result.passed:
+            raise geometry.GeometryError(f"{self.name}: {'; '.join(result.failures)}")
+        return result
+
+    def write_gds(self, path):
+        """Writes the cell and what it holds to a GDS file, the kit's PCells as static cells; returns the path."""
+        path = Path(path)
+        layout, top = self.layout()
+        export.write(layout, top, path)
+        return path
+
+
+def hbt_array(rows=2, columns=2, counts=None, name=None):
+    """npn13G2 units in common centroid, ringed by dummies and a ptap1 guard ring on VSS.
+
+    The rows x columns units go to the devices that counts lists, two devices of equal halves by
+    default. Devices pair up, the two of a pair with equal counts, and each pair fills an even
+    number of whole rows, so rows and columns are even. Device d has the Metal3 ports Cd, Bd and
+    Ed, numbered from 1, and Metal4 and Metal5 straps in parallel with each emitter trunk.
+    The placement is the device of each core unit, counted from 0, bottom row first.
+    """
+    counts = [rows * columns // 2] * 2 if counts is None else list(counts)
+    name = name or f"hbt_array_{rows}x{columns}"
+    design, assignment = primitives.hbt_array.generate(name, rows, columns, counts)
+    return Cell(name, design, assignment)
+
+
+def hv_mirror_p(fingers=6, cascode_fingers=2, length=3.0, cascode_length=1.0, name=None):
+    """A 1:1 low-voltage cascode sg13_hv_pmos mirror of 10 um fingers in an ntap1 ring on VDD.
+
+    Each side has fingers mirror fingers of length um and cascode_fingers cascode fingers of
+    cascode_length um, both counts even, interdigitated A B B A with a dummy at each end of a
+    row. The ports are IN, the diode side, OUT, VCAS and VDD. The placement is the pattern of the
+    main and the cascode row.
+    """
+    name = name or f"hv_mirror_p_{fingers}_{cascode_fingers}"
+    design, rows = primitives.hv_mirror.generate(name, fingers, cascode_fingers, tech.um(length),
+                                                 tech.um(cascode_length))
+    return Cell(name, design, rows)
+
+
+def cmim_array(rows=2, columns=1, size=25.88, name=None):
+    """cap_cmim units of size x size um on one Metal5 bottom plate, their top plates joined on TopMetal1.
+
+    The ports are T, every top plate, and VSS, the bottom plate, each a Metal3 segment whose lower
+    end is the lowest point of the cell. ports gives these lower ends.
+    """
+    name = name or f"cmim_array_{rows}x{columns}"
+    design, ports = primitives.cmim_array.generate(name, rows, columns, tech.um(size))
+    return Cell(name, design, ports=ports)
