@@ -1,3 +1,4 @@
+# the Python 3.12 interpreter that creates .venv
 PYTHON_BASE ?= /root/.pyenv/versions/3.12.1/bin/python
 VENV := .venv
 PYTHON := $(VENV)/bin/python
@@ -13,7 +14,9 @@ all: build
 
 # the project is put on the path by a .pth file, because the venv holds no build backend
 $(VENV)/installed: requirements.lock
-	test -x $(PYTHON) || $(PYTHON_BASE) -m venv $(VENV)
+	test -x $(PYTHON) || { $(PYTHON_BASE) -c 'import sys; sys.exit(sys.version_info[:2] != (3, 12))' \
+		|| { echo "make: PYTHON_BASE=$(PYTHON_BASE) is not a Python 3.12 interpreter"; exit 1; }; \
+		$(PYTHON_BASE) -m venv $(VENV); }
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-deps -r requirements.lock
 	echo "$(CURDIR)" > $(SITE)/virtloop.pth
 	touch $@

@@ -6,14 +6,41 @@ Every layout is built from source. The generators place the kit's own PCells (li
 
 ## Setting up
 
-Two commands set everything up on a fresh machine with the kit in `$PDK_ROOT` (`/opt/pdk/ihp-sg13g2`).
+Two commands set everything up on a fresh machine. `PDK_ROOT` names the folder that holds the kit's folder `ihp-sg13g2`, and the code takes `/opt/pdk` when it is unset, so that the kit here is `/opt/pdk/ihp-sg13g2`. A `PDK_ROOT` that names the `ihp-sg13g2` folder itself is taken as the kit as well. The Makefile creates `.venv` with the Python 3.12 interpreter that its variable `PYTHON_BASE` names, `/root/.pyenv/versions/3.12.1/bin/python`, and `make PYTHON_BASE=python3.12` points it at another one, here the first python3.12 on PATH. `make` refuses an interpreter that is not Python 3.12, and it keeps an existing `.venv`, so remove `.venv` before a change of interpreter.
 
 | Command | What it does |
 |---|---|
-| `make` | creates `.venv` on Python 3.12 with the pinned packages of `requirements.lock` if it is missing, then builds every layout into `build/gds` and the views of the multiply-divide cell into `build/views` |
+| `make` | creates `.venv` with the pinned packages of `requirements.lock` if it is missing, then builds every layout into `build/gds` and the views of the multiply-divide cell into `build/views` |
 | `make test` | builds, then runs the tests in `tests/` |
 
 `make signoff` runs `signoff run` on every configuration in `signoff/`, `make pex` the second extraction described below, `make mc` and `make crossings` the cell's 300-sample and crossing runs, `make datasheet` the datasheet's generator, and `.ci/run` does what CI does: it installs the packages it needs, builds, runs the tests and every sign-off run with its duration, and prints `signoff/pending` last.
+
+Every command of the project, such as `python -m virtloop.build`, describes each of its arguments with `--help`. A command that fails prints one line, its name, the file and line where there are any, and the cause, and exits with status 1. `--debug` shows the traceback instead.
+
+## Building a primitive
+
+Each primitive is a function of the package with keyword defaults, called as the kit's PCells are, and it returns a `virtloop.Cell`. The cell's `check()` runs the geometry check of `virtloop.checks.geometry` on it, returns its figures and raises `GeometryError` on a failure. `write_gds(path)` writes the cell with the kit's PCells as static cells. The following builds a 4 x 4 hbt array of two devices and a mirror of four fingers a side, checks both and writes them into `gds/`.
+
+```python
+from virtloop import hbt_array, hv_mirror_p
+
+for cell in (hbt_array(rows=4, columns=4), hv_mirror_p(fingers=4)):
+    result = cell.check()
+    path = cell.write_gds(f"gds/{cell.name}.gds")
+    print(path, f"centroids {max(result.greatest.values()):.1f} nm apart")
+```
+
+It prints `gds/hbt_array_4x4.gds` and `gds/hv_mirror_p_4_2.gds`, each with its centroids 0.0 nm apart. `tests/test_library.py` runs the example as it stands here.
+
+| Function | Keywords, with their defaults | Ports |
+|---|---|---|
+| `hbt_array` | `rows=2`, `columns=2`, `counts=None` (two devices of half the units each), `name=None` | C, B and E of each device, numbered from 1, and VSS |
+| `hv_mirror_p` | `fingers=6`, `cascode_fingers=2`, `length=3.0`, `cascode_length=1.0`, `name=None` | IN OUT VCAS VDD |
+| `cmim_array` | `rows=2`, `columns=1`, `size=25.88`, `name=None` | T VSS |
+
+Lengths and sizes are in um. `counts` lists the units of each device. The devices pair up, the two of a pair with equal counts, and each pair fills an even number of whole rows, so that rows and columns are even. The mirror's counts of fingers are per side and even, and every finger is 10 um wide. A name left out is made from the sizes. The ring of each primitive is the one that its devices need, ptap1 round the HBTs and ntap1 round the n-well of the mirror, and the mirror copies 1:1. A size that a generator cannot draw raises `PlacementError` with the rule that it breaks.
+
+The build draws the signed-off cells with these functions, at the sizes of their schematics and under their own names. hbt_quad is `hbt_array(name="hbt_quad")`, hbt_loop is `hbt_array(rows=8, columns=8, counts=[16, 16, 16, 16], name="hbt_loop")`, and hv_mirror_p and cmim_array are the defaults of their functions under those names. A cell of another size passes the geometry check, but only its own run of signoff's DRC and LVS signs it off.
 
 ## Sign-off
 
@@ -43,7 +70,7 @@ The plan's other primitives are not built yet. Each has a row in `signoff/pendin
 | rppd_array | unit rppd resistors in a row with dummies at both ends | `virtloop:primitives:rppd_array` |
 | guard_ring | a stand-alone ptap1 or ntap1 ring around a given box | `virtloop:primitives:guard_ring` |
 
-`python -m virtloop.build` prints the path that ran for each cell. Every template is placed on the laygo2 placement grid. The hbt arrays route their terminals on the laygo2 routing grid of Metal2 and Metal3. Their emitter straps, bars and cuts are laygo2 rectangles at computed positions, because they are wider than any wire of the routing grids. The mirror's wires are drawn as laygo2 rectangles at computed positions, because its source and drain strips sit off the routing tracks. In every cell, the side bars of a ring that do not start on the placement grid are positioned directly. The cmim array's plates, tab and via stacks are drawn as laygo2 rectangles at computed positions, because they follow the kit's plates, which lie off the grid, and the via templates hold no Via4 or TopVia1. klayout.db writes all GDS, with the kit's PCells stored as static cells.
+`python -m virtloop.build` reads each cell's schematic in netlist/ before it draws the cell. It refuses a line that it cannot read and an instance whose nodes do not match the ports of its kit device or subcircuit, each at its file and line, and it writes no GDS until every layout is drawn. A subcircuit comes from the same file, from CELL.spice beside it or from netlist/CELL.spice, and the kit's devices have the ports of the subcircuits in its ngspice models. The build prints the path that ran for each cell. Every template is placed on the laygo2 placement grid. The hbt arrays route their terminals on the laygo2 routing grid of Metal2 and Metal3. Their emitter straps, bars and cuts are laygo2 rectangles at computed positions, because they are wider than any wire of the routing grids. The mirror's wires are drawn as laygo2 rectangles at computed positions, because its source and drain strips sit off the routing tracks. In every cell, the side bars of a ring that do not start on the placement grid are positioned directly. The cmim array's plates, tab and via stacks are drawn as laygo2 rectangles at computed positions, because they follow the kit's plates, which lie off the grid, and the via templates hold no Via4 or TopVia1. klayout.db writes all GDS, with the kit's PCells stored as static cells.
 
 ### Ports
 
