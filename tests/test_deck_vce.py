@@ -80,7 +80,7 @@ def test_just_past_the_row(capsys, tmp_path):
 
 
 @pytest.mark.parametrize("case, cause", [
-    ("missing raw", "no raw file"),
+    ("missing raw", "no such raw file"),
     ("garbled raw", "cannot read"),
     ("missing net", "no vector v(xb.mid)"),
     ("not a number", "nan"),
@@ -108,7 +108,7 @@ def test_a_bad_raw_file_fails(capsys, tmp_path, case, cause):
     (CASES / "bench_none.sp", CELLS, "instantiates no subcircuit"),
     (CASES / "bench_short.sp", CELLS, "has 2 nodes, first has 3 ports"),
     (BENCH, CASES / "cells_differ.spice", "the two differ"),
-    (BENCH, CASES / "absent.spice", "no netlist at"),
+    (BENCH, CASES / "absent.spice", "absent.spice: no such netlist"),
 ])
 def test_a_bad_bench_or_netlist_fails(capsys, tmp_path, bench, cells, cause):
     status, out, err = run(capsys, tmp_path, plot(1.0, 1.0), bench=bench, cells=cells)

@@ -102,7 +102,7 @@ def test_a_garbled_model_does_not_compile(tmp_path):
 def test_a_missing_compiled_model_fails(tmp_path, capsys):
     status, out, err = checked(capsys, "--osdi", tmp_path / "muldiv.osdi", "--work", tmp_path / "run")
     assert (status, out) == (1, "")
-    assert err.strip().startswith(f"model: no compiled model at {tmp_path / 'muldiv.osdi'};")
+    assert err.strip().startswith(f"model: {tmp_path / 'muldiv.osdi'}: no compiled model there;")
 
 
 def test_a_compiled_model_older_than_its_source_fails(tmp_path, capsys):
@@ -121,7 +121,7 @@ def test_a_compiled_model_older_than_its_source_fails(tmp_path, capsys):
 ])
 def test_a_missing_short_or_garbled_cell_run_fails(tmp_path, capsys, case, cause):
     if case == "model_cell_absent.raw.txt":
-        expected = f"model: no raw file at {CASES / case}"
+        expected = f"model: {CASES / case}: no such raw file"
     elif case == "model_cell_short.raw.txt":
         expected = f"model: {tmp_path / 'run' / model.MODEL_RAW} holds 25 points and {CASES / case}{cause}"
     else:

@@ -63,9 +63,9 @@ def test_a_net_in_neither_netlist_fails():
 
 
 def test_a_missing_netlist_fails(tmp_path):
-    with pytest.raises(pex.PexError, match="no netlist"):
+    with pytest.raises(pex.PexError, match="absent.spice: no such netlist"):
         pex.compare(tmp_path / "absent.spice", SIGNOFF, "X")
-    with pytest.raises(pex.PexError, match="no netlist"):
+    with pytest.raises(pex.PexError, match="absent.spice: no such netlist"):
         pex.compare(PEX, tmp_path / "absent.spice", "X")
 
 
@@ -103,7 +103,7 @@ def test_the_command_fails_past_the_factor_and_writes_the_figures_into_the_repor
 def test_the_command_fails_on_a_missing_netlist(tmp_path, capsys):
     assert pex.main(["probe", "--compare", "X", "--pex", str(tmp_path / "absent.spice"),
                      "--signoff", str(SIGNOFF)]) == 1
-    assert "no netlist" in capsys.readouterr().err
+    assert "absent.spice: no such netlist" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("text, farad", [("10.5476f", 10.5476e-15), ("5.8684e-16", 5.8684e-16), ("2meg", 2e6),
@@ -201,6 +201,6 @@ def test_a_kpex_that_writes_no_netlist_fails(project, monkeypatch):
 
 def test_a_missing_layout_fails_and_leaves_no_netlist(project):
     (project / "build" / "gds" / "probe.gds").unlink()
-    with pytest.raises(pex.PexError, match="no layout"):
+    with pytest.raises(pex.PexError, match="probe.gds: no such layout"):
         pex.extract("probe")
     assert_no_result(project)

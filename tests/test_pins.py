@@ -106,4 +106,4 @@ def test_a_missing_file_fails_on_the_command_line(tmp_path):
                          text=True)
     assert run.returncode == 1
     assert run.stdout == ""
-    assert run.stderr == f"pins: no raw file at {tmp_path / 'absent.raw'}\n"
+    assert run.stderr == f"pins: {tmp_path / 'absent.raw'}: no such raw file\n"

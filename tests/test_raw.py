@@ -48,7 +48,7 @@ def test_the_committed_case_reads_whole():
 
 
 def test_a_missing_raw_file_fails(tmp_path):
-    with pytest.raises(raw.RawError, match="no raw file at .*transfer.raw"):
+    with pytest.raises(raw.RawError, match="transfer.raw: no such raw file"):
         raw.read(tmp_path / "transfer.raw")
 
 

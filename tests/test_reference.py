@@ -217,9 +217,9 @@ def test_the_command_prints_the_figures_and_writes_a_trimmed_raw(tmp_path, typic
 
 
 @pytest.mark.parametrize("args, message", [
-    (["absent.raw", "tests/cases/reference_typical.spice", "--temp", "27"], "no raw file"),
+    (["absent.raw", "tests/cases/reference_typical.spice", "--temp", "27"], "absent.raw: no such raw file"),
     (["tests/cases/reference_typical.raw.txt", "tests/cases/reference_typical.spice"], "SIGNOFF_TEMP is not set"),
-    (["tests/cases/reference_typical.raw.txt", "absent.spice", "--temp", "27"], "no netlist"),
+    (["tests/cases/reference_typical.raw.txt", "absent.spice", "--temp", "27"], "absent.spice: no such netlist"),
     (["tests/cases/reference_typical.raw.txt", "tests/cases/reference_typical.spice", "--temp", "27", "--plot", "10"],
      "no plot 10"),
 ])

@@ -132,7 +132,7 @@ def test_a_netlist_without_hbts_fails():
 
 
 def test_a_missing_netlist_fails():
-    with pytest.raises(hbts.NetlistError, match="no netlist"):
+    with pytest.raises(hbts.NetlistError, match="vce_absent.spice: no such netlist"):
         find("vce_absent.spice")
 
 

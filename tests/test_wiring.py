@@ -92,7 +92,7 @@ def test_a_via_cut_without_metal_above_fails(tmp_path):
 
 
 def test_a_missing_or_garbled_layout_fails(tmp_path):
-    with pytest.raises(wiring.WiringError, match="no layout"):
+    with pytest.raises(wiring.WiringError, match="absent.gds: no such layout"):
         wiring.count(tmp_path / "absent.gds")
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"\x00\x06\x00\x02\x00\x07" + bytes(range(256)))
@@ -106,7 +106,7 @@ def test_the_kit_resistances_and_a_file_without_them(tmp_path):
     assert sheet["Metal3"] == pytest.approx(0.088)
     assert cut["Via2"] == pytest.approx(9)
 
-    with pytest.raises(wiring.WiringError, match="no interconnect file"):
+    with pytest.raises(wiring.WiringError, match="interconnect file is missing"):
         wiring.kit_resistance(tmp_path / "absent.itf")
     partial = tmp_path / "partial.itf"
     partial.write_text("CONDUCTOR Metal1 {THICKNESS=0.42 RPSQ=0.110 }\nVIA Via1 { FROM=Metal1 TO=Metal2 RPV=9 }\n")

@@ -705,12 +705,12 @@ def extract(cell):
 
     # inputs
     if not gds.is_file():
-        raise PexError(f"no layout at {shown(gds)}")
+        raise PexError(f"{shown(gds)}: no such layout")
     version = kpex_version()
     config, schematic_files = configuration(cell)
     for path in schematic_files:
         if not path.is_file():
-            raise PexError(f"no schematic at {shown(path)}")
+            raise PexError(f"{shown(path)}: no such schematic")
     schematic = folder / f"{cell}.schematic.spice"
     schematic.write_text("".join(p.read_text() + "\n" for p in schematic_files))
     prepared = folder / f"{cell}.gds"
@@ -760,7 +760,7 @@ def net_capacitance(path, net):
     """The sum of every capacitor with one end on net, read from the C lines of a flat netlist."""
     path = Path(path)
     if not path.is_file():
-        raise PexError(f"no netlist at {path}")
+        raise PexError(f"{path}: no such netlist")
     wanted = net.lower()
     total, count, found = 0.0, 0, False
     for number, text in hbts.logical_lines(path):
@@ -870,7 +870,7 @@ def simulate(cell, config, bench, corner):
     """Runs one bench on the klayout-pex netlist through signoff sim and writes its figures into the report."""
     report = ROOT / OUT / f"{cell}.md"
     if not report.is_file():
-        raise PexError(f"no report at {shown(report)}, so the extraction has not run")
+        raise PexError(f"{shown(report)}: no such report, so the extraction has not run")
     heading = f"Bench {bench} at {corner}"
     command = ["signoff", "sim", str(config), bench, "--corner", corner]
     quoted = f"`{' '.join(command)}`"

@@ -19,7 +19,7 @@ def module_ports(source):
     """The name and the ports, in order, of the first module of a Verilog-A file."""
     source = Path(source)
     if not source.is_file():
-        raise ModelError(f"no Verilog-A source at {source}")
+        raise ModelError(f"{source}: no such Verilog-A source")
     text = re.sub(r"/\*.*?\*/", " ", source.read_text(errors="replace"), flags=re.DOTALL)
     text = re.sub(r"//[^\n]*", "", text)
     found = MODULE.search(text)
@@ -35,7 +35,7 @@ def compile_model(source, target):
     """Compiles a Verilog-A source into an OSDI file with OpenVAF."""
     source, target = Path(source), Path(target)
     if not source.is_file():
-        raise ModelError(f"no Verilog-A source at {source}")
+        raise ModelError(f"{source}: no such Verilog-A source")
     command = shutil.which("openvaf")
     if command is None:
         raise ModelError(f"openvaf is not on PATH, so {source} can't be compiled")

@@ -29,7 +29,7 @@ def kit_resistance(path=None):
     """Sheet resistance of each metal in ohm per square and of one cut of each via level in ohm."""
     path = Path(path) if path else kit.path(ITF)
     if not path.is_file():
-        raise WiringError(f"no interconnect file of the kit at {path}")
+        raise WiringError(f"{path}: the kit's interconnect file is missing")
     text = path.read_text()
     sheet = {name: float(value) for name, value in
              re.findall(r"^\s*CONDUCTOR\s+(\S+)\s*\{[^}]*\bRPSQ=([0-9.eE+-]+)", text, re.M)}
@@ -73,7 +73,7 @@ class Layout:
     def __init__(self, path):
         path = Path(path)
         if not path.is_file():
-            raise WiringError(f"no layout at {path}")
+            raise WiringError(f"{path}: no such layout")
         self.path = path
         self.layout = db.Layout()
         try:
@@ -600,7 +600,7 @@ def main(argv=None):
             cell = args.layout.stem
             nodes = loop_nodes(args.schematic, cell, args.primitive.stem if args.primitive else cell)
             if not args.extracted.is_file():
-                raise WiringError(f"no extracted netlist at {args.extracted}")
+                raise WiringError(f"{args.extracted}: no such extracted netlist")
             lines, resistors = annotate(args.extracted.read_text(), result, nodes, cell)
             args.out.parent.mkdir(parents=True, exist_ok=True)
             args.out.write_text("\n".join(lines) + "\n")

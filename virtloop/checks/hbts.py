@@ -97,7 +97,7 @@ def logical_lines(path):
     """Yields (line number, text) of each logical line, continuations joined and comments dropped."""
     path = Path(path)
     if not path.is_file():
-        raise NetlistError(f"no netlist at {path}")
+        raise NetlistError(f"{path}: no such netlist")
     lines = []
     for number, raw in enumerate(path.read_text(errors="replace").splitlines(), 1):
         text = re.split(r";|\s\$|^\$|//", raw, maxsplit=1)[0].strip()

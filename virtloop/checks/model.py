@@ -95,7 +95,7 @@ def model_deck(deck, ports, module, vdd, temp):
     """The bench's own sources and sweep, with the cell replaced by the compiled model."""
     deck = Path(deck)
     if not deck.is_file():
-        raise ModelCheckError(f"no bench deck at {deck}")
+        raise ModelCheckError(f"{deck}: no such bench deck")
     lines = deck.read_text().splitlines()
     starts = [n for n, line in enumerate(lines) if line.strip().lower() == ".control"]
     if not lines or not starts:
@@ -131,7 +131,7 @@ def simulate_model(source, osdi, work, deck=DECK, netlist=NETLIST):
     ports = check_ports(source, netlist)
     module, _ = veriloga.module_ports(source)
     if not osdi.is_file():
-        raise ModelCheckError(f"no compiled model at {osdi}; python -m virtloop.build {CELL} writes it")
+        raise ModelCheckError(f"{osdi}: no compiled model there; python -m virtloop.build {CELL} writes it")
     if osdi.stat().st_mtime < source.stat().st_mtime:
         raise ModelCheckError(f"{osdi} is older than {source}; python -m virtloop.build {CELL} compiles it again")
     setup = kit.path(KIT_INIT)

@@ -33,7 +33,7 @@ def read(path):
     """Reads every plot of an ngspice ascii raw file, as written with appendwrite."""
     path = Path(path)
     if not path.is_file():
-        raise RawError(f"no raw file at {path}")
+        raise RawError(f"{path}: no such raw file")
     lines = path.read_text(errors="replace").splitlines()
     plots = []
     at = 0

@@ -94,7 +94,7 @@ def card(path):
     """Reads the kit's npn13G2 subcircuit: the name of its VBIC element and its model parameters."""
     path = Path(path)
     if not path.is_file():
-        raise ReferenceCheckError(f"no model card at {path}")
+        raise ReferenceCheckError(f"{path}: no such model card")
     text = re.sub(r"\n\*[^\n]*", "", path.read_text(errors="replace"))
     text = re.sub(r"\n\+", " ", text)
     body = re.search(r"^\.subckt\s+npn13g2\s.*?^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
