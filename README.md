@@ -85,7 +85,7 @@ The plan's other primitives are not built yet. Each has a row in `signoff/pendin
 
 In hv_mirror_p, IN is the diode side. The input current flows out of IN into its driver, OUT sources the copy, and VCAS biases both cascode gates.
 
-In cmim_array, T is the top plate of every unit and VSS the bottom plate. Each port is a vertical Metal3 segment, 200 nm wide and at least 1 um long, whose lower end is the lowest point of the cell, so that a router can take it straight down on Metal3. `cmim_array.generate` returns these lower ends with the design. For the built cell they are the following, in nm in the cell's frame, whose bounding box runs from (-150, -2700) to (26930, 53930).
+In cmim_array, T is the top plate of every unit and VSS the bottom plate. Each port is a vertical Metal3 segment, 200 nm wide and at least 1 um long, whose lower end is the lowest point of the cell, so that a router can take it straight down on Metal3. `cmim_array()` returns these lower ends in the cell's `ports`. For the built cell they are the following, in nm in the cell's frame, whose bounding box runs from (-150, -2700) to (26930, 53930).
 
 | Port | Plate | Reached through | Lower end (x, y) |
 |---|---|---|---|
@@ -337,7 +337,7 @@ The engine runs in its capacitance mode, so the netlist holds no wiring resistan
 
 | Folder | Contents |
 |---|---|
-| virtloop/ | the library: `tech` (layers, rules, grids), `templates`, `export`, `schematic`, `build`, `wiring`, `views`, `veriloga`, `datasheet`, `primitives/`, `cells/` (`rows`, `channels`, `muldiv`), `mite` (network description to netlist), `checks/` (`geometry`, `hbts`, `raw`, `vce`, `deck_vce`, `pins`, `reference`, `model`) |
+| virtloop/ | the library: `library` (the primitives' functions and `Cell`), `kit` (the kit's folder), `tech` (layers, rules, grids), `templates`, `export`, `schematic`, `build`, `wiring`, `views`, `veriloga`, `datasheet`, `command` (the one-line errors of the commands), `primitives/` (the generators), `cells/` (`rows`, `channels`, `muldiv`), `mite` (network description to netlist), `checks/` (`geometry`, `hbts`, `raw`, `vce`, `deck_vce`, `pins`, `reference`, `model`) |
 | examples/ | the network descriptions of the published examples |
 | netlist/ | the schematic of every cell in SPICE, each unit its own instance |
 | benches/ | the ngspice benches that print the figures of the specification |
