@@ -239,3 +239,9 @@ def test_debug_lets_the_error_through():
     with pytest.raises(KeyError):
         with command.reported("probe", debug=True):
             raise KeyError("VSS")
+
+
+def test_a_usage_error_is_one_line():
+    done = run("virtloop.build", "--outt", "gds")
+    assert done.returncode == 2
+    assert done.stderr == "python -m virtloop.build: unrecognized arguments: --outt; --help describes the arguments\n"

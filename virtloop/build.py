@@ -1,4 +1,3 @@
-import argparse
 import shutil
 import subprocess
 import sys
@@ -164,7 +163,7 @@ def wire(cell, project, layouts, netlist):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
+    parser = command.Parser(
         prog="python -m virtloop.build",
         description="Builds cells from their schematics into GDS, with the wired netlist and the views of the "
                     "cells that have them. Every layout is generated before the first file is written.")

@@ -1,7 +1,15 @@
+import argparse
 import sys
 from contextlib import contextmanager
 
 DEBUG = "show the traceback of an error instead of its one line"
+
+
+class Parser(argparse.ArgumentParser):
+    """An argument parser whose usage errors take one line, as the commands' other errors do."""
+
+    def error(self, message):
+        self.exit(2, f"{self.prog}: {message}; --help describes the arguments\n")
 
 
 def message(error):

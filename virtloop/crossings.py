@@ -1,4 +1,3 @@
-import argparse
 import csv
 import math
 import re
@@ -224,7 +223,7 @@ def report(runs, rows, corners, out, config):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m virtloop.crossings",
+    parser = command.Parser(prog="python -m virtloop.crossings",
                                      description="Tabulates the transfer bench's figures at the crossings of a "
                                                  "configuration, with their margins to the rows.")
     parser.add_argument("out", type=Path, nargs="?", help="the --out folder of the signoff sim run")

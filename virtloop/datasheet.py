@@ -1,4 +1,3 @@
-import argparse
 import csv
 import math
 import re
@@ -495,7 +494,7 @@ def plots_rst(source, mc_source, datasheet_source):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m virtloop.datasheet",
+    parser = command.Parser(prog="python -m virtloop.datasheet",
                                      description="Writes the datasheet's tables and plots from sign-off runs.")
     parser.add_argument("--config", type=Path, default=ROOT / "signoff" / "muldiv.toml",
                         help="configuration whose rows the specification table lists")

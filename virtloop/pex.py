@@ -1,4 +1,3 @@
-import argparse
 import math
 import re
 import shutil
@@ -900,7 +899,7 @@ def simulate(cell, config, bench, corner):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m virtloop.pex",
+    parser = command.Parser(prog="python -m virtloop.pex",
                                      description="klayout-pex 2.5D extraction of a cell, its comparison with "
                                                  "signoff's extraction and its re-simulation")
     parser.add_argument("cell", metavar="CELL", help="the cell, whose layout is build/gds/CELL.gds")

@@ -1,4 +1,3 @@
-import argparse
 import os
 import re
 import shutil
@@ -295,7 +294,7 @@ def check_symbol(symbol_path=SYMBOL, test_schematic=TEST_SCHEMATIC, netlist=NETL
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m virtloop.views",
+    parser = command.Parser(prog="python -m virtloop.views",
                                      description=f"Writes and checks the xschem symbol and the LEF abstract of {CELL}.")
     parser.add_argument("--netlist", type=Path, default=NETLIST,
                         help=f"the schematic whose .subckt {CELL} line gives the ports (default: {shown(NETLIST)})")

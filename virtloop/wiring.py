@@ -1,4 +1,3 @@
-import argparse
 import functools
 import re
 import sys
@@ -580,7 +579,7 @@ def table(result):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
+    parser = command.Parser(
         prog="python -m virtloop.wiring",
         description="Count the base and emitter resistance of every loop unit from a built GDS, "
                     "and write the extracted netlist with those wires.")

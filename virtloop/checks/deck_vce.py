@@ -1,4 +1,3 @@
-import argparse
 import math
 import os
 import sys
@@ -60,7 +59,7 @@ def finite(devices, plots):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m virtloop.checks.deck_vce",
+    parser = command.Parser(prog="python -m virtloop.checks.deck_vce",
                                      description="Greatest V_CE of every npn13G2 in the cells that a deck "
                                                  "instantiates, over every plot of its ascii raw files.")
     parser.add_argument("deck", metavar="DECK", help="the bench deck, whose top-level instances are read")

@@ -1,4 +1,3 @@
-import argparse
 import math
 import sys
 from dataclasses import dataclass, field
@@ -357,7 +356,7 @@ def table(rows, out):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m virtloop.checks.geometry",
+    parser = command.Parser(prog="python -m virtloop.checks.geometry",
                                      description="Guard ring and common-centroid check of primitive layouts.")
     parser.add_argument("gds", nargs="+", type=Path, metavar="GDS",
                         help="a layout with one top cell, whose rings and matched groups are checked")

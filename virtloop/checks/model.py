@@ -1,4 +1,3 @@
-import argparse
 import math
 import re
 import shutil
@@ -226,7 +225,7 @@ def describe(point):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m virtloop.checks.model",
+    parser = command.Parser(prog="python -m virtloop.checks.model",
                                      description="Compares the Verilog-A model of muldiv with the extracted cell "
                                                  "over the transfer grid at the typical corner.")
     parser.add_argument("--source", type=Path, default=SOURCE, help="the Verilog-A model")

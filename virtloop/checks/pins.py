@@ -1,4 +1,3 @@
-import argparse
 import math
 import os
 import sys
@@ -79,7 +78,7 @@ def located(name):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m virtloop.checks.pins",
+    parser = command.Parser(prog="python -m virtloop.checks.pins",
                                      description="Least voltage on the input pins I1, I2 and I3 over every plot "
                                                  "of an ngspice ascii raw file.")
     parser.add_argument("raw", metavar="FILE", help="the raw file, in $SIGNOFF_DIR when that is set")

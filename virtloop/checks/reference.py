@@ -1,4 +1,3 @@
-import argparse
 import math
 import os
 import re
@@ -291,7 +290,7 @@ def run(transfer, netlist, temp, model=None, deck=DECK, plots=(), point=POINT, t
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m virtloop.checks.reference",
+    parser = command.Parser(prog="python -m virtloop.checks.reference",
                                      description="Recomputes the transfer figures of a muldiv transfer run "
                                                  "from its pin currents with the ideal translinear law.")
     parser.add_argument("raw", nargs="?", help="the raw file of one run, in $SIGNOFF_DIR when that is set "

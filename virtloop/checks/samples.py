@@ -1,4 +1,3 @@
-import argparse
 import csv
 import math
 import re
@@ -298,7 +297,7 @@ def printed_table(comparisons):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m virtloop.checks.samples",
+    parser = command.Parser(prog="python -m virtloop.checks.samples",
                                      description="Checks the σ and mean of a small mismatch run of the mc bench "
                                                  "against the bounds that a large run gives for it.")
     parser.add_argument("large", type=Path, help="the --out folder of the large signoff sim run")

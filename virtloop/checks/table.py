@@ -1,4 +1,3 @@
-import argparse
 import sys
 
 from virtloop import command
@@ -20,7 +19,7 @@ def missed(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m virtloop.checks.table",
+    parser = command.Parser(prog="python -m virtloop.checks.table",
                                      description="Fails when a signoff sim table holds a missed binding row.")
     parser.add_argument("table", help="spec/table.md of a signoff sim or run folder")
     parser.add_argument("--debug", action="store_true", help=command.DEBUG)

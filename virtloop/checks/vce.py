@@ -1,4 +1,3 @@
-import argparse
 import math
 import os
 import re
@@ -478,7 +477,7 @@ def figures(plots, devices, units, vdd):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
+    parser = command.Parser(
         prog="python -m virtloop.checks.vce",
         description=f"The V_CE bench of {CELL}, which signoff runs as a command bench. It takes the run folder, "
                     "the corner's header, the netlist and the supply from SIGNOFF_DIR, SIGNOFF_HEADER, "

@@ -1,4 +1,3 @@
-import argparse
 import sys
 
 from virtloop import command
@@ -34,7 +33,7 @@ def run(args):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
+    parser = command.Parser(
         prog="python -m virtloop.mite",
         description="Computes Lambda = W_out W_in^-1 of a MITE network described in TOML and writes the "
                     "network as a subcircuit of muldiv cores and current copies.")
