@@ -15,7 +15,7 @@ Two commands set everything up on a fresh machine. `PDK_ROOT` names the folder t
 
 `make signoff` runs `signoff run` on every configuration in `signoff/`, `make pex` the second extraction described below, `make mc` and `make crossings` the cell's 300-sample and crossing runs, `make datasheet` the datasheet's generator, and `.ci/run` does what CI does: it installs the packages it needs, builds, runs the tests and every sign-off run with its duration, and prints `signoff/pending` last.
 
-Every command of the project, such as `python -m virtloop.build`, describes each of its arguments with `--help`. A command that fails prints one line, its name, the file and line where there are any, and the cause, and exits with status 1. `--debug` shows the traceback instead.
+Every command of the project, such as `python -m virtloop.build`, describes each of its arguments with `--help`. A command that fails prints one line, its name, the file and line where there are any, and the cause, and exits with status 1, or with 2 on an argument that it cannot take. `--debug` shows the traceback instead.
 
 ## Building a primitive
 
