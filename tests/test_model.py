@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from virtloop import build, veriloga
+from virtloop import build, kit, veriloga
 from virtloop.checks import model, raw
 
 ROOT = Path(build.ROOT)
@@ -102,7 +102,7 @@ def test_a_garbled_model_does_not_compile(tmp_path):
 def test_a_missing_compiled_model_fails(tmp_path, capsys):
     status, out, err = checked(capsys, "--osdi", tmp_path / "muldiv.osdi", "--work", tmp_path / "run")
     assert (status, out) == (1, "")
-    assert err.strip().startswith(f"model: no compiled model at {tmp_path / 'muldiv.osdi'};")
+    assert err.strip().startswith(f"model: {tmp_path / 'muldiv.osdi'}: no compiled model there;")
 
 
 def test_a_compiled_model_older_than_its_source_fails(tmp_path, capsys):
@@ -121,7 +121,7 @@ def test_a_compiled_model_older_than_its_source_fails(tmp_path, capsys):
 ])
 def test_a_missing_short_or_garbled_cell_run_fails(tmp_path, capsys, case, cause):
     if case == "model_cell_absent.raw.txt":
-        expected = f"model: no raw file at {CASES / case}"
+        expected = f"model: {CASES / case}: no such raw file"
     elif case == "model_cell_short.raw.txt":
         expected = f"model: {tmp_path / 'run' / model.MODEL_RAW} holds 25 points and {CASES / case}{cause}"
     else:
@@ -175,7 +175,7 @@ def run_point(tmp_path, trims):
     """I4 of the compiled model at I1 = I2 = I3 = 10 uA, IBIAS = 5 uA and the I4 pin at 1.5 V."""
     levels = " ".join("vdd" if bit == "1" else "0" for bit in trims)
     (tmp_path / ".spiceinit").write_text(
-        (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / model.KIT_INIT).read_text() + f"\nosdi '{model.OSDI}'\n")
+        (kit.root() / model.KIT_INIT).read_text() + f"\nosdi '{model.OSDI}'\n")
     (tmp_path / "point.sp").write_text(f"""muldiv model at one point
 .model muldiv_model muldiv
 Vdd vdd 0 3.3

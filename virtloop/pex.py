@@ -1,6 +1,4 @@
-import argparse
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -11,6 +9,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from virtloop import command, kit
 from virtloop.checks import hbts
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -521,7 +520,7 @@ def prepared_copy(source, target, cell):
 def in_kit(command, output=subprocess.PIPE):
     """Runs command with PDK set to the kit, and returns its exit code and what it printed."""
     done = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, text=True,
-                          env=dict(os.environ, PDK=KIT), cwd=ROOT)
+                          env=kit.environment(PDK=KIT), cwd=ROOT)
     return done.returncode, done.stdout or ""
 
 
@@ -705,12 +704,12 @@ def extract(cell):
 
     # inputs
     if not gds.is_file():
-        raise PexError(f"no layout at {shown(gds)}")
+        raise PexError(f"{shown(gds)}: no such layout")
     version = kpex_version()
     config, schematic_files = configuration(cell)
     for path in schematic_files:
         if not path.is_file():
-            raise PexError(f"no schematic at {shown(path)}")
+            raise PexError(f"{shown(path)}: no such schematic")
     schematic = folder / f"{cell}.schematic.spice"
     schematic.write_text("".join(p.read_text() + "\n" for p in schematic_files))
     prepared = folder / f"{cell}.gds"
@@ -760,7 +759,7 @@ def net_capacitance(path, net):
     """The sum of every capacitor with one end on net, read from the C lines of a flat netlist."""
     path = Path(path)
     if not path.is_file():
-        raise PexError(f"no netlist at {path}")
+        raise PexError(f"{path}: no such netlist")
     wanted = net.lower()
     total, count, found = 0.0, 0, False
     for number, text in hbts.logical_lines(path):
@@ -870,7 +869,7 @@ def simulate(cell, config, bench, corner):
     """Runs one bench on the klayout-pex netlist through signoff sim and writes its figures into the report."""
     report = ROOT / OUT / f"{cell}.md"
     if not report.is_file():
-        raise PexError(f"no report at {shown(report)}, so the extraction has not run")
+        raise PexError(f"{shown(report)}: no such report, so the extraction has not run")
     heading = f"Bench {bench} at {corner}"
     command = ["signoff", "sim", str(config), bench, "--corner", corner]
     quoted = f"`{' '.join(command)}`"
@@ -900,21 +899,23 @@ def simulate(cell, config, bench, corner):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m virtloop.pex",
+    parser = command.Parser(prog="python -m virtloop.pex",
                                      description="klayout-pex 2.5D extraction of a cell, its comparison with "
                                                  "signoff's extraction and its re-simulation")
-    parser.add_argument("cell")
+    parser.add_argument("cell", metavar="CELL", help="the cell, whose layout is build/gds/CELL.gds")
     task = parser.add_mutually_exclusive_group()
     task.add_argument("--compare", metavar="NET",
                       help="compare the capacitance of NET in build/pex/CELL.spice and build/extracted/CELL.spice")
     task.add_argument("--simulate", metavar="BENCH", help="run BENCH of pex/CELL.toml through signoff sim")
     parser.add_argument("--pex", type=Path, help="klayout-pex's netlist (default build/pex/CELL.spice)")
     parser.add_argument("--signoff", type=Path, help="signoff's netlist (default build/extracted/CELL.spice)")
-    parser.add_argument("--factor", type=float, default=FACTOR)
+    parser.add_argument("--factor", type=float, default=FACTOR,
+                        help=f"the ratio of the two capacitances that --compare accepts either way (default {FACTOR:g})")
     parser.add_argument("--config", type=Path, help="configuration for --simulate (default pex/CELL.toml)")
-    parser.add_argument("--corner", default="typical")
+    parser.add_argument("--corner", default="typical", help="the corner that --simulate runs (default typical)")
+    parser.add_argument("--debug", action="store_true", help=command.DEBUG)
     args = parser.parse_args(argv)
-    try:
+    with command.reported("pex", args.debug):
         if args.compare:
             compare_command(args.cell, args.compare, args.pex or ROOT / OUT / f"{args.cell}.spice",
                             args.signoff or ROOT / SIGNOFF_OUT / f"{args.cell}.spice", args.factor)
@@ -922,10 +923,8 @@ def main(argv=None):
             simulate(args.cell, args.config or Path("pex") / f"{args.cell}.toml", args.simulate, args.corner)
         else:
             extract(args.cell)
-    except (PexError, hbts.NetlistError) as error:
-        print(f"pex: {error}", file=sys.stderr)
-        return 1
-    return 0
+        return 0
+    return 1
 
 
 if __name__ == "__main__":

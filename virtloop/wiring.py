@@ -1,4 +1,3 @@
-import argparse
 import functools
 import re
 import sys
@@ -9,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 import numpy as np
 
-from virtloop import schematic, tech
+from virtloop import command, kit, schematic, tech
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
@@ -27,9 +26,9 @@ class WiringError(ValueError):
 
 def kit_resistance(path=None):
     """Sheet resistance of each metal in ohm per square and of one cut of each via level in ohm."""
-    path = Path(path) if path else tech.kit_root() / ITF
+    path = Path(path) if path else kit.path(ITF)
     if not path.is_file():
-        raise WiringError(f"no interconnect file of the kit at {path}")
+        raise WiringError(f"{path}: the kit's interconnect file is missing")
     text = path.read_text()
     sheet = {name: float(value) for name, value in
              re.findall(r"^\s*CONDUCTOR\s+(\S+)\s*\{[^}]*\bRPSQ=([0-9.eE+-]+)", text, re.M)}
@@ -73,7 +72,7 @@ class Layout:
     def __init__(self, path):
         path = Path(path)
         if not path.is_file():
-            raise WiringError(f"no layout at {path}")
+            raise WiringError(f"{path}: no such layout")
         self.path = path
         self.layout = db.Layout()
         try:
@@ -580,7 +579,7 @@ def table(result):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
+    parser = command.Parser(
         prog="python -m virtloop.wiring",
         description="Count the base and emitter resistance of every loop unit from a built GDS, "
                     "and write the extracted netlist with those wires.")
@@ -589,8 +588,9 @@ def main(argv=None):
     parser.add_argument("--extracted", type=Path, help="signoff's extracted netlist of the cell")
     parser.add_argument("--schematic", type=Path, default=Path("netlist"), help="folder of the schematics")
     parser.add_argument("--out", type=Path, help="the wired netlist to write")
+    parser.add_argument("--debug", action="store_true", help=command.DEBUG)
     args = parser.parse_args(argv)
-    try:
+    with command.reported("wiring", args.debug):
         result = count(args.layout, args.primitive)
         print(table(result))
         if args.out:
@@ -599,15 +599,13 @@ def main(argv=None):
             cell = args.layout.stem
             nodes = loop_nodes(args.schematic, cell, args.primitive.stem if args.primitive else cell)
             if not args.extracted.is_file():
-                raise WiringError(f"no extracted netlist at {args.extracted}")
+                raise WiringError(f"{args.extracted}: no such extracted netlist")
             lines, resistors = annotate(args.extracted.read_text(), result, nodes, cell)
             args.out.parent.mkdir(parents=True, exist_ok=True)
             args.out.write_text("\n".join(lines) + "\n")
             print(f"wrote {args.out} with {resistors} resistors of wiring")
-    except (WiringError, schematic.SchematicError) as error:
-        print(f"wiring: {error}", file=sys.stderr)
-        return 1
-    return 0
+        return 0
+    return 1
 
 
 if __name__ == "__main__":

@@ -1,6 +1,4 @@
-import argparse
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -11,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from virtloop import veriloga
+from virtloop import command, kit, veriloga
 from virtloop.checks import hbts, raw, reference
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -25,7 +23,7 @@ LIMITS = ROOT / "signoff" / "muldiv.limits.toml"
 BENCH = "transfer"
 CORNER = "typical"
 WORK = ROOT / "build" / "model"
-KIT_INIT = Path("ihp-sg13g2/libs.tech/ngspice/.spiceinit")
+KIT_INIT = Path("libs.tech/ngspice/.spiceinit")
 
 LIMIT_PCT = 1.0
 INPUTS = ("i(vin1)", "i(vin2)", "i(vin3)")
@@ -96,7 +94,7 @@ def model_deck(deck, ports, module, vdd, temp):
     """The bench's own sources and sweep, with the cell replaced by the compiled model."""
     deck = Path(deck)
     if not deck.is_file():
-        raise ModelCheckError(f"no bench deck at {deck}")
+        raise ModelCheckError(f"{deck}: no such bench deck")
     lines = deck.read_text().splitlines()
     starts = [n for n, line in enumerate(lines) if line.strip().lower() == ".control"]
     if not lines or not starts:
@@ -132,23 +130,21 @@ def simulate_model(source, osdi, work, deck=DECK, netlist=NETLIST):
     ports = check_ports(source, netlist)
     module, _ = veriloga.module_ports(source)
     if not osdi.is_file():
-        raise ModelCheckError(f"no compiled model at {osdi}; python -m virtloop.build {CELL} writes it")
+        raise ModelCheckError(f"{osdi}: no compiled model there; python -m virtloop.build {CELL} writes it")
     if osdi.stat().st_mtime < source.stat().st_mtime:
         raise ModelCheckError(f"{osdi} is older than {source}; python -m virtloop.build {CELL} compiles it again")
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_INIT
-    if not kit.is_file():
-        raise ModelCheckError(f"no ngspice setup of the kit at {kit}")
+    setup = kit.path(KIT_INIT)
     command = shutil.which("ngspice")
     if command is None:
         raise ModelCheckError("ngspice is not on PATH")
 
     work.mkdir(parents=True, exist_ok=True)
     (work / MODEL_RAW).unlink(missing_ok=True)
-    init = kit.read_text().rstrip("\n") + f"\nosdi '{osdi.resolve()}'\n"
+    init = setup.read_text().rstrip("\n") + f"\nosdi '{osdi.resolve()}'\n"
     (work / ".spiceinit").write_text(init)
     vdd, temp = typical_corner()
     (work / "model.sp").write_text(model_deck(deck, ports, module, vdd, temp))
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.parents[3]))
+    env = kit.environment(PDK=kit.NAME)
     done = subprocess.run([command, "-b", "model.sp"], cwd=work, env=env, capture_output=True, text=True)
     said = done.stdout + done.stderr
     (work / "model.log").write_text(said)
@@ -165,7 +161,7 @@ def simulate_cell(work):
     if command is None:
         raise ModelCheckError("signoff is not on PATH, so the cell can't be simulated")
     _, temp = typical_corner()
-    env = dict(os.environ, PDK="ihp-sg13g2")
+    env = kit.environment(PDK=kit.NAME)
 
     # Run into a folder of the check's own, because signoff sim empties its --out folder first and
     # its default is the sign-off run's build/signoff/muldiv.
@@ -229,7 +225,7 @@ def describe(point):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m virtloop.checks.model",
+    parser = command.Parser(prog="python -m virtloop.checks.model",
                                      description="Compares the Verilog-A model of muldiv with the extracted cell "
                                                  "over the transfer grid at the typical corner.")
     parser.add_argument("--source", type=Path, default=SOURCE, help="the Verilog-A model")
@@ -239,24 +235,23 @@ def main(argv=None):
                              "(default: run signoff sim for it)")
     parser.add_argument("--netlist", type=Path, default=NETLIST, help="the schematic that holds subcircuit muldiv")
     parser.add_argument("--work", type=Path, default=WORK, help="the folder for the model's run")
+    parser.add_argument("--debug", action="store_true", help=command.DEBUG)
     args = parser.parse_args(argv)
 
-    try:
+    with command.reported("model", args.debug):
         model = simulate_model(args.source, args.osdi, args.work, netlist=args.netlist)
         cell = only_plot(args.cell_raw if args.cell_raw else simulate_cell(args.work))
         found = worst(compare(model, cell))
-    except (ModelCheckError, veriloga.ModelError, reference.ReferenceCheckError, raw.RawError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
 
-    figure = 100 * found.error
-    print(f"model_error_pct = {figure:.6g}")
-    print(f"model_error_pct is at {describe(found)}")
-    if abs(figure) > LIMIT_PCT:
-        print(f"model: the model is {figure:+.3f} % off the cell at {describe(found)}, "
-              f"past the limit of {LIMIT_PCT:g} %", file=sys.stderr)
-        return 1
-    return 0
+        figure = 100 * found.error
+        print(f"model_error_pct = {figure:.6g}")
+        print(f"model_error_pct is at {describe(found)}")
+        if abs(figure) > LIMIT_PCT:
+            print(f"model: the model is {figure:+.3f} % off the cell at {describe(found)}, "
+                  f"past the limit of {LIMIT_PCT:g} %", file=sys.stderr)
+            return 1
+        return 0
+    return 1
 
 
 if __name__ == "__main__":

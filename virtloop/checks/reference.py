@@ -1,4 +1,3 @@
-import argparse
 import math
 import os
 import re
@@ -8,11 +7,12 @@ from pathlib import Path
 
 import numpy as np
 
+from virtloop import command, kit
 from virtloop.checks import hbts, pins, raw
 
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "transfer.sp"
-CARD = Path("ihp-sg13g2/libs.tech/ngspice/models/sg13g2_hbt_mod.lib")
+CARD = Path("libs.tech/ngspice/models/sg13g2_hbt_mod.lib")
 
 # ngspice's own constants, so that V_T matches the simulator's
 BOLTZMANN = 1.38064852e-23
@@ -93,7 +93,7 @@ def card(path):
     """Reads the kit's npn13G2 subcircuit: the name of its VBIC element and its model parameters."""
     path = Path(path)
     if not path.is_file():
-        raise ReferenceCheckError(f"no model card at {path}")
+        raise ReferenceCheckError(f"{path}: no such model card")
     text = re.sub(r"\n\*[^\n]*", "", path.read_text(errors="replace"))
     text = re.sub(r"\n\+", " ", text)
     body = re.search(r"^\.subckt\s+npn13g2\s.*?^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
@@ -232,9 +232,7 @@ def figures(points, point=POINT):
 def model_path(given):
     if given:
         return Path(given)
-    if not os.environ.get("PDK_ROOT"):
-        raise ReferenceCheckError("PDK_ROOT is not set and no --model was given")
-    return Path(os.environ["PDK_ROOT"]) / CARD
+    return kit.path(CARD)
 
 
 def temperature(given):
@@ -292,7 +290,7 @@ def run(transfer, netlist, temp, model=None, deck=DECK, plots=(), point=POINT, t
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m virtloop.checks.reference",
+    parser = command.Parser(prog="python -m virtloop.checks.reference",
                                      description="Recomputes the transfer figures of a muldiv transfer run "
                                                  "from its pin currents with the ideal translinear law.")
     parser.add_argument("raw", nargs="?", help="the raw file of one run, in $SIGNOFF_DIR when that is set "
@@ -300,26 +298,25 @@ def main(argv=None):
     parser.add_argument("netlist", nargs="?", help="the cells that the run simulated (default: cells.spice "
                                                    "in $SIGNOFF_DIR)")
     parser.add_argument("--temp", type=float, help="temperature of the run in C (default: $SIGNOFF_TEMP)")
-    parser.add_argument("--model", help="npn13G2 model card (default: the kit's under $PDK_ROOT)")
+    parser.add_argument("--model", help="npn13G2 model card (default: the kit's, in ihp-sg13g2 under $PDK_ROOT)")
     parser.add_argument("--deck", default=str(DECK), help="the bench deck that instantiates xdut")
     parser.add_argument("--plot", type=int, action="append", default=[],
                         help="read only this plot, counted from 1; repeat for more")
     parser.add_argument("--point", type=float, nargs=4, metavar=("I1", "I2", "I3", "IBIAS"),
                         default=[v * 1e6 for v in POINT], help="point in uA whose saturation currents are printed")
     parser.add_argument("--trim", help="write the plots read, with only the vectors the reference reads, to this file")
+    parser.add_argument("--debug", action="store_true", help=command.DEBUG)
     args = parser.parse_args(argv)
 
-    try:
+    with command.reported("reference", args.debug):
         transfer = in_run_folder("transfer.raw", args.raw)
         netlist = in_run_folder("cells.spice", args.netlist)
         result, _ = run(transfer, netlist, temperature(args.temp), args.model, args.deck, args.plot,
                         tuple(v * 1e-6 for v in args.point), args.trim)
-    except (ReferenceCheckError, raw.RawError, hbts.NetlistError) as error:
-        print(f"reference: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.10g}")
-    return 0
+        for name, value in result.items():
+            print(f"{name} = {value:.10g}")
+        return 0
+    return 1
 
 
 if __name__ == "__main__":

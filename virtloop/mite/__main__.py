@@ -1,7 +1,7 @@
-import argparse
 import sys
 
-from virtloop.mite import MiteError, fraction, read, render, rows, synthesize, write
+from virtloop import command
+from virtloop.mite import fraction, read, render, rows, synthesize, write
 
 
 def table(found):
@@ -33,7 +33,7 @@ def run(args):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
+    parser = command.Parser(
         prog="python -m virtloop.mite",
         description="Computes Lambda = W_out W_in^-1 of a MITE network described in TOML and writes the "
                     "network as a subcircuit of muldiv cores and current copies.")
@@ -44,17 +44,13 @@ def main(argv=None):
     parser.add_argument("--reference", action="store_true",
                         help="add a reference input current IREF with the power 1 minus the sum to each row "
                              "that does not sum to 1, instead of refusing the netlist")
-    parser.add_argument("--debug", action="store_true", help="show the traceback of an error")
+    parser.add_argument("--debug", action="store_true", help=command.DEBUG)
     args = parser.parse_args(argv)
 
-    try:
+    with command.reported("virtloop.mite", args.debug):
         run(args)
-    except MiteError as error:
-        if args.debug:
-            raise
-        print(f"virtloop.mite: {error}", file=sys.stderr)
-        return 1
-    return 0
+        return 0
+    return 1
 
 
 if __name__ == "__main__":
