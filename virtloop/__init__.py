@@ -1,4 +1,4 @@
-__all__ = ["Cell", "cmim_array", "hbt_array", "hv_mirror_p"]
+__all__ = ["Cell", "cmim_array", "hbt_array", "hv_mirror_n", "hv_mirror_p"]
 
 
 def __getattr__(name):

@@ -43,16 +43,24 @@ def build_hbt(netlist, name, rows, columns, devices):
     return library.hbt_array(rows, columns, counts, name=name).design
 
 
-def build_mirror(netlist, name, fingers, cascode_fingers, length=3000, cascode_length=1000):
+def build_mirror(netlist, name, fingers, cascode_fingers, length=3000, cascode_length=1000, kind="pmos",
+                 ratio=1):
     sch = schematic.read(netlist / f"{name}.spice", name)
+    model = f"sg13_hv_{kind}"
+    for device in sch.devices:
+        if device.model != model:
+            raise PlacementError(f"{name}: {device.name} is a {device.model}, not an {model}")
+    supply = "VDD" if kind == "pmos" else "VSS"
     units = Counter((d.nodes[0], d.nodes[1], muldiv.nm(d.params["l"])) for d in sch.devices)
-    wanted = {("N1", "IN", length): fingers, ("N2", "IN", length): fingers,
+    wanted = {("N1", "IN", length): fingers, ("N2", "IN", length): ratio * fingers,
               ("IN", "VCAS", cascode_length): cascode_fingers,
-              ("OUT", "VCAS", cascode_length): cascode_fingers,
-              ("VDD", "VDD", length): 2, ("VDD", "VDD", cascode_length): 2}
+              ("OUT", "VCAS", cascode_length): ratio * cascode_fingers,
+              (supply, supply, length): 2, (supply, supply, cascode_length): 2}
     if dict(units) != wanted:
         raise PlacementError(f"{name}: the schematic's fingers {dict(units)} are not the layout's {wanted}")
-    return library.hv_mirror_p(fingers, cascode_fingers, length / 1000, cascode_length / 1000, name=name).design
+    make = library.hv_mirror_p if kind == "pmos" else library.hv_mirror_n
+    return make(fingers=fingers, cascode_fingers=cascode_fingers, length=length / 1000,
+                cascode_length=cascode_length / 1000, ratio=ratio, name=name).design
 
 
 def build_cmim(netlist, name, rows):
@@ -90,6 +98,7 @@ PRIMITIVES = {
     "hbt_quad": lambda netlist: build_hbt(netlist, "hbt_quad", 2, 2, 2),
     "hbt_loop": lambda netlist: build_hbt(netlist, "hbt_loop", 8, 8, 4),
     "hv_mirror_p": lambda netlist: build_mirror(netlist, "hv_mirror_p", 6, 2),
+    "hv_mirror_n": lambda netlist: build_mirror(netlist, "hv_mirror_n", 4, 4, 10000, 1000, "nmos", 2),
     "cmim_array": lambda netlist: build_cmim(netlist, "cmim_array", 2)[0],
 }
 CELLS = PRIMITIVES | {"muldiv": build_muldiv}

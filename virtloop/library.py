@@ -56,18 +56,37 @@ def hbt_array(rows=2, columns=2, counts=None, name=None):
     return Cell(name, design, assignment)
 
 
-def hv_mirror_p(fingers=6, cascode_fingers=2, length=3.0, cascode_length=1.0, name=None):
-    """A 1:1 low-voltage cascode sg13_hv_pmos mirror of 10 um fingers in an ntap1 ring on VDD.
+def hv_mirror_p(fingers=6, cascode_fingers=2, length=3.0, cascode_length=1.0, ratio=1, name=None):
+    """A low-voltage cascode sg13_hv_pmos mirror of 10 um fingers in an ntap1 ring on VDD.
 
-    Each side has fingers mirror fingers of length um and cascode_fingers cascode fingers of
-    cascode_length um, both counts even, interdigitated A B B A with a dummy at each end of a
-    row. The ports are IN, the diode side, OUT, VCAS and VDD. The placement is the pattern of the
-    main and the cascode row.
+    The diode side has fingers mirror fingers of length um and cascode_fingers cascode fingers of
+    cascode_length um, both counts even, and the output side ratio times as many. Each row is
+    interdigitated symmetrically with a dummy at each end. The ports are IN, the diode side, OUT,
+    VCAS and VDD. The placement is the pattern of the main and the cascode row.
     """
-    name = name or f"hv_mirror_p_{fingers}_{cascode_fingers}"
+    name = name or _mirror_name("hv_mirror_p", fingers, cascode_fingers, ratio)
     design, rows = primitives.hv_mirror.generate(name, fingers, cascode_fingers, tech.um(length),
-                                                 tech.um(cascode_length))
+                                                 tech.um(cascode_length), "pmos", ratio)
     return Cell(name, design, rows)
+
+
+def hv_mirror_n(ratio=2, fingers=4, cascode_fingers=4, length=10.0, cascode_length=1.0, name=None):
+    """A low-voltage cascode sg13_hv_nmos mirror of 10 um fingers in a ptap1 ring on VSS.
+
+    The diode side has fingers mirror fingers of length um and cascode_fingers cascode fingers of
+    cascode_length um, both counts even, and the output side ratio times as many. Each row is
+    interdigitated symmetrically with a dummy at each end. The ports are IN, the diode side, OUT,
+    VCAS and VSS. The placement is the pattern of the main and the cascode row.
+    """
+    name = name or _mirror_name("hv_mirror_n", fingers, cascode_fingers, ratio)
+    design, rows = primitives.hv_mirror.generate(name, fingers, cascode_fingers, tech.um(length),
+                                                 tech.um(cascode_length), "nmos", ratio)
+    return Cell(name, design, rows)
+
+
+def _mirror_name(base, fingers, cascode_fingers, ratio):
+    sizes = f"{base}_{fingers}_{cascode_fingers}"
+    return sizes if ratio == 1 else f"{sizes}_1to{ratio}"
 
 
 def cmim_array(rows=2, columns=1, size=25.88, name=None):

@@ -4,12 +4,18 @@ from laygo2.object.physical import Pin, Rect
 from virtloop import tech, templates
 from virtloop.primitives.common_centroid import PlacementError
 
-# Both rows hold pmosHV units of w = 10 um with one finger each, source strip on the left
-# and drain strip on the right. The main row is A B B A repeated with a dummy at each end,
-# the cascode row the same with its own dummies.
+# Both rows hold pmosHV or nmosHV units of w = 10 um with one finger each, source strip on the
+# left and drain strip on the right. The main row interleaves the two sides symmetrically with a
+# dummy at each end, the cascode row the same with its own dummies.
 UNIT_WIDTH = 10000
 # the ntap1 ring is 1 um wide, the kit rejects narrower ones by the nBuLay they draw (NBL.a)
 RING = tech.RULES["NBL.a"]
+# the kit draws finger lengths on a 10 nm grid
+LENGTH_GRID = 10
+
+# supply and ring of each kind, the pmos in its n-well and the nmos on the substrate
+SUPPLY = {"pmos": "VDD", "nmos": "VSS"}
+RING_TAP = {"pmos": "ntap1", "nmos": "ptap1"}
 MAIN_Y = 2250
 CASCODE_Y = 13950
 TOP_RING_Y = 25200
@@ -32,28 +38,56 @@ STRIP_PAD = VIA_HALF + tech.RULES["V1.c"]
 STRIP_END = VIA_HALF + tech.RULES["V1.c1"]
 
 
-def interdigitated(fingers):
-    """A B B A repeated over 2 x fingers slots, one dummy at each end. fingers must be even."""
+def interdigitated(fingers, ratio=1):
+    """fingers of A and ratio x fingers of B, symmetric about the row's centre, one dummy at each end.
+
+    A 1:1 row is A B B A repeated. In a wider ratio each half spreads its A fingers evenly among
+    its B fingers and the other half mirrors it. fingers must be even.
+    """
     if fingers < 2 or fingers % 2:
         raise PlacementError(f"{fingers} fingers per device do not make an A B B A pattern")
+    check_ratio(ratio)
     pattern = []
-    for k in range(fingers):
-        pattern += ["A", "B"] if k % 2 == 0 else ["B", "A"]
+    if ratio == 1:
+        for k in range(fingers):
+            pattern += ["A", "B"] if k % 2 == 0 else ["B", "A"]
+    else:
+        a, slots = fingers // 2, fingers // 2 * (1 + ratio)
+        half = ["A" if (k + 1) * a // slots > k * a // slots else "B" for k in range(slots)]
+        pattern = half + half[::-1]
     return ["dummy"] + pattern + ["dummy"]
 
 
-def generate(name, fingers=6, cascode_fingers=2, length=3000, cascode_length=1000):
-    """A 1:1 low-voltage cascode sg13_hv_pmos mirror in an ntap1 ring.
+def check_ratio(ratio):
+    if isinstance(ratio, bool) or not isinstance(ratio, int) or ratio < 1:
+        raise PlacementError(f"a ratio of {ratio} is not a whole number of output fingers for each "
+                             "diode finger, so the row cannot hold it")
+
+
+def check_length(length, what):
+    if length <= 0 or length % LENGTH_GRID:
+        raise PlacementError(f"a {what} of {length / 1000:g} um is off the kit's {LENGTH_GRID} nm grid of "
+                             "finger lengths")
+
+
+def generate(name, fingers=6, cascode_fingers=2, length=3000, cascode_length=1000, kind="pmos", ratio=1):
+    """A low-voltage cascode sg13_hv_pmos mirror in an ntap1 ring, or sg13_hv_nmos in a ptap1 ring.
 
     Device A is the diode side: its cascode's drain is IN, which also drives the gates of
-    both main devices. Device B is the output, its cascode's drain is OUT. The cascode gates
-    are VCAS. Sources, dummies, n-well and ring are on VDD. Returns the laygo2 design and the
-    two rows' patterns.
+    both main devices. Device B is the output, ratio times as wide, and its cascode's drain is
+    OUT. The cascode gates are VCAS. Sources, dummies and ring are on the supply, VDD with the
+    n-well of a pmos mirror and VSS for an nmos one. Returns the laygo2 design and the two rows'
+    patterns.
     """
-    main = templates.mos("pmos", UNIT_WIDTH, length)
-    cascode = templates.mos("pmos", UNIT_WIDTH, cascode_length)
-    main_row = interdigitated(fingers)
-    cascode_row = interdigitated(cascode_fingers)
+    if kind not in SUPPLY:
+        raise PlacementError(f"no {kind} mirror, the kinds are {' and '.join(SUPPLY)}")
+    check_length(length, "length")
+    check_length(cascode_length, "cascode length")
+    supply = SUPPLY[kind]
+    main_row = interdigitated(fingers, ratio)
+    cascode_row = interdigitated(cascode_fingers, ratio)
+    main = templates.mos(kind, UNIT_WIDTH, length)
+    cascode = templates.mos(kind, UNIT_WIDTH, cascode_length)
     placement = tech.placement_grid()
     vias = templates.via_templates()
     design = laygo2.object.database.Design(name=name, libname="virtloop")
@@ -106,15 +140,17 @@ def generate(name, fingers=6, cascode_fingers=2, length=3000, cascode_length=100
                 cx += tech.RULES["Cnt.a"] + tech.RULES["Cnt.b"]
             box("Metal1", pad0, top + HEAD_M1[0], pad1, top + HEAD_M1[1])
             if device == "dummy":
-                box("Metal1", source[0], top - 300, drain[1], top + HEAD_M1[1], "VDD")
+                box("Metal1", source[0], top - 300, drain[1], top + HEAD_M1[1], supply)
 
-    # implant, thick oxide and n-well over both rows
+    # implant and n-well of a pmos mirror, thick oxide over both rows
     main_placed, _, _ = rows[0]
     left = MARGIN_X
     right = main_placed[-1][1] + _active(main)[2]
-    box("pSD", left - 180, MAIN_Y - 400, right + 180, CASCODE_Y + UNIT_WIDTH + 650)
+    if kind == "pmos":
+        box("pSD", left - 180, MAIN_Y - 400, right + 180, CASCODE_Y + UNIT_WIDTH + 650)
     box("ThickGateOx", left - 620, MAIN_Y - 620, right + 620, CASCODE_Y + UNIT_WIDTH + 620)
-    box("NWell", -240, -240, width + 240, height + 240)
+    if kind == "pmos":
+        box("NWell", -240, -240, width + 240, height + 240)
 
     # gate buses: IN over the main fingers, VCAS over the cascode fingers
     for (placed, template, y0), net in zip(rows, ("IN", "VCAS")):
@@ -126,7 +162,7 @@ def generate(name, fingers=6, cascode_fingers=2, length=3000, cascode_length=100
 
     # main sources on the Metal2 band, main drains on their buses
     band = (SOURCE_TRACKS[0] - STRIP_END, SOURCE_TRACKS[-1] + STRIP_END)
-    box("Metal2", 0, band[0], width, band[1], "VDD")
+    box("Metal2", 0, band[0], width, band[1], supply)
     for device, x, (source, drain) in main_placed:
         _strip_pad(box, source, SOURCE_TRACKS[0], SOURCE_TRACKS[-1])
         for y in SOURCE_TRACKS:
@@ -183,9 +219,9 @@ def generate(name, fingers=6, cascode_fingers=2, length=3000, cascode_length=100
         cx = ((source[0] + drain[1]) // 2 // tech.PITCH) * tech.PITCH
         via("via123", cx, top)
         via("via23", cx, SOURCE_TRACKS[2])
-        box("Metal3", cx - 100, SOURCE_TRACKS[2] - tech.END, cx + 100, top + tech.END, "VDD")
+        box("Metal3", cx - 100, SOURCE_TRACKS[2] - tech.END, cx + 100, top + tech.END, supply)
 
-    # ntap1 ring round both rows, its Metal1 closed at the corners
+    # ntap1 or ptap1 ring round both rows, its Metal1 closed at the corners
     for bar_name, w, l, x, y in (
         ("ring_bottom", width, RING, 0, 0),
         ("ring_top", width, RING, 0, TOP_RING_Y),
@@ -193,18 +229,18 @@ def generate(name, fingers=6, cascode_fingers=2, length=3000, cascode_length=100
         ("ring_right", RING, TOP_RING_Y - RING, ring_right, RING),
     ):
         # the side bars abut the 1 um bars at y = 1 um, which is off the placement grid
-        inst = templates.tap("ntap1", w, l).generate(name=bar_name)
+        inst = templates.tap(RING_TAP[kind], w, l).generate(name=bar_name)
         inst.xy = [x, y]
         design.append(inst)
     inset = 80
     for x in (0, ring_right):
-        box("Metal1", x + inset, 160, x + RING - inset, height - 160, "VDD")
+        box("Metal1", x + inset, 160, x + RING - inset, height - 160, supply)
     for y in SOURCE_TRACKS:
         for x in (RING // 2, ring_right + RING // 2):
             via("via12", x, y)
 
     # ports
-    design.append(Pin(xy=[[0, band[0]], [RING, band[1]]], layer=["Metal2", "pin"], netname="VDD"))
+    design.append(Pin(xy=[[0, band[0]], [RING, band[1]]], layer=["Metal2", "pin"], netname=supply))
     x = risers["IN"]
     design.append(Pin(xy=[[x - 100, main_gate_y + 1000], [x + 100, main_gate_y + 1600]],
                       layer=["Metal3", "pin"], netname="IN"))
@@ -248,10 +284,10 @@ def _strip_pad(box, strip, low, high):
     box("Metal1", centre - STRIP_PAD, low - STRIP_END, centre + STRIP_PAD, high + STRIP_END)
 
 
-def finger_positions(fingers=6, length=3000):
+def finger_positions(fingers=6, length=3000, kind="pmos", ratio=1):
     """Gate centres of the main row's fingers, in nm, with their device letters."""
-    main = templates.mos("pmos", UNIT_WIDTH, length)
+    main = templates.mos(kind, UNIT_WIDTH, length)
     gate = _gate(main)
     pitch = _pitch(main)
     return [(device, MARGIN_X + k * pitch + (gate[0] + gate[1]) // 2)
-            for k, device in enumerate(interdigitated(fingers)) if device != "dummy"]
+            for k, device in enumerate(interdigitated(fingers, ratio)) if device != "dummy"]
