@@ -29,7 +29,9 @@ build/netlist/%.spice: examples/%.toml $(MITE_SOURCES) $(VENV)/installed
 	@mkdir -p $(@D)
 	$(PYTHON) -m virtloop.mite $< --netlist $@
 
+# the kit's antenna deck, which signoff does not run, on every built cell
 test: build
+	$(PYTHON) -m virtloop.checks.antenna build/gds/*.gds
 	$(PYTHON) -m pytest -q
 
 signoff: build
