@@ -3,8 +3,10 @@ import random
 import klayout.db as db
 import pytest
 
-from virtloop import build
+import virtloop
+from virtloop import build, templates
 from virtloop.checks import geometry
+from virtloop.primitives import hv_mirror
 
 # emitter centres of the quad's core units in nm, from the unit pitch of 6.30 x 6.75 um
 # and the emitter at (3150, 3150) in the unit frame; device 1 sits at (1,1) and (2,2)
@@ -190,3 +192,33 @@ def test_every_built_primitive_passes(every_cell, cell):
     ringed = [d for d in result.devices if d.kind != "mim"]
     assert result.devices
     assert result.inside == len(ringed), f"{cell}: {result.inside} of {len(ringed)} devices in a ring"
+
+
+def test_the_nmos_mirror_sides_share_their_centroid_at_unequal_counts(every_cell):
+    result = geometry.measure(every_cell / "hv_mirror_n.gds")
+    assert result.passed, result.failures
+    counts = {(g.variant, tuple(g.names)): len(g.devices) for g in result.groups}
+    assert sorted(counts.values()) == [4, 4, 8, 8]
+    for variant in ("nmosHV", "nmosHV$1"):
+        assert result.greatest[variant] == pytest.approx(0, abs=1e-6)
+    assert result.inside == len(result.devices) == 28
+
+
+def lumped(fingers, ratio=1):
+    return ["dummy"] + ["A"] * fingers + ["B"] * (ratio * fingers) + ["dummy"]
+
+
+@pytest.mark.parametrize("pattern", [lumped, lambda fingers, ratio=1: lumped(fingers, ratio)[::-1]],
+                         ids=["diode side first", "output side first"])
+def test_an_nmos_mirror_with_its_sides_apart_fails_in_both_orders(monkeypatch, pattern):
+    monkeypatch.setattr(hv_mirror, "interdigitated", pattern)
+    cell = virtloop.hv_mirror_n(name="hv_mirror_n_apart")
+    layout, top = cell.layout()
+    result = geometry.measure_layout(layout, top, "hv_mirror_n_apart.gds")
+    pitch = {variant: hv_mirror._pitch(templates.mos("nmos", hv_mirror.UNIT_WIDTH, length))
+             for variant, length in (("nmosHV", 10000), ("nmosHV$1", 1000))}
+    for variant, step in pitch.items():
+        assert any(failure.startswith(f"{variant}: centroids of ") for failure in result.failures), result.failures
+        # the four diode fingers and the eight output fingers stand six fingers apart
+        assert result.greatest[variant] == pytest.approx(6 * step)
+    assert result.inside == len(result.devices)
