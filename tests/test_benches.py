@@ -102,3 +102,50 @@ def test_the_loop_bench_on_a_garbled_cell_fails(tmp_path):
     run, figures = simulate(tmp_path, "hbtloop.sp", garbled, {"is1": 1e-16})
     assert run.returncode != 0
     assert "is_ratio_pct" not in figures
+
+
+def mirror_n(tmp_path, low, mid, high):
+    params = {"low": low, "mid": mid, "high": high}
+    run, figures = simulate(tmp_path, "mirror_n.sp", "mirror_n_standin.spice", params)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return figures
+
+
+def test_the_nmos_mirror_figures_are_the_errors_put_in(tmp_path):
+    figures = mirror_n(tmp_path, 0.002, -0.003, 0.004)
+    assert [figures[f"iin_{point}_ua"] for point in "abc"] == pytest.approx([1, 10, 20], abs=1e-6)
+    assert figures["err_1u_pct"] == pytest.approx(0.2, abs=1e-6)
+    assert figures["err_10u_pct"] == pytest.approx(-0.3, abs=1e-6)
+    assert figures["err_20u_pct"] == pytest.approx(0.4, abs=1e-6)
+    assert figures["mc_error_pct"] == pytest.approx(-0.3, abs=1e-6)
+    assert figures["vcas_v"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["vds_main_20u_v"] == pytest.approx(0.25, abs=1e-9)
+
+
+@pytest.mark.parametrize("low, mid, high, worst", [
+    (0.00501, 0.001, 0.002, 0.501),
+    (0.002, 0.001, 0.00501, 0.501),
+    (0.001, -0.00501, 0.002, 0.501),
+    (0.0049, 0.001, -0.0048, 0.49),
+])
+def test_the_nmos_mirror_ratio_error_is_the_greatest_magnitude(tmp_path, low, mid, high, worst):
+    assert mirror_n(tmp_path, low, mid, high)["ratio_error_pct"] == pytest.approx(worst, abs=1e-6)
+
+
+@pytest.mark.parametrize("mid", [0.01501, -0.01501])
+def test_the_nmos_mirror_mismatch_figure_keeps_its_sign_past_the_limit(tmp_path, mid):
+    assert mirror_n(tmp_path, 0, mid, 0)["mc_error_pct"] == pytest.approx(100 * mid, abs=1e-6)
+
+
+def test_the_nmos_mirror_bench_without_its_cell_fails(tmp_path):
+    run, figures = simulate(tmp_path, "mirror_n.sp", "absent.spice", {"low": 0, "mid": 0, "high": 0})
+    assert run.returncode != 0
+    assert "ratio_error_pct" not in figures
+
+
+def test_the_nmos_mirror_bench_on_a_garbled_cell_fails(tmp_path):
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(".subckt hv_mirror_n IN OUT\nBout OUT IN I = 2*\n.ends hv_mirror_n extra\n")
+    run, figures = simulate(tmp_path, "mirror_n.sp", garbled, {"low": 0, "mid": 0, "high": 0})
+    assert run.returncode != 0
+    assert "ratio_error_pct" not in figures
