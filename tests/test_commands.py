@@ -19,6 +19,7 @@ NETLIST = ROOT / "netlist"
 COMMANDS = {
     "virtloop.build": "build",
     "virtloop.checks.geometry": "geometry",
+    "virtloop.checks.antenna": "antenna",
     "virtloop.checks.vce": "vce",
     "virtloop.checks.pins": "pins",
     "virtloop.checks.deck_vce": "deck_vce",
@@ -82,7 +83,7 @@ def test_the_build_describes_every_argument():
     done = run("virtloop.build", "--help")
     assert done.returncode == 0
     text = " ".join(done.stdout.split())
-    for described in ("CELL a cell to build, one of hbt_quad, hbt_loop, hv_mirror_p, cmim_array, muldiv "
+    for described in ("CELL a cell to build, one of hbt_quad, hbt_loop, hv_mirror_p, hv_mirror_n, cmim_array, muldiv "
                       "(default: all of them)",
                       "--out FOLDER folder of the GDS files (default: PROJECT/build/gds)",
                       "--netlist FOLDER folder of the schematics, one CELL.spice for each cell "
@@ -191,7 +192,7 @@ def test_every_command_describes_each_argument(module, monkeypatch):
 
 
 @pytest.mark.parametrize("module, args, line", [
-    ("virtloop.build", ["nocell"], "no cell nocell; cells are hbt_quad hbt_loop hv_mirror_p cmim_array muldiv"),
+    ("virtloop.build", ["nocell"], "no cell nocell; cells are hbt_quad hbt_loop hv_mirror_p hv_mirror_n cmim_array muldiv"),
     ("virtloop.checks.vce", [], "SIGNOFF_DIR is not set; run this check as a signoff command bench"),
     ("virtloop.checks.pins", ["absent.raw"], "absent.raw: no such raw file"),
     ("virtloop.checks.deck_vce", ["absent.sp", "absent.raw", "--netlist", "absent.spice"],
@@ -221,6 +222,20 @@ def test_the_geometry_check_reports_a_missing_file_as_a_failure(tmp_path):
     assert done.stderr == ""
     assert done.stdout.startswith("FAIL absent.gds: no such file\n")
     assert done.stdout.rstrip().splitlines()[-1] == "geometry: 0 of 1 files pass (centroid limit 5 nm)"
+
+
+def test_the_antenna_check_reports_a_missing_file_as_a_failure(tmp_path):
+    done = run("virtloop.checks.antenna", "absent.gds", cwd=tmp_path)
+    assert done.returncode == 1
+    assert done.stderr == ""
+    assert done.stdout.startswith("FAIL absent.gds: no such file\n")
+    assert done.stdout.rstrip().splitlines()[-1] == "antenna: 0 of 1 files pass"
+
+
+def test_the_antenna_check_fails_in_one_line_on_a_run_folder_it_cannot_make(tmp_path):
+    (tmp_path / "taken").write_text("")
+    done = run("virtloop.checks.antenna", "absent.gds", "--run-dir", "taken", cwd=tmp_path)
+    refused(done, "antenna: taken/0_absent: Not a directory")
 
 
 @pytest.mark.parametrize("error, line", [

@@ -190,3 +190,34 @@ def test_the_cell_holds_every_schematic_device_once():
     mirrors = 2 * len(schematic.read(NETLIST / "hv_mirror_p.spice", "hv_mirror_p").devices)
     own = sum(int(d.params.get("ng", 1)) for d in sch.devices if d.model.startswith("sg13_hv"))
     assert fingers == own + mirrors
+
+
+@pytest.mark.parametrize("fingers, ratio", [(2, 2), (4, 2), (4, 3), (2, 5)])
+def test_a_ratio_mirror_pattern_shares_one_centre(fingers, ratio):
+    row = hv_mirror.interdigitated(fingers, ratio)
+    assert row[0] == row[-1] == "dummy"
+    assert row == row[::-1]
+    assert (row.count("A"), row.count("B")) == (fingers, ratio * fingers)
+    positions = hv_mirror.finger_positions(fingers, 10000, "nmos", ratio)
+    mean = {d: sum(x for e, x in positions if e == d) / row.count(d) for d in "AB"}
+    assert mean["A"] == mean["B"]
+
+
+def test_an_nmos_mirror_schematic_that_differs_fails(tmp_path, capsys):
+    netlist = tmp_path / "netlist"
+    shutil.copytree(NETLIST, netlist)
+    mirror = netlist / "hv_mirror_n.spice"
+    # one output finger fewer, so the ratio is 7:4
+    mirror.write_text("".join(line for line in mirror.read_text().splitlines(True) if not line.startswith("XB8 ")))
+    line = refused(["hv_mirror_n", "--out", str(tmp_path / "gds"), "--netlist", str(netlist)], capsys, tmp_path / "gds")
+    assert line.startswith(f"build: {mirror}: the schematic's fingers ")
+    assert "('N2', 'IN', 10000): 7" in line
+
+
+def test_an_nmos_mirror_schematic_of_pmos_fingers_fails(tmp_path, capsys):
+    netlist = tmp_path / "netlist"
+    shutil.copytree(NETLIST, netlist)
+    mirror = netlist / "hv_mirror_n.spice"
+    mirror.write_text(mirror.read_text().replace("XA1 N1 IN VSS VSS sg13_hv_nmos", "XA1 N1 IN VSS VSS sg13_hv_pmos"))
+    line = refused(["hv_mirror_n", "--out", str(tmp_path / "gds"), "--netlist", str(netlist)], capsys, tmp_path / "gds")
+    assert line == f"build: {mirror}: XA1 is sg13_hv_pmos, not sg13_hv_nmos"

@@ -48,10 +48,27 @@ def test_the_mirror_of_the_example_holds_its_fingers():
     assert cell.placement["main"] == ["dummy", "A", "B", "B", "A", "A", "B", "B", "A", "dummy"]
 
 
+def test_the_nmos_mirror_holds_its_ratio():
+    cell = virtloop.hv_mirror_n()
+    result = cell.check()
+    assert cell.name == "hv_mirror_n_4_4_1to2"
+    assert sorted(len(group.devices) for group in result.groups) == [4, 4, 8, 8]
+    for row in ("main", "cascode"):
+        assert (cell.placement[row].count("A"), cell.placement[row].count("B")) == (4, 8)
+    assert virtloop.hv_mirror_p(fingers=2, ratio=3).check().passed
+
+
+def test_a_size_off_the_grid_writes_no_file(tmp_path):
+    with pytest.raises(PlacementError):
+        virtloop.hv_mirror_n(length=3.333).write_gds(tmp_path / "mirror.gds")
+    assert not any(tmp_path.iterdir())
+
+
 SIGNED_OFF = {
     "hbt_quad": lambda: virtloop.hbt_array(name="hbt_quad"),
     "hbt_loop": lambda: virtloop.hbt_array(rows=8, columns=8, counts=[16, 16, 16, 16], name="hbt_loop"),
     "hv_mirror_p": lambda: virtloop.hv_mirror_p(name="hv_mirror_p"),
+    "hv_mirror_n": lambda: virtloop.hv_mirror_n(name="hv_mirror_n"),
     "cmim_array": lambda: virtloop.cmim_array(name="cmim_array"),
 }
 
@@ -90,6 +107,14 @@ def test_a_cell_without_its_ring_fails_its_check(tmp_path):
     (lambda: virtloop.hbt_array(counts=[3, 1]), "devices 0 and 1 have 3 and 1 units, not equal"),
     (lambda: virtloop.hv_mirror_p(fingers=3), "3 fingers per device do not make an A B B A pattern"),
     (lambda: virtloop.cmim_array(rows=0), "an array of 0 x 1 units has no units"),
+    (lambda: virtloop.hv_mirror_n(ratio=1.5),
+     "a ratio of 1.5 is not a whole number of output fingers for each diode finger, so the row cannot hold it"),
+    (lambda: virtloop.hv_mirror_n(ratio=0),
+     "a ratio of 0 is not a whole number of output fingers for each diode finger, so the row cannot hold it"),
+    (lambda: virtloop.hv_mirror_n(fingers=3), "3 fingers per device do not make an A B B A pattern"),
+    (lambda: virtloop.hv_mirror_n(length=10.005), "a length of 10.005 um is off the kit's 10 nm grid of finger lengths"),
+    (lambda: virtloop.hv_mirror_p(cascode_length=0.995),
+     "a cascode length of 0.995 um is off the kit's 10 nm grid of finger lengths"),
 ])
 def test_a_size_that_cannot_be_drawn_raises(made, message):
     with pytest.raises(PlacementError, match=f"^{re.escape(message)}$"):

@@ -49,7 +49,7 @@ def build_mirror(netlist, name, fingers, cascode_fingers, length=3000, cascode_l
     model = f"sg13_hv_{kind}"
     for device in sch.devices:
         if device.model != model:
-            raise PlacementError(f"{name}: {device.name} is a {device.model}, not an {model}")
+            raise PlacementError(f"{name}: {device.name} is {device.model}, not {model}")
     supply = "VDD" if kind == "pmos" else "VSS"
     units = Counter((d.nodes[0], d.nodes[1], muldiv.nm(d.params["l"])) for d in sch.devices)
     wanted = {("N1", "IN", length): fingers, ("N2", "IN", length): ratio * fingers,
