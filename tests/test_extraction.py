@@ -51,6 +51,16 @@ def test_every_mirror_finger_stays_its_own_instance(tmp_path):
     assert sum(drains.values()) == 20
 
 
+def test_every_nmos_mirror_finger_stays_its_own_instance(tmp_path):
+    devices = extract(tmp_path, "hv_mirror_n")
+    drains = Counter((model, nodes[0], nodes[1]) for model, nodes in devices)
+    assert drains[("sg13_hv_nmos", "n1", "IN")] == 4
+    assert drains[("sg13_hv_nmos", "n2", "IN")] == 8
+    assert drains[("sg13_hv_nmos", "IN", "VCAS")] == 4
+    assert drains[("sg13_hv_nmos", "OUT", "VCAS")] == 8
+    assert sum(drains.values()) == 28
+
+
 def test_every_loop_unit_of_the_cell_stays_its_own_instance(tmp_path):
     # rc extraction names a net's other pieces NET__..., so nets are compared by their stem
     # -D wired= takes the wired netlist away, so that signoff extract writes Magic's
