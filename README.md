@@ -35,18 +35,21 @@ It prints `gds/hbt_array_4x4.gds` and `gds/hv_mirror_p_4_2.gds`, each with its c
 | Function | Keywords, with their defaults | Ports |
 |---|---|---|
 | `hbt_array` | `rows=2`, `columns=2`, `counts=None` (two devices of half the units each), `name=None` | C, B and E of each device, numbered from 1, and VSS |
-| `hv_mirror_p` | `fingers=6`, `cascode_fingers=2`, `length=3.0`, `cascode_length=1.0`, `name=None` | IN OUT VCAS VDD |
+| `hv_mirror_p` | `fingers=6`, `cascode_fingers=2`, `length=3.0`, `cascode_length=1.0`, `ratio=1`, `name=None` | IN OUT VCAS VDD |
+| `hv_mirror_n` | `ratio=2`, `fingers=4`, `cascode_fingers=4`, `length=10.0`, `cascode_length=1.0`, `name=None` | IN OUT VCAS VSS |
 | `cmim_array` | `rows=2`, `columns=1`, `size=25.88`, `name=None` | T VSS |
 
-Lengths and sizes are in um. `counts` lists the units of each device. The devices pair up, the two of a pair with equal counts, and each pair fills an even number of whole rows, so that rows and columns are even. The mirror's counts of fingers are per side and even, and every finger is 10 um wide. A name left out is made from the sizes. The ring of each primitive is the one that its devices need, ptap1 round the HBTs and ntap1 round the n-well of the mirror, and the mirror copies 1:1. A size that a generator cannot draw raises `PlacementError` with the rule that it breaks.
+Lengths and sizes are in um. `counts` lists the units of each device. The devices pair up, the two of a pair with equal counts, and each pair fills an even number of whole rows, so that rows and columns are even. A mirror's counts of fingers are those of its diode side and even, its output side has `ratio` times as many, and every finger is 10 um wide. Each row spreads the diode side's fingers evenly among the output side's and mirrors itself about its centre, so that both sides share one centroid. `ratio` is a whole number of at least 1, and lengths lie on the kit's 10 nm grid of finger lengths. A name left out is made from the sizes, with the ratio appended when it is not 1, as in `hv_mirror_n_4_4_1to2`. The ring of each primitive is the one that its devices need, ptap1 round the HBTs and the nmos mirror and ntap1 round the n-well of the pmos mirror. A size that a generator cannot draw raises `PlacementError` with the rule that it breaks, before any file is written.
 
-The build draws the signed-off cells with these functions, at the sizes of their schematics and under their own names. hbt_quad is `hbt_array(name="hbt_quad")`, hbt_loop is `hbt_array(rows=8, columns=8, counts=[16, 16, 16, 16], name="hbt_loop")`, and hv_mirror_p and cmim_array are the defaults of their functions under those names. A cell of another size passes the geometry check, but only its own run of signoff's DRC and LVS signs it off.
+The build draws the signed-off cells with these functions, at the sizes of their schematics and under their own names. hbt_quad is `hbt_array(name="hbt_quad")`, hbt_loop is `hbt_array(rows=8, columns=8, counts=[16, 16, 16, 16], name="hbt_loop")`, and hv_mirror_p, hv_mirror_n and cmim_array are the defaults of their functions under those names. A cell of another size passes the geometry check, but only its own run of signoff's DRC and LVS signs it off.
 
 ## Sign-off
 
 The project needs the `signoff` command of this machine (`signoff help` describes it). It runs the kit's DRC and LVS, extracts each cell, runs the benches in `benches/` on the extracted netlists at every corner and over mismatch samples, and plants the faults of each configuration. Only a run whose last line reads `SIGNOFF PASS` is signed off. Any other last line, including `SIGNOFF OPEN`, means that the cells of that configuration are not signed off.
 
 The specification is the set of `signoff/*.limits.toml` files, equal copies of the locked limits, each included by its configuration. `signoff/pending` lists every row, cell and fault that is not built or not met yet, with its reason.
+
+signoff's DRC leaves out the kit's antenna rules, so `make test` runs them on every built cell before the tests. `python -m virtloop.checks.antenna build/gds/*.gds` runs the kit's DRC script with `--antenna_only` on each layout in a folder of its own, reads the results database that it writes and fails on any violation, on a missing layout, on a missing or unreadable database and on a run that exits with an error but records no violation. In `python -m virtloop.checks.antenna build/gds/*.gds` at revision 633406a it found no violation on hbt_quad, hbt_loop, hv_mirror_p, hv_mirror_n, cmim_array and muldiv.
 
 Stretch rows gate nothing, and signoff prints a missed one as a note. A missed stretch row stands in `signoff/pending` under `virtloop:stretch:CELL_ROW` with its figure, a key of the project's own that signoff leaves to the project. In `signoff run signoff/muldiv.toml` of `.ci/run` at revision 20c7f94, on the extracted cell, bandwidth_low is 0.999 MHz at fast_hot_high against 5 MHz, because the node X loop slows with Q1's transconductance at I1 = 1 uA, and mismatch_untrimmed is -13.50 % to +16.97 % at 3σ over 40 samples against 4 %, as the plan expects from 16 units per junction before the trim. wide_range is met at 5.31 %.
 
@@ -57,6 +60,7 @@ Stretch rows gate nothing, and signoff prints a missed one as a note. A missed s
 | hbt_quad | 2 x 2 npn13G2 units of two devices in common centroid, a ring of dummies and a ptap1 guard ring | signoff/primitives.toml | laygo2 placement and routing, klayout.db export |
 | hbt_loop | 8 x 8 npn13G2 units of four devices of 16 units in common centroid, dummies and a ptap1 guard ring | signoff/primitives.toml | laygo2 placement and routing, klayout.db export |
 | hv_mirror_p | a 1:1 low-voltage cascode sg13_hv_pmos mirror, 6 fingers of 10/3 um per side interdigitated with end dummies, cascodes of 2 fingers of 10/1 um, an ntap1 guard ring | signoff/primitives.toml | laygo2 placement, klayout.db export |
+| hv_mirror_n | a 1:2 low-voltage cascode sg13_hv_nmos mirror, 4 fingers of 10/10 um on the diode side and 8 on the output side, interdigitated with end dummies, cascodes of 4 and 8 fingers of 10/1 um, a ptap1 guard ring | signoff/primitives.toml | laygo2 placement, klayout.db export |
 | cmim_array | 2 x 1 cap_cmim units of 25.88 x 25.88 um on one Metal5 bottom plate, their top plates joined on TopMetal1, both plates brought down to Metal3 under the array | signoff/primitives.toml | laygo2 placement, klayout.db export |
 | muldiv | the multiply-divide cell, I4 = I1·I2/I3, built on hbt_loop, two hv_mirror_p and cmim_array | signoff/muldiv.toml | templates placed at computed positions, wired by the cell's own channel router, klayout.db export |
 | geomean | the geometric-mean loop, I3 = sqrt(I1·I2), one muldiv core, one copy_in and two copy_out | signoff/loops.toml | schematic only, written by `virtloop.mite` |
@@ -66,7 +70,6 @@ The plan's other primitives are not built yet. Each has a row in `signoff/pendin
 
 | Primitive | Contents | Pending row |
 |---|---|---|
-| hv_mirror_n | a cascoded sg13_hv_nmos mirror | `virtloop:primitives:hv_mirror_n` |
 | rppd_array | unit rppd resistors in a row with dummies at both ends | `virtloop:primitives:rppd_array` |
 | guard_ring | a stand-alone ptap1 or ntap1 ring around a given box | `virtloop:primitives:guard_ring` |
 
@@ -79,11 +82,14 @@ The plan's other primitives are not built yet. Each has a row in `signoff/pendin
 | hbt_quad | C1 B1 E1 C2 B2 E2 VSS |
 | hbt_loop | C1 B1 E1 C2 B2 E2 C3 B3 E3 C4 B4 E4 VSS |
 | hv_mirror_p | IN OUT VCAS VDD |
+| hv_mirror_n | IN OUT VCAS VSS |
 | cmim_array | T VSS |
 | muldiv | I1 I2 I3 I4 IBIAS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS |
 | geomean, sqrecip | I1 I2 I3 IBIAS VDD VSS |
 
 In hv_mirror_p, IN is the diode side. The input current flows out of IN into its driver, OUT sources the copy, and VCAS biases both cascode gates.
+
+In hv_mirror_n, IN is the diode side as well. The input current flows into IN from its driver, OUT sinks twice that current, and VCAS biases both cascode gates. It holds the bandgap's 5 uA and 10 uA sinks, and its fingers are 10 um long, where hv_mirror_p's are 3 um, because an nmos at these currents runs near weak inversion, where only a longer finger keeps the mismatch row. In `signoff run signoff/primitives.toml` at revision 633406a, on the extracted cell, the project's row nmos_mirror_ratio is met with 0.164 % at fast_hot and 20 uA against 0.5 %, and nmos_mirror_mismatch with 0.883 % at 3σ over 40 samples against 1.5 %. The locked limits hold only the pmos mirror, so both rows stand in signoff/primitives.toml.
 
 In cmim_array, T is the top plate of every unit and VSS the bottom plate. Each port is a vertical Metal3 segment, 200 nm wide and at least 1 um long, whose lower end is the lowest point of the cell, so that a router can take it straight down on Metal3. `cmim_array()` returns these lower ends in the cell's `ports`. For the built cell they are the following, in nm in the cell's frame, whose bounding box runs from (-150, -2700) to (26930, 53930).
 
@@ -190,6 +196,7 @@ Each fault is a patch in tests/faults whose first lines say that it is a deliber
 | Bench | Cell | Figures | Row |
 |---|---|---|---|
 | benches/mirror.sp | hv_mirror_p | ratio_error_pct, the greatest magnitude of Iout/Iin - 1 at 1, 10 and 20 uA with OUT at VDD - 1.2 V, and mc_error_pct, the signed error at 10 uA | mirror_ratio, mirror_mismatch |
+| benches/mirror_n.sp | hv_mirror_n | ratio_error_pct, the greatest magnitude of Iout/(2·Iin) - 1 at 1, 10 and 20 uA with OUT at 1.2 V, and mc_error_pct, the signed error at 10 uA | nmos_mirror_ratio, nmos_mirror_mismatch |
 | benches/hbtloop.sp | hbt_loop | is_ratio_pct, the signed I_S3·I_S4/(I_S1·I_S2) - 1 with each device a diode at 10 uA | loop_scale_spread |
 | benches/transfer.sp | muldiv | error_pct over I1, I2 in {1, 2, 4.5, 10, 20} uA at I3 = 10 uA and IBIAS = 5 uA, and x_headroom_v, the least VDD - V(X) | transfer_error, pin_transfer |
 | benches/divide.sp | muldiv | error_pct over the same grid at IBIAS = 4 and 6 uA, divide_error_pct over I1, I2 in {1, 20} uA at I3 = 1 and 20 uA and over I1 = I2 = 20 uA at I3 = 50 and 100 uA at IBIAS = 4, 5 and 6 uA, and x_headroom_v | transfer_error_ibias, divide_error, pin_divide |
@@ -337,7 +344,7 @@ The engine runs in its capacitance mode, so the netlist holds no wiring resistan
 
 | Folder | Contents |
 |---|---|
-| virtloop/ | the library: `library` (the primitives' functions and `Cell`), `kit` (the kit's folder), `tech` (layers, rules, grids), `templates`, `export`, `schematic`, `build`, `wiring`, `views`, `veriloga`, `datasheet`, `command` (the one-line errors of the commands), `primitives/` (the generators), `cells/` (`rows`, `channels`, `muldiv`), `mite` (network description to netlist), `checks/` (`geometry`, `hbts`, `raw`, `vce`, `deck_vce`, `pins`, `reference`, `model`) |
+| virtloop/ | the library: `library` (the primitives' functions and `Cell`), `kit` (the kit's folder), `tech` (layers, rules, grids), `templates`, `export`, `schematic`, `build`, `wiring`, `views`, `veriloga`, `datasheet`, `command` (the one-line errors of the commands), `primitives/` (the generators), `cells/` (`rows`, `channels`, `muldiv`), `mite` (network description to netlist), `checks/` (`geometry`, `antenna`, `hbts`, `raw`, `vce`, `deck_vce`, `pins`, `reference`, `model`) |
 | examples/ | the network descriptions of the published examples |
 | netlist/ | the schematic of every cell in SPICE, each unit its own instance |
 | benches/ | the ngspice benches that print the figures of the specification |
