@@ -2,14 +2,14 @@ import laygo2
 from laygo2.object.physical import Pin, Rect
 
 from virtloop import tech, templates
+from virtloop.primitives import guard_ring
 from virtloop.primitives.common_centroid import PlacementError
 
 # Both rows hold pmosHV units of w = 10 um with one finger each, source strip on the left
 # and drain strip on the right. The main row is A B B A repeated with a dummy at each end,
 # the cascode row the same with its own dummies.
 UNIT_WIDTH = 10000
-# the ntap1 ring is 1 um wide, the kit rejects narrower ones by the nBuLay they draw (NBL.a)
-RING = tech.RULES["NBL.a"]
+RING = guard_ring.BAR
 MAIN_Y = 2250
 CASCODE_Y = 13950
 TOP_RING_Y = 25200
@@ -185,20 +185,8 @@ def generate(name, fingers=6, cascode_fingers=2, length=3000, cascode_length=100
         via("via23", cx, SOURCE_TRACKS[2])
         box("Metal3", cx - 100, SOURCE_TRACKS[2] - tech.END, cx + 100, top + tech.END, "VDD")
 
-    # ntap1 ring round both rows, its Metal1 closed at the corners
-    for bar_name, w, l, x, y in (
-        ("ring_bottom", width, RING, 0, 0),
-        ("ring_top", width, RING, 0, TOP_RING_Y),
-        ("ring_left", RING, TOP_RING_Y - RING, 0, RING),
-        ("ring_right", RING, TOP_RING_Y - RING, ring_right, RING),
-    ):
-        # the side bars abut the 1 um bars at y = 1 um, which is off the placement grid
-        inst = templates.tap("ntap1", w, l).generate(name=bar_name)
-        inst.xy = [x, y]
-        design.append(inst)
-    inset = 80
-    for x in (0, ring_right):
-        box("Metal1", x + inset, 160, x + RING - inset, height - 160, "VDD")
+    # ntap1 ring round both rows
+    guard_ring.draw(design, "ntap1", 0, 0, width, height, "VDD", RING)
     for y in SOURCE_TRACKS:
         for x in (RING // 2, ring_right + RING // 2):
             via("via12", x, y)
