@@ -30,6 +30,7 @@ class Schematic:
     name: str
     ports: list
     devices: list
+    params: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -38,20 +39,22 @@ class Definition:
     ports: list
     number: int
     lines: list = field(default_factory=list)
+    params: dict = field(default_factory=dict)
 
 
-def read(path, name=None):
-    """Reads one subcircuit of a schematic: its ports and its devices, each an X instance.
+def read(path, name=None, empty=False):
+    """Reads one subcircuit of a schematic: its ports, its devices, each an X instance, and its parameters.
 
     Every line of the file must be readable, and each instance must have as many nodes as its
     device of the kit or its subcircuit has ports. A subcircuit that the file does not define
-    is read from CELL.spice beside the file or in the project's netlist folder.
+    is read from CELL.spice beside the file or in the project's netlist folder. Only with
+    empty may the subcircuit hold no device, as a lone guard ring's does.
     """
     path = Path(path)
-    return _read(path, name or path.stem, frozenset())
+    return _read(path, name or path.stem, frozenset(), empty)
 
 
-def _read(path, name, parents):
+def _read(path, name, parents, empty=False):
     definitions = subcircuits(path)
     found = definitions.get(name.lower())
     if found is None:
@@ -77,9 +80,9 @@ def _read(path, name, parents):
         if "m" in {key.lower() for key in params}:
             raise SchematicError(f"{where}: {reference} carries m=; repeat the instance instead")
         devices.append(Device(reference.upper(), nodes, model, params))
-    if not devices:
+    if not devices and not empty:
         raise SchematicError(f"{path}:{found.number}: subcircuit {name} has no devices")
-    return Schematic(name, found.ports, devices)
+    return Schematic(name, found.ports, devices, found.params)
 
 
 def ports_of(model, path, definitions, parents, where, reference):
@@ -200,8 +203,8 @@ def header(words, number, where):
         raise SchematicError(f"{where}: .subckt without a name")
     names(plain, "name", where)
     rest = words[1 + len(plain):]
-    parameters(rest[1:] if rest and rest[0].lower() == "params:" else rest, where, plain[0])
-    return Definition(plain[0], plain[1:], number)
+    params = parameters(rest[1:] if rest and rest[0].lower() == "params:" else rest, where, plain[0])
+    return Definition(plain[0], plain[1:], number, params=params)
 
 
 def instance(words, where):

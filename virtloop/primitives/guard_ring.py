@@ -49,34 +49,46 @@ def outline(box):
 
 
 def check_box(width, height):
-    """Refuses a box that is empty or whose sides are not whole placement pitches."""
+    """Refuses a box that has no area."""
     if width <= 0 or height <= 0:
         raise PlacementError(f"a box of {width} x {height} nm is empty, and a ring needs one to enclose")
-    for side, value in (("width", width), ("height", height)):
-        if value % tech.PITCH:
-            raise PlacementError(f"the box's {side} of {value} nm is not a whole number of "
-                                 f"{tech.PITCH} nm placement pitches")
+
+
+def grown(box):
+    """The box grown up and right to whole placement pitches from its lower left corner."""
+    x0, y0, x1, y1 = box
+    return x0, y0, x0 - (-(x1 - x0) // tech.PITCH) * tech.PITCH, y0 - (-(y1 - y0) // tech.PITCH) * tech.PITCH
+
+
+def around(design, box, kind="p"):
+    """Draws a ring of the kind round a box, with its n-well and its net's pin; returns the ring's outline.
+
+    The outline is the outer corner, width and height of the ring's active area in nm.
+    """
+    tap, net = KINDS[kind]
+    x, y, width, height = outline(grown(box))
+    draw(design, tap, x, y, width, height, net)
+    if kind == "n":
+        design.append(Rect(xy=[[x - WELL, y - WELL], [x + width + WELL, y + height + WELL]],
+                           layer=["NWell", "drawing"]))
+    design.append(Pin(xy=[[x + INSET, y + height // 2 - 500], [x + BAR - INSET, y + height // 2 + 500]],
+                      layer=["Metal1", "pin"], netname=net))
+    return x, y, width, height
 
 
 def generate(name, width, height, kind="p"):
     """A stand-alone ptap1 ring on VSS, or an ntap1 ring on VDD in an n-well, round a width x height box.
 
-    The box's lower left corner is the cell's origin, and the ring's band lies outside it. The
-    n-well of an ntap1 ring covers the box as well, so that pmos devices placed in the box sit
-    in the ring's well. The ring's net is labelled on the Metal1 of its left bar. Returns the
-    laygo2 design and the box (x0, y0, x1, y1) in nm.
+    The box's lower left corner is the cell's origin. The ring's band lies outside the box grown
+    to whole placement pitches, so that its outer edge is on the grid. The n-well of an ntap1
+    ring covers the box as well, so that pmos devices placed in the box sit in the ring's well.
+    The ring's net is labelled on the Metal1 of its left bar. Returns the laygo2 design and the
+    box (x0, y0, x1, y1) in nm.
     """
     if kind not in KINDS:
         raise PlacementError(f"no guard ring of kind {kind!r}; a ring is of kind 'p' (ptap1) or 'n' (ntap1)")
     check_box(width, height)
-    tap, net = KINDS[kind]
     design = laygo2.object.database.Design(name=name, libname="virtloop")
     box = (0, 0, width, height)
-    x, y, outer_width, outer_height = outline(box)
-    draw(design, tap, x, y, outer_width, outer_height, net)
-    if kind == "n":
-        design.append(Rect(xy=[[x - WELL, y - WELL], [x + outer_width + WELL, y + outer_height + WELL]],
-                           layer=["NWell", "drawing"]))
-    design.append(Pin(xy=[[x + INSET, y + outer_height // 2 - 500], [x + BAR - INSET, y + outer_height // 2 + 500]],
-                      layer=["Metal1", "pin"], netname=net))
+    around(design, box, kind)
     return design, box

@@ -1,0 +1,3 @@
+* guard_ring_n
+.subckt guard_ring_n VDD width=10u height=10u
+.ends
