@@ -46,6 +46,7 @@ LAYERS = {
     "Metal5": {"drawing": (67, 0), "pin": (67, 2), "text": (67, 25)},
     "TopVia1": {"drawing": (125, 0)},
     "TopMetal1": {"drawing": (126, 0), "pin": (126, 2), "text": (126, 25)},
+    "PolyRes": {"drawing": (128, 0)},
     "prBoundary": {"drawing": (189, 0)},
 }
 
@@ -91,6 +92,7 @@ RULES = {
     "NW.c": 310,
     "NW.e": 240,
     "pSD.c1": 30,
+    "Sal.b": 420,
     "npnG2.c": 200,
     "TGO.b": 270,
     "NBL.a": 1000,
