@@ -1,4 +1,4 @@
-__all__ = ["Cell", "cmim_array", "hbt_array", "hv_mirror_p"]
+__all__ = ["Cell", "cmim_array", "guard_ring", "hbt_array", "hv_mirror_p", "rppd_array"]
 
 
 def __getattr__(name):

@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 import sys
@@ -78,6 +79,104 @@ def build_cmim(netlist, name, rows):
     return cell.design, cell.ports
 
 
+# a port of either resistor, A1 to B2, or a net inside its chain, NA1, NB1 and on
+RESISTOR_NET = re.compile(r"N([AB])\d+|([AB])[12]")
+
+
+def rppd_units(sch):
+    """The units of resistors A and B of an rppd array's schematic, its connection and its unit size in nm.
+
+    Dummies have all three nodes on VSS. A resistor in parallel has every unit from port 1 to
+    port 2, one in series a chain of units from port 1 to port 2 through nets of its own.
+    """
+    sizes = Counter()
+    ends = {"A": [], "B": []}
+    dummies = 0
+    for device in sch.devices:
+        if device.model != "rppd" or device.nodes[2] != "VSS":
+            raise PlacementError(f"{sch.name}: {device.name} is not an rppd with its body on VSS")
+        try:
+            sizes[tuple(round(scan_eng(str(device.params[key])) * 1e9) for key in ("w", "l"))] += 1
+        except (KeyError, ValueError) as error:
+            raise PlacementError(f"{sch.name}: {device.name} has no readable w and l ({error})") from None
+        if str(device.params.get("b", "0")) != "0":
+            raise PlacementError(f"{sch.name}: {device.name} is bent, and the array's units are straight")
+        if device.nodes[:2] == ["VSS", "VSS"]:
+            dummies += 1
+            continue
+        owners = {match[1] or match[2] for node in device.nodes[:2] if (match := RESISTOR_NET.fullmatch(node))}
+        if len(owners) != 1:
+            raise PlacementError(f"{sch.name}: {device.name} between {' and '.join(device.nodes[:2])} "
+                                 "belongs to neither A nor B")
+        ends[owners.pop()].append(tuple(device.nodes[:2]))
+    if len(sizes) != 1:
+        raise PlacementError(f"{sch.name}: the units differ in size, {dict(sizes)} (w, l in nm)")
+    if dummies != 2:
+        raise PlacementError(f"{sch.name}: {dummies} dummies in the schematic, the row has one at each end")
+    connections = {resistor: chain(sch.name, resistor, units) for resistor, units in ends.items()}
+    if len(set(connections.values())) != 1:
+        raise PlacementError(f"{sch.name}: A is in {connections['A']} and B in {connections['B']}, not both alike")
+    (width, length), _ = sizes.popitem()
+    return len(ends["A"]), len(ends["B"]), connections["A"], width, length
+
+
+def chain(cell, resistor, units):
+    """Whether a resistor's units run in parallel or in series from port 1 to port 2."""
+    first, last = f"{resistor}1", f"{resistor}2"
+    if not units:
+        raise PlacementError(f"{cell}: resistor {resistor} has no units")
+    if all(set(u) == {first, last} for u in units):
+        return "parallel"
+    remaining, node = list(units), first
+    while remaining:
+        step = [u for u in remaining if node in u]
+        if len(step) != 1:
+            raise PlacementError(f"{cell}: resistor {resistor} is neither in parallel nor one chain "
+                                 f"from {first} to {last}; {len(step)} units meet at {node}")
+        remaining.remove(step[0])
+        node = step[0][1] if step[0][0] == node else step[0][0]
+    if node != last:
+        raise PlacementError(f"{cell}: the chain of resistor {resistor} ends at {node}, not {last}")
+    return "series"
+
+
+def build_rppd(netlist, name):
+    sch = schematic.read(netlist / f"{name}.spice", name)
+    a, b, connection, width, length = rppd_units(sch)
+    cell = library.rppd_array(a, b, connection, width / 1000, length / 1000, name=name)
+    drawn = Counter(frozenset((u.bottom, u.top)) for u in cell.placement)
+    wanted = Counter(frozenset(d.nodes[:2]) for d in sch.devices)
+    if drawn != wanted:
+        raise PlacementError(f"{name}: the schematic's units do not run between the nets of the layout's row")
+    return cell.design
+
+
+RINGS = {"VSS": "p", "VDD": "n"}
+
+
+def ring_size(netlist, name):
+    """The kind of a lone guard ring and its box's width and height in nm, from its schematic.
+
+    The schematic holds no device, its one port is the ring's net, and its parameters width
+    and height give the box.
+    """
+    sch = schematic.read(netlist / f"{name}.spice", name, empty=True)
+    if sch.devices:
+        raise PlacementError(f"{name}: a lone ring's schematic holds no device, and this one holds {sch.devices[0].name}")
+    if len(sch.ports) != 1 or sch.ports[0] not in RINGS:
+        raise PlacementError(f"{name}: a ring's one port is VSS or VDD, not {' '.join(sch.ports) or 'nothing'}")
+    try:
+        width, height = (round(scan_eng(str(sch.params[key])) * 1e9) for key in ("width", "height"))
+    except (KeyError, ValueError) as error:
+        raise PlacementError(f"{name}: the .subckt line has no readable width and height ({error})") from None
+    return RINGS[sch.ports[0]], width, height
+
+
+def build_ring(netlist, name):
+    kind, width, height = ring_size(netlist, name)
+    return library.guard_ring(width / 1000, height / 1000, kind, name=name).design
+
+
 def build_muldiv(netlist):
     loop = build_hbt(netlist, "hbt_loop", 8, 8, 4)
     mirror = build_mirror(netlist, "hv_mirror_p", 6, 2)
@@ -91,6 +190,9 @@ PRIMITIVES = {
     "hbt_loop": lambda netlist: build_hbt(netlist, "hbt_loop", 8, 8, 4),
     "hv_mirror_p": lambda netlist: build_mirror(netlist, "hv_mirror_p", 6, 2),
     "cmim_array": lambda netlist: build_cmim(netlist, "cmim_array", 2)[0],
+    "rppd_array": lambda netlist: build_rppd(netlist, "rppd_array"),
+    "guard_ring_p": lambda netlist: build_ring(netlist, "guard_ring_p"),
+    "guard_ring_n": lambda netlist: build_ring(netlist, "guard_ring_n"),
 }
 CELLS = PRIMITIVES | {"muldiv": build_muldiv}
 

@@ -2,8 +2,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import virtloop.primitives.cmim_array
+import virtloop.primitives.guard_ring
 import virtloop.primitives.hbt_array
 import virtloop.primitives.hv_mirror
+import virtloop.primitives.rppd_array
 from virtloop import export, primitives, tech
 from virtloop.checks import geometry
 
@@ -13,12 +15,14 @@ class Cell:
     """A primitive as its generator drew it, which can be checked and written to GDS.
 
     design is the laygo2 design. placement is what the generator placed where, and ports holds
-    the positions that it reports of the ports, in nm in the cell's frame.
+    the positions that it reports of the ports, in nm in the cell's frame. box is the area that
+    a lone guard ring encloses, (x0, y0, x1, y1) in nm.
     """
     name: str
     design: object
     placement: object = None
     ports: dict = field(default_factory=dict)
+    box: tuple = None
 
     def layout(self):
         """The cell in a new klayout.db layout, the kit's PCells under it; returns the layout and the cell."""
@@ -28,7 +32,7 @@ class Cell:
     def check(self):
         """Runs the geometry check on the cell and returns its figures; raises GeometryError if it fails."""
         layout, top = self.layout()
-        result = geometry.measure_layout(layout, top, f"{self.name}.gds")
+        result = geometry.measure_layout(layout, top, f"{self.name}.gds", box=self.box)
         if not result.passed:
             raise geometry.GeometryError(f"{self.name}: {'; '.join(result.failures)}")
         return result
@@ -79,3 +83,27 @@ def cmim_array(rows=2, columns=1, size=25.88, name=None):
     name = name or f"cmim_array_{rows}x{columns}"
     design, ports = primitives.cmim_array.generate(name, rows, columns, tech.um(size))
     return Cell(name, design, ports=ports)
+
+
+def rppd_array(a=4, b=15, connection="series", width=2.0, length=20.0, name=None):
+    """Resistors A of a and B of b rppd units of width x length um, interleaved in one row in a ptap1 ring.
+
+    The row reads the same from both ends and has a dummy at each end, so that both resistors
+    share its centre; a and b may not both be odd. connection is "series" or "parallel". The
+    ports are A1 A2 B1 B2 and VSS, the ring, the dummies and the units' body terminal. The
+    placement lists the units of the row, dummies included.
+    """
+    name = name or f"rppd_array_{a}_{b}" + ("_parallel" if connection == "parallel" else "")
+    design, units = primitives.rppd_array.generate(name, a, b, connection, tech.um(width), tech.um(length))
+    return Cell(name, design, units)
+
+
+def guard_ring(width=10.0, height=10.0, kind="p", name=None):
+    """A closed ptap1 ring on VSS (kind "p") or ntap1 ring on VDD in an n-well (kind "n") round a box.
+
+    The box is width x height um from the cell's origin, and the ring stands outside it grown to
+    the placement grid. The port is the ring's net.
+    """
+    name = name or f"guard_ring_{kind}_{width:g}x{height:g}"
+    design, box = primitives.guard_ring.generate(name, tech.um(width), tech.um(height), kind)
+    return Cell(name, design, box=box)
