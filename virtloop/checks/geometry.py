@@ -10,7 +10,7 @@ from virtloop import command, tech
 
 LIMIT_NM = 5.0
 
-DEVICES = {"npn13G2": "npn", "pmosHV": "mos", "nmosHV": "mos", "cmim": "mim"}
+DEVICES = {"npn13G2": "npn", "pmosHV": "mos", "nmosHV": "mos", "cmim": "mim", "rppd": "res"}
 TAPS = ("ptap1", "ntap1")
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 VIAS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"), "Via3": ("Metal3", "Metal4"),
@@ -186,8 +186,11 @@ def net_at(l2n, conductors, metal, purpose, polygon):
     return net.cluster_id, net.expanded_name()
 
 
-def measure(path):
-    """Ring and centroid figures of one GDS, with every failure found in it."""
+def measure(path, box=None):
+    """Ring and centroid figures of one GDS, with every failure found in it.
+
+    box, (x0, y0, x1, y1) in nm, is the area that a lone guard ring must enclose.
+    """
     result = Measurement(Path(path))
     if not result.path.is_file():
         result.failures.append("no such file")
@@ -197,10 +200,10 @@ def measure(path):
     except GeometryError as error:
         result.failures.append(str(error))
         return result
-    return measure_layout(layout, top, result.path)
+    return measure_layout(layout, top, result.path, box)
 
 
-def measure_layout(layout, top, path):
+def measure_layout(layout, top, path, box=None):
     """The figures of measure for a cell of a layout in memory, under the name path. It flattens top."""
     result = Measurement(Path(path))
     result.cell = top.name
@@ -219,6 +222,8 @@ def measure_layout(layout, top, path):
             core, core_name = shapes(layout, cell, trans, "EmWind"), "EmWind"
         elif kind == "mim":
             core, core_name = shapes(layout, cell, trans, "MIM"), "MIM"
+        elif kind == "res":
+            core, core_name = shapes(layout, cell, trans, "PolyRes"), "PolyRes"
         else:
             core, core_name = shapes(layout, cell, trans, "GatPoly") & shapes(layout, cell, trans, "Activ"), "gate"
         origin = f"{cell.name} placed at ({nm(layout, trans.disp.x):.0f}, {nm(layout, trans.disp.y):.0f}) nm"
@@ -236,8 +241,11 @@ def measure_layout(layout, top, path):
             continue
         centre = core.bbox().center()
         result.devices.append(Device(kind, cell.name, core, (nm(layout, centre.x), nm(layout, centre.y)), pins))
+    if not result.devices and not tap_active.is_empty():
+        lone_ring(result, tap_active, box, layout)
+        return result
     if not result.devices:
-        result.failures.append("no npn13G2, pmosHV, nmosHV or cmim device in the cell")
+        result.failures.append("no npn13G2, pmosHV, nmosHV, cmim or rppd device in the cell")
         return result
 
     # ring, around every device but the capacitors on the top metals
@@ -280,10 +288,12 @@ def measure_layout(layout, top, path):
     # groups, dummies dropped
     keyed = {}
     for device in result.devices:
-        if device.nets and not device.nets <= ring_nets:
+        if device.nets and not device.nets <= ring_nets and device.kind != "res":
             keyed.setdefault((device.kind, device.variant, device.nets), []).append(device)
     for (kind, variant, nets), devices in keyed.items():
         result.groups.append(Group(kind, variant, nets, sorted(names[n] for n in nets), devices))
+    for group in resistors([d for d in result.devices if d.kind == "res" and not d.nets <= ring_nets], ring_nets, names):
+        result.groups.append(group)
     result.groups.sort(key=lambda g: (g.variant, g.names))
     paired = [g for g in result.groups if g.kind != "mim"]
     if len(paired) == 1 or not result.groups:
@@ -323,6 +333,53 @@ def measure_layout(layout, top, path):
     return result
 
 
+def resistors(units, ring_nets, names):
+    """Resistor units joined into one group wherever they share a net other than the ring's.
+
+    A resistor's units in series meet at nets of their own and those in parallel share both
+    ends, so either way a group is one resistor. It is named by its labelled nets.
+    """
+    owner = list(range(len(units)))
+
+    def root(k):
+        while owner[k] != k:
+            owner[k] = owner[owner[k]]
+            k = owner[k]
+        return k
+
+    first = {}
+    for k, unit in enumerate(units):
+        for net in unit.nets - ring_nets:
+            owner[root(k)] = root(first.setdefault(net, k))
+    members = {}
+    for k, unit in enumerate(units):
+        members.setdefault(root(k), []).append(unit)
+    groups = []
+    for devices in members.values():
+        nets = frozenset().union(*(d.nets for d in devices)) - ring_nets
+        labelled = sorted(names[n] for n in nets if not names[n].startswith("$"))
+        groups.append(Group("res", devices[0].variant, nets, labelled or sorted(names[n] for n in nets), devices))
+    return groups
+
+
+def lone_ring(result, tap_active, box, layout):
+    """Judges a cell that holds a guard ring and no device: one closed ring whose hole holds the box."""
+    holes = holes_of(tap_active)
+    result.holes = holes.count()
+    if result.holes == 0:
+        result.failures.append("ring is open: the tap active area of the lone ring has no closed hole")
+    elif result.holes > 1:
+        result.failures.append(f"ring: the tap active area of the lone ring has {result.holes} holes, not one")
+    elif box is not None:
+        x0, y0, x1, y1 = (round(v / (layout.dbu * 1000.0)) for v in box)
+        if not (db.Region(db.Box(x0, y0, x1, y1)) - holes).is_empty():
+            hole = holes.bbox()
+            result.failures.append(
+                f"ring: the box ({box[0]}, {box[1]}) to ({box[2]}, {box[3]}) nm is not inside the ring's hole "
+                f"({nm(layout, hole.left):.0f}, {nm(layout, hole.bottom):.0f}) to "
+                f"({nm(layout, hole.right):.0f}, {nm(layout, hole.top):.0f}) nm")
+
+
 def report(results, out=None):
     out = out or sys.stdout
     for result in results:
@@ -360,10 +417,12 @@ def main(argv=None):
                                      description="Guard ring and common-centroid check of primitive layouts.")
     parser.add_argument("gds", nargs="+", type=Path, metavar="GDS",
                         help="a layout with one top cell, whose rings and matched groups are checked")
+    parser.add_argument("--box", type=int, nargs=4, metavar=("X0", "Y0", "X1", "Y1"),
+                        help="the area in nm that a lone guard ring must enclose (default: only its closure is judged)")
     parser.add_argument("--debug", action="store_true", help=command.DEBUG)
     args = parser.parse_args(argv)
     with command.reported("geometry", args.debug):
-        results = [measure(path) for path in args.gds]
+        results = [measure(path, args.box) for path in args.gds]
         report(results)
         failed = sum(not r.passed for r in results)
         print(f"\ngeometry: {len(results) - failed} of {len(results)} files pass (centroid limit {LIMIT_NM:g} nm)")
