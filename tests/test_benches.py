@@ -102,3 +102,50 @@ def test_the_loop_bench_on_a_garbled_cell_fails(tmp_path):
     run, figures = simulate(tmp_path, "hbtloop.sp", garbled, {"is1": 1e-16})
     assert run.returncode != 0
     assert "is_ratio_pct" not in figures
+
+
+def resistor(tmp_path, low, high):
+    run, figures = simulate(tmp_path, "resistor.sp", "resistor_standin.spice", {"low": low, "high": high})
+    assert run.returncode == 0, run.stdout + run.stderr
+    return figures
+
+
+def test_the_resistor_figures_are_the_errors_put_in(tmp_path):
+    figures = resistor(tmp_path, 0.002, -0.003)
+    assert figures["ra_5u_kohm"] == pytest.approx(4, rel=1e-9)
+    assert figures["rb_10u_kohm"] == pytest.approx(15 * 0.997, rel=1e-9)
+    assert figures["err_5u_pct"] == pytest.approx(0.2, abs=1e-6)
+    assert figures["err_10u_pct"] == pytest.approx(-0.3, abs=1e-6)
+    assert figures["mc_error_pct"] == pytest.approx(-0.3, abs=1e-6)
+
+
+@pytest.mark.parametrize("low, high, worst", [
+    (0.00501, 0.001, 0.501),
+    (0.001, 0.00501, 0.501),
+    (-0.00501, 0.002, 0.501),
+    (0.002, -0.00501, 0.501),
+    (0.0049, -0.0048, 0.49),
+])
+def test_the_resistor_ratio_error_is_the_greatest_magnitude(tmp_path, low, high, worst):
+    assert resistor(tmp_path, low, high)["ratio_error_pct"] == pytest.approx(worst, abs=1e-6)
+
+
+@pytest.mark.parametrize("high", [0.01001, -0.01001])
+def test_the_resistor_mismatch_figure_keeps_its_sign_past_the_limit(tmp_path, high):
+    figures = resistor(tmp_path, 0, high)
+    assert figures["mc_error_pct"] == pytest.approx(100 * high, abs=1e-6)
+    assert abs(figures["mc_error_pct"]) > 1
+
+
+def test_the_resistor_bench_without_its_cell_fails(tmp_path):
+    run, figures = simulate(tmp_path, "resistor.sp", "absent.spice", {"low": 0, "high": 0})
+    assert run.returncode != 0
+    assert "ratio_error_pct" not in figures
+
+
+def test_the_resistor_bench_on_a_garbled_cell_fails(tmp_path):
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(".subckt rppd_array A1 A2 B1\nRA A1 A2\n.ends rppd_array extra\n")
+    run, figures = simulate(tmp_path, "resistor.sp", garbled, {"low": 0, "high": 0})
+    assert run.returncode != 0
+    assert "ratio_error_pct" not in figures

@@ -190,3 +190,43 @@ def test_the_cell_holds_every_schematic_device_once():
     mirrors = 2 * len(schematic.read(NETLIST / "hv_mirror_p.spice", "hv_mirror_p").devices)
     own = sum(int(d.params.get("ng", 1)) for d in sch.devices if d.model.startswith("sg13_hv"))
     assert fingers == own + mirrors
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("w=2u l=20u", "w=2.003u l=20u", "a unit of 2003 x 20000 nm is off the kit's 5 nm grid; the width takes whole "
+                                     "10 nm steps, so that the unit's centre is on the grid"),
+    ("XD2 VSS VSS VSS", "XD2 A2 VSS VSS", "1 dummies in the schematic, the row has one at each end"),
+    ("XB3 NB2 NB3", "XB3 NA2 NB3", "XB3 between NA2 and NB3 is a unit of neither A nor B alone"),
+    ("XA4 A2 NA3", "XA4 NA4 NA3", "the chain of resistor A ends at NA4, not A2"),
+])
+def test_an_unfit_resistor_row_fails_before_any_file(tmp_path, capsys, old, new, message):
+    netlist = tmp_path / "netlist"
+    shutil.copytree(NETLIST, netlist)
+    source = netlist / "rppd_array.spice"
+    text = source.read_text()
+    assert old in text
+    source.write_text(text.replace(old, new))
+    out = tmp_path / "gds"
+    line = refused(["hbt_quad", "rppd_array", "--out", str(out), "--netlist", str(netlist)], capsys, out)
+    assert line == f"build: {source}: {message}"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("width=10u", "width=0u", "a box of 0 x 10000 nm is empty, and a ring needs one to enclose"),
+    ("height=10u", "", "the .subckt line has no readable width and height ('height')"),
+    (".subckt guard_ring_p VSS", ".subckt guard_ring_p VSS VDD", "a ring's one port is VSS or VDD, not VSS VDD"),
+])
+def test_an_unfit_ring_fails_before_any_file(tmp_path, capsys, old, new, message):
+    netlist = tmp_path / "netlist"
+    shutil.copytree(NETLIST, netlist)
+    source = netlist / "guard_ring_p.spice"
+    source.write_text(source.read_text().replace(old, new))
+    out = tmp_path / "gds"
+    line = refused(["hbt_quad", "guard_ring_p", "--out", str(out), "--netlist", str(netlist)], capsys, out)
+    assert line == f"build: {source}: {message}"
+
+
+def test_the_built_row_is_the_schematic_row():
+    sch = schematic.read(NETLIST / "rppd_array.spice", "rppd_array")
+    assert build.rppd_units(sch) == (4, 15, "series", 2000, 20000)
+    assert [d.name for d in sch.devices if d.nodes[:2] == ["VSS", "VSS"]] == ["XD1", "XD2"]

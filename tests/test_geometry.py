@@ -3,6 +3,7 @@ import random
 import klayout.db as db
 import pytest
 
+import virtloop
 from virtloop import build
 from virtloop.checks import geometry
 
@@ -185,8 +186,86 @@ def test_a_good_file_beside_a_bad_one_still_fails(quad, tmp_path):
 
 @pytest.mark.parametrize("cell", list(build.PRIMITIVES))
 def test_every_built_primitive_passes(every_cell, cell):
+    if cell.startswith("guard_ring"):
+        _, width, height = build.ring_size(build.ROOT / "netlist", cell)
+        result = geometry.measure(every_cell / f"{cell}.gds", (0, 0, width, height))
+        assert result.passed, f"{cell} fails the geometry check: {result.failures}"
+        assert (result.devices, result.holes) == ([], 1)
+        return
     result = geometry.measure(every_cell / f"{cell}.gds")
     assert result.passed, f"{cell} fails the geometry check: {result.failures}"
     ringed = [d for d in result.devices if d.kind != "mim"]
     assert result.devices
     assert result.inside == len(ringed), f"{cell}: {result.inside} of {len(ringed)} devices in a ring"
+
+
+# A 1:2 row of 2/20 um units reads dummy B A B dummy at a pitch of 3.15 um from x = 0, each
+# body 2 um wide from its unit's x and 20 um tall from y = 0.
+SMALL_ROW = {"A": [6300 + 1000], "B": [3150 + 1000, 9450 + 1000]}
+
+
+@pytest.fixture(scope="module")
+def small_row(tmp_path_factory):
+    return virtloop.rppd_array(a=1, b=2).write_gds(tmp_path_factory.mktemp("row") / "rppd_array_1_2.gds")
+
+
+def test_the_resistor_centroids_are_the_hand_computed_ones(small_row):
+    a = sum(SMALL_ROW["A"]) / len(SMALL_ROW["A"])
+    b = sum(SMALL_ROW["B"]) / len(SMALL_ROW["B"])
+    assert a == b == 7300
+
+    result = geometry.measure(small_row)
+    assert result.passed, result.failures
+    assert [(g.names, len(g.devices)) for g in result.groups] == [(["A1", "A2"], 1), (["B1", "B2"], 2)]
+    for group in result.groups:
+        assert group.centroid == pytest.approx((7300, 10000), abs=1e-6)
+    assert result.inside == len(result.devices) == 5
+
+
+@pytest.mark.parametrize("shift, fails", [(10, True), (4, False)])
+def test_a_resistor_unit_moved_fails_past_the_limit(small_row, tmp_path, shift, fails):
+    def move(layout, top):
+        # the first B unit, whose body's left edge is at x = 3150 nm
+        units = [i for i in top.each_inst() if i.cell.name.startswith("rppd") and i.trans.disp.x == 3150]
+        assert len(units) == 1
+        units[0].transform(db.Trans(shift, 0))
+
+    result = geometry.measure(edited(small_row, tmp_path / "rppd_array_1_2.gds", move))
+    assert result.greatest["rppd"] == pytest.approx(shift / 2)
+    assert result.passed != fails
+    if fails:
+        fails_with(result, "more than 5 nm")
+
+
+@pytest.fixture(scope="module")
+def ring(tmp_path_factory):
+    cell = virtloop.guard_ring(width=10, height=10)
+    return cell.write_gds(tmp_path_factory.mktemp("ring") / f"{cell.name}.gds"), cell.box
+
+
+def test_a_lone_ring_is_closed_round_its_box(ring):
+    path, box = ring
+    assert box == (0, 0, 10000, 10000)
+    result = geometry.measure(path, box)
+    assert result.passed, result.failures
+    assert result.holes == 1
+    assert geometry.main([str(path), "--box", *map(str, box)]) == 0
+
+
+def test_a_ring_with_a_gap_of_one_grid_step_fails(ring, tmp_path, capsys):
+    def open_corner(layout, top):
+        bars = [i for i in top.each_inst() if i.cell.name.startswith("ptap1") and i.bbox().height() > i.bbox().width()]
+        right = max(bars, key=lambda i: i.bbox().left)
+        right.transform(db.Trans(0, 450))
+
+    path, box = ring
+    copy = edited(path, tmp_path / "guard_ring.gds", open_corner)
+    fails_with(geometry.measure(copy, box), "ring is open")
+    assert geometry.main([str(copy)]) == 1
+    assert "ring is open" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("box", [(0, 0, 10701, 10000), (-351, 0, 10000, 10000), (0, 0, 10000, 10701)])
+def test_a_box_past_the_ring_fails(ring, box):
+    path, _ = ring
+    fails_with(geometry.measure(path, box), "is not inside the ring's hole")

@@ -53,6 +53,9 @@ SIGNED_OFF = {
     "hbt_loop": lambda: virtloop.hbt_array(rows=8, columns=8, counts=[16, 16, 16, 16], name="hbt_loop"),
     "hv_mirror_p": lambda: virtloop.hv_mirror_p(name="hv_mirror_p"),
     "cmim_array": lambda: virtloop.cmim_array(name="cmim_array"),
+    "rppd_array": lambda: virtloop.rppd_array(name="rppd_array"),
+    "guard_ring_p": lambda: virtloop.guard_ring(name="guard_ring_p"),
+    "guard_ring_n": lambda: virtloop.guard_ring(kind="n", name="guard_ring_n"),
 }
 
 
@@ -68,7 +71,7 @@ def test_the_functions_draw_the_signed_off_cells_as_the_readme_gives_them(tmp_pa
 def test_the_check_in_memory_agrees_with_the_check_of_the_file(tmp_path, name):
     cell = SIGNED_OFF[name]()
     in_memory = cell.check()
-    on_file = geometry.measure(cell.write_gds(tmp_path / f"{name}.gds"))
+    on_file = geometry.measure(cell.write_gds(tmp_path / f"{name}.gds"), cell.box)
     assert on_file.passed
     assert (in_memory.cell, in_memory.holes, in_memory.inside, in_memory.greatest) == \
            (on_file.cell, on_file.holes, on_file.inside, on_file.greatest)
@@ -90,6 +93,15 @@ def test_a_cell_without_its_ring_fails_its_check(tmp_path):
     (lambda: virtloop.hbt_array(counts=[3, 1]), "devices 0 and 1 have 3 and 1 units, not equal"),
     (lambda: virtloop.hv_mirror_p(fingers=3), "3 fingers per device do not make an A B B A pattern"),
     (lambda: virtloop.cmim_array(rows=0), "an array of 0 x 1 units has no units"),
+    (lambda: virtloop.rppd_array(a=3, b=5), "3 and 5 units are both odd, so one unit of each would need the "
+                                           "row's centre and the two resistors can't share a centroid"),
+    (lambda: virtloop.rppd_array(a=0, b=4), "resistors of 0 and 4 units; each needs at least one"),
+    (lambda: virtloop.rppd_array(width=1.003), "a unit of 1003 x 20000 nm is off the kit's 5 nm grid; the width "
+                                               "takes whole 10 nm steps, so that the unit's centre is on the grid"),
+    (lambda: virtloop.rppd_array(length=0.4), "a unit length of 400 nm is below the kit's 500 nm"),
+    (lambda: virtloop.rppd_array(connection="ladder"), "no connection 'ladder'; units are joined in series or parallel"),
+    (lambda: virtloop.guard_ring(width=0), "a box of 0 x 10000 nm is empty, and a ring needs one to enclose"),
+    (lambda: virtloop.guard_ring(kind="x"), "no guard ring of kind 'x'; a ring is of kind 'p' (ptap1) or 'n' (ntap1)"),
 ])
 def test_a_size_that_cannot_be_drawn_raises(made, message):
     with pytest.raises(PlacementError, match=f"^{re.escape(message)}$"):
@@ -104,3 +116,36 @@ def test_the_package_loads_the_primitives_only_when_asked():
     assert done.stdout == "virtloop.library\n"
     with pytest.raises(AttributeError, match="no attribute 'nokit_array'"):
         virtloop.nokit_array
+
+
+@pytest.mark.parametrize("made", [
+    lambda: virtloop.rppd_array(a=3, b=6),
+    lambda: virtloop.guard_ring(height=-1),
+])
+def test_a_refused_size_writes_no_file(tmp_path, made):
+    with pytest.raises(PlacementError):
+        made().write_gds(tmp_path / "cell.gds")
+    assert not any(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("a, b, pattern", [
+    (1, 2, "BAB"),
+    (1, 8, "BBBBABBBB"),
+    (2, 2, "BAAB"),
+    (4, 15, "BBABBBABBBBBABBBABB"),
+    (6, 3, "AABABABAA"),
+])
+def test_the_row_reads_the_same_from_both_ends(a, b, pattern):
+    cell = virtloop.rppd_array(a=a, b=b)
+    row = "".join(unit.device[0] for unit in cell.placement[1:-1])
+    assert row == row[::-1]
+    assert (row.count("A"), row.count("B")) == (a, b)
+    assert row == pattern
+    assert cell.placement[0].device == cell.placement[-1].device == "dummy"
+
+
+@pytest.mark.parametrize("connection", ["series", "parallel"])
+def test_both_connections_group_each_resistor_alone(connection):
+    result = virtloop.rppd_array(a=2, b=4, connection=connection).check()
+    assert [(g.names, len(g.devices)) for g in result.groups] == [(["A1", "A2"], 2), (["B1", "B2"], 4)]
+    assert result.greatest["rppd"] == pytest.approx(0, abs=1e-6)

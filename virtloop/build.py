@@ -107,7 +107,7 @@ def rppd_units(sch):
         owners = {match[1] or match[2] for node in device.nodes[:2] if (match := RESISTOR_NET.fullmatch(node))}
         if len(owners) != 1:
             raise PlacementError(f"{sch.name}: {device.name} between {' and '.join(device.nodes[:2])} "
-                                 "belongs to neither A nor B")
+                                 "is a unit of neither A nor B alone")
         ends[owners.pop()].append(tuple(device.nodes[:2]))
     if len(sizes) != 1:
         raise PlacementError(f"{sch.name}: the units differ in size, {dict(sizes)} (w, l in nm)")
