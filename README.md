@@ -37,10 +37,14 @@ It prints `gds/hbt_array_4x4.gds` and `gds/hv_mirror_p_4_2.gds`, each with its c
 | `hbt_array` | `rows=2`, `columns=2`, `counts=None` (two devices of half the units each), `name=None` | C, B and E of each device, numbered from 1, and VSS |
 | `hv_mirror_p` | `fingers=6`, `cascode_fingers=2`, `length=3.0`, `cascode_length=1.0`, `name=None` | IN OUT VCAS VDD |
 | `cmim_array` | `rows=2`, `columns=1`, `size=25.88`, `name=None` | T VSS |
+| `rppd_array` | `a=4`, `b=15`, `connection="series"`, `width=2.0`, `length=20.0`, `name=None` | A1 A2 B1 B2 VSS |
+| `guard_ring` | `width=10.0`, `height=10.0`, `kind="p"`, `name=None` | VSS for kind `"p"`, VDD for kind `"n"` |
 
 Lengths and sizes are in um. `counts` lists the units of each device. The devices pair up, the two of a pair with equal counts, and each pair fills an even number of whole rows, so that rows and columns are even. The mirror's counts of fingers are per side and even, and every finger is 10 um wide. A name left out is made from the sizes. The ring of each primitive is the one that its devices need, ptap1 round the HBTs and ntap1 round the n-well of the mirror, and the mirror copies 1:1. A size that a generator cannot draw raises `PlacementError` with the rule that it breaks.
 
-The build draws the signed-off cells with these functions, at the sizes of their schematics and under their own names. hbt_quad is `hbt_array(name="hbt_quad")`, hbt_loop is `hbt_array(rows=8, columns=8, counts=[16, 16, 16, 16], name="hbt_loop")`, and hv_mirror_p and cmim_array are the defaults of their functions under those names. A cell of another size passes the geometry check, but only its own run of signoff's DRC and LVS signs it off.
+In rppd_array, `a` and `b` count the units of resistors A and B, each `width` x `length` um, and `connection` is `"series"` or `"parallel"`. The width takes whole 10 nm steps and the length whole 5 nm steps, from 0.5 um. The row reads the same from both ends, so a and b may not both be odd. guard_ring encloses a box of `width` x `height` um from the cell's origin, and `kind` is `"p"` for a ptap1 ring or `"n"` for an ntap1 ring in an n-well. `Cell.box` holds the box, and `check()` judges the ring closed round it.
+
+The build draws the signed-off cells with these functions, at the sizes of their schematics and under their own names. hbt_quad is `hbt_array(name="hbt_quad")`, hbt_loop is `hbt_array(rows=8, columns=8, counts=[16, 16, 16, 16], name="hbt_loop")`, and hv_mirror_p, cmim_array and rppd_array are the defaults of their functions under those names. guard_ring_p and guard_ring_n are `guard_ring(name="guard_ring_p")` and `guard_ring(kind="n", name="guard_ring_n")`. A cell of another size passes the geometry check, but only its own run of signoff's DRC and LVS signs it off.
 
 ## Sign-off
 
@@ -58,6 +62,9 @@ Stretch rows gate nothing, and signoff prints a missed one as a note. A missed s
 | hbt_loop | 8 x 8 npn13G2 units of four devices of 16 units in common centroid, dummies and a ptap1 guard ring | signoff/primitives.toml | laygo2 placement and routing, klayout.db export |
 | hv_mirror_p | a 1:1 low-voltage cascode sg13_hv_pmos mirror, 6 fingers of 10/3 um per side interdigitated with end dummies, cascodes of 2 fingers of 10/1 um, an ntap1 guard ring | signoff/primitives.toml | laygo2 placement, klayout.db export |
 | cmim_array | 2 x 1 cap_cmim units of 25.88 x 25.88 um on one Metal5 bottom plate, their top plates joined on TopMetal1, both plates brought down to Metal3 under the array | signoff/primitives.toml | laygo2 placement, klayout.db export |
+| rppd_array | resistors A of 4 and B of 15 rppd units of 2/20 um in series, interleaved in one row with a dummy at each end, in a ptap1 guard ring | signoff/primitives.toml | laygo2 placement and routing, klayout.db export |
+| guard_ring_p | a ptap1 ring round an empty box of 10 x 10 um | signoff/primitives.toml | laygo2 placement, klayout.db export |
+| guard_ring_n | an ntap1 ring in an n-well round an empty box of 10 x 10 um | signoff/primitives.toml | laygo2 placement, klayout.db export |
 | muldiv | the multiply-divide cell, I4 = I1·I2/I3, built on hbt_loop, two hv_mirror_p and cmim_array | signoff/muldiv.toml | templates placed at computed positions, wired by the cell's own channel router, klayout.db export |
 | geomean | the geometric-mean loop, I3 = sqrt(I1·I2), one muldiv core, one copy_in and two copy_out | signoff/loops.toml | schematic only, written by `virtloop.mite` |
 | sqrecip | the squaring-reciprocal loop, I3 = I1²/I2, one muldiv core, one copy_in and two copy_out | signoff/loops.toml | schematic only, written by `virtloop.mite` |
@@ -67,10 +74,8 @@ The plan's other primitives are not built yet. Each has a row in `signoff/pendin
 | Primitive | Contents | Pending row |
 |---|---|---|
 | hv_mirror_n | a cascoded sg13_hv_nmos mirror | `virtloop:primitives:hv_mirror_n` |
-| rppd_array | unit rppd resistors in a row with dummies at both ends | `virtloop:primitives:rppd_array` |
-| guard_ring | a stand-alone ptap1 or ntap1 ring around a given box | `virtloop:primitives:guard_ring` |
 
-`python -m virtloop.build` reads each cell's schematic in netlist/ before it draws the cell. It refuses a line that it cannot read and an instance whose nodes do not match the ports of its kit device or subcircuit, each at its file and line, and it writes no GDS until every layout is drawn. A subcircuit comes from the same file, from CELL.spice beside it or from netlist/CELL.spice, and the kit's devices have the ports of the subcircuits in its ngspice models. The build prints the path that ran for each cell. Every template is placed on the laygo2 placement grid. The hbt arrays route their terminals on the laygo2 routing grid of Metal2 and Metal3. Their emitter straps, bars and cuts are laygo2 rectangles at computed positions, because they are wider than any wire of the routing grids. The mirror's wires are drawn as laygo2 rectangles at computed positions, because its source and drain strips sit off the routing tracks. In every cell, the side bars of a ring that do not start on the placement grid are positioned directly. The cmim array's plates, tab and via stacks are drawn as laygo2 rectangles at computed positions, because they follow the kit's plates, which lie off the grid, and the via templates hold no Via4 or TopVia1. klayout.db writes all GDS, with the kit's PCells stored as static cells.
+`python -m virtloop.build` reads each cell's schematic in netlist/ before it draws the cell. It refuses a line that it cannot read and an instance whose nodes do not match the ports of its kit device or subcircuit, each at its file and line, and it writes no GDS until every layout is drawn. A subcircuit comes from the same file, from CELL.spice beside it or from netlist/CELL.spice, and the kit's devices have the ports of the subcircuits in its ngspice models. The build prints the path that ran for each cell. Every template is placed on the laygo2 placement grid. The hbt arrays route their terminals on the laygo2 routing grid of Metal2 and Metal3. Their emitter straps, bars and cuts are laygo2 rectangles at computed positions, because they are wider than any wire of the routing grids. The mirror's wires are drawn as laygo2 rectangles at computed positions, because its source and drain strips sit off the routing tracks. In every cell, the side bars of a ring that do not start on the placement grid are positioned directly. The resistor array routes its ends on the same Metal2 and Metal3 grid, with Metal3 stubs drawn at computed positions from each unit's head, which lies off the horizontal tracks, to its track. The cmim array's plates, tab and via stacks are drawn as laygo2 rectangles at computed positions, because they follow the kit's plates, which lie off the grid, and the via templates hold no Via4 or TopVia1. klayout.db writes all GDS, with the kit's PCells stored as static cells.
 
 ### Ports
 
@@ -80,6 +85,9 @@ The plan's other primitives are not built yet. Each has a row in `signoff/pendin
 | hbt_loop | C1 B1 E1 C2 B2 E2 C3 B3 E3 C4 B4 E4 VSS |
 | hv_mirror_p | IN OUT VCAS VDD |
 | cmim_array | T VSS |
+| rppd_array | A1 A2 B1 B2 VSS |
+| guard_ring_p | VSS |
+| guard_ring_n | VDD |
 | muldiv | I1 I2 I3 I4 IBIAS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS |
 | geomean, sqrecip | I1 I2 I3 IBIAS VDD VSS |
 
@@ -95,6 +103,20 @@ In cmim_array, T is the top plate of every unit and VSS the bottom plate. Each p
 The units sit on the placement grid at a pitch of 27 um, the largest whole number of tracks that a unit's Metal5 spans, so that neighbouring bottom plates overlap. The generator also draws the bottom plate over all units as one rectangle, and the geometry check takes the array's centre from it.
 
 In muldiv, I1, I2, I3 and IBIAS are the diode sides of sg13_hv_pmos mirrors. Each input current flows out of its pin into the driver, and the pin sits 0.83 V below VDD at 10 uA at the typical corner, 0.93 V at slow_cold and 0.68 V at fast_hot, and at 1.2 V or more up to 100 uA (the transfer bench of `signoff run signoff/muldiv.toml` at revision 51171e1, at 27 C, -40 C and 125 C). I4 sinks the output current and works from 1.2 V to VDD. TRIM[5:0] are static levels at 0 or VDD, and the default code is 100000.
+
+### Resistor array
+
+rppd_array gives the bandgap its resistor ratio. The plan sets R2/R1 near 3.7 with a 1:8 core, and R1 = 4 units with R2 = 15 units in series gives 3.75. The nearer pair 3:11 is refused by the parity rule, because both counts are odd, and 7:26 (3.71) takes 33 units against 19. A1 and A2 are the ends of R1, B1 and B2 those of R2, and VSS is the ptap1 ring, the dummies and every unit's body terminal. Each port is a Metal3 pin below or above the row, inside the ring.
+
+The row reads B B A B B B A B B B B B A B B B A B B between its two dummies. The fewer units are spread evenly over each half of the row and the other half mirrors it, so both centroids fall on the row's centre. Each unit stands upright with its Metal1 heads at the bottom and top, and the chains run in the order of the row, joined at the top and bottom in turn on Metal2 tracks above and below the row, packed by the left-edge rule. Units stand at a pitch of 3.15 um, since the PCell's SalBlock overhangs each body by 200 nm and neighbouring blocks keep 420 nm apart (Sal.b). The kit's KLayout PCell draws EXTBlock itself, so the trap of Magic's rppd without EXTBlock does not arise here.
+
+The unit is 2/20 um rather than 1/10 um, because the kit draws each unit's sheet resistance with a standard deviation of 1.5 % um, divided by the square root of its area, and its width with 0.01 um^1.5. A 1/10 um unit gives about 0.58 % a unit and a 3σ of the ratio near 0.98 %, at the edge of the 1 % row, and the 2/20 um unit, of the same resistance, about 0.27 % and 0.45 %. On the extracted cell, resistor_ratio is 4.9e-5 % at slow_cold against 0.5 %, and resistor_mismatch is -0.52 % to +0.48 % at 3σ over 40 samples against 1 % (`signoff run signoff/primitives.toml` at revision d672dbb). R1 reads 10.48 kohm at the typical corner, 11.41 kohm at slow_cold and 9.62 kohm at fast_hot.
+
+### Guard rings
+
+guard_ring_p and guard_ring_n are the stand-alone rings of the plan's guard_ring. Each ring is four tap bars 1 um wide, the width that an ntap1 needs for the nBuLay that it draws (NBL.a), on a band of three tracks outside the box grown to whole pitches, with 350 nm between the bars and the box. The side bars stand between the end bars, and Metal1 along each side bar closes the ring's Metal1 at the corners. hv_mirror_p and rppd_array draw their rings with the same code (`virtloop.primitives.guard_ring`). The n-well of an ntap1 ring covers its box, so that pmos devices placed there sit in the ring's well. The port is labelled on the left bar.
+
+A lone ring's schematic holds its one port and no device, and its `.subckt` line gives the box as the parameters width and height, from which the build draws it. signoff reads ntap1 and ptap1 as wires, and its lvs fails any schematic of an analog configuration that holds no device, so the rings' lvs items stand in `signoff/pending` as tool rows. Their drc and pex pass, and the geometry check judges each ring closed round its box. The fault ring_gap of signoff/primitives.toml moves the right bar of guard_ring_p up by one grid step with tests/faults/open_ring.py, and the geometry check must then fail with "ring is open".
 
 ### Emitter straps of the hbt arrays
 
@@ -190,6 +212,7 @@ Each fault is a patch in tests/faults whose first lines say that it is a deliber
 | Bench | Cell | Figures | Row |
 |---|---|---|---|
 | benches/mirror.sp | hv_mirror_p | ratio_error_pct, the greatest magnitude of Iout/Iin - 1 at 1, 10 and 20 uA with OUT at VDD - 1.2 V, and mc_error_pct, the signed error at 10 uA | mirror_ratio, mirror_mismatch |
+| benches/resistor.sp | rppd_array | ratio_error_pct, the greatest magnitude of (R_B/R_A)/(b/a) - 1 at 5 and 10 uA through each resistor from its pins, and mc_error_pct, the signed error at 10 uA | resistor_ratio, resistor_mismatch |
 | benches/hbtloop.sp | hbt_loop | is_ratio_pct, the signed I_S3·I_S4/(I_S1·I_S2) - 1 with each device a diode at 10 uA | loop_scale_spread |
 | benches/transfer.sp | muldiv | error_pct over I1, I2 in {1, 2, 4.5, 10, 20} uA at I3 = 10 uA and IBIAS = 5 uA, and x_headroom_v, the least VDD - V(X) | transfer_error, pin_transfer |
 | benches/divide.sp | muldiv | error_pct over the same grid at IBIAS = 4 and 6 uA, divide_error_pct over I1, I2 in {1, 20} uA at I3 = 1 and 20 uA and over I1 = I2 = 20 uA at I3 = 50 and 100 uA at IBIAS = 4, 5 and 6 uA, and x_headroom_v | transfer_error_ibias, divide_error, pin_divide |
@@ -214,7 +237,7 @@ After each transfer and divide run, `virtloop.checks.reference` reads the raw fi
 
 These checks read ngspice's ascii raw files through `virtloop.checks.raw`, which fails on a binary or complex plot, a header, variable or value it cannot read, a plot that ends early or runs on past its No. Points, and a vector that a check asks for and the plot lacks.
 
-The geometry check, `python -m virtloop.checks.geometry build/gds/*.gds`, reads each GDS and fails when a guard ring is open or misses a transistor or HBT, or when the centroids of matched devices differ by more than 5 nm. A cmim device, whose units all share T and VSS, is matched against its array instead. The centroid of its MIM units must lie within the same limit of the centre of the bottom plate that the generator draws over them. Capacitors need no guard ring. `make test` runs the check on every built primitive. The multiply-divide cell fails it, because the rows of its own devices have no guard rings (the project's design review, row 23).
+The geometry check, `python -m virtloop.checks.geometry build/gds/*.gds`, reads each GDS and fails when a guard ring is open or misses a transistor or HBT, or when the centroids of matched devices differ by more than 5 nm. The units of an rppd resistor are grouped through the nets that they share apart from the ring's, so that each resistor in series or in parallel is one group, and the two resistors' centroids must meet within the limit. A cell with a ring and no device is a lone guard ring, which must be one closed ring, and with `--box X0 Y0 X1 Y1` in nm it must also hold that box in its hole. A cmim device, whose units all share T and VSS, is matched against its array instead. The centroid of its MIM units must lie within the same limit of the centre of the bottom plate that the generator draws over them. Capacitors need no guard ring. `make test` runs the check on every built primitive. The multiply-divide cell fails it, because the rows of its own devices have no guard rings (the project's design review, row 23).
 
 ## Networks and loops
 
