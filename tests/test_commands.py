@@ -82,7 +82,8 @@ def test_the_build_describes_every_argument():
     done = run("virtloop.build", "--help")
     assert done.returncode == 0
     text = " ".join(done.stdout.split())
-    for described in ("CELL a cell to build, one of hbt_quad, hbt_loop, hv_mirror_p, cmim_array, muldiv "
+    for described in ("CELL a cell to build, one of hbt_quad, hbt_loop, hv_mirror_p, cmim_array, rppd_array, "
+                      "guard_ring_p, guard_ring_n, muldiv "
                       "(default: all of them)",
                       "--out FOLDER folder of the GDS files (default: PROJECT/build/gds)",
                       "--netlist FOLDER folder of the schematics, one CELL.spice for each cell "
@@ -191,7 +192,8 @@ def test_every_command_describes_each_argument(module, monkeypatch):
 
 
 @pytest.mark.parametrize("module, args, line", [
-    ("virtloop.build", ["nocell"], "no cell nocell; cells are hbt_quad hbt_loop hv_mirror_p cmim_array muldiv"),
+    ("virtloop.build", ["nocell"], "no cell nocell; cells are hbt_quad hbt_loop hv_mirror_p cmim_array rppd_array "
+     "guard_ring_p guard_ring_n muldiv"),
     ("virtloop.checks.vce", [], "SIGNOFF_DIR is not set; run this check as a signoff command bench"),
     ("virtloop.checks.pins", ["absent.raw"], "absent.raw: no such raw file"),
     ("virtloop.checks.deck_vce", ["absent.sp", "absent.raw", "--netlist", "absent.spice"],

@@ -130,7 +130,7 @@ def test_the_mirror_pattern_is_symmetric():
 
 def test_every_schematic_unit_is_its_own_instance():
     for path in sorted(NETLIST.glob("*.spice")):
-        sch = schematic.read(path)
+        sch = schematic.read(path, empty=True)
         names = [d.name for d in sch.devices]
         assert len(names) == len(set(names))
         for device in sch.devices:

@@ -119,7 +119,7 @@ def test_the_package_loads_the_primitives_only_when_asked():
 
 
 @pytest.mark.parametrize("made", [
-    lambda: virtloop.rppd_array(a=3, b=6),
+    lambda: virtloop.rppd_array(a=3, b=5),
     lambda: virtloop.guard_ring(height=-1),
 ])
 def test_a_refused_size_writes_no_file(tmp_path, made):
