@@ -64,6 +64,14 @@ def build_mirror(netlist, name, fingers, cascode_fingers, length=3000, cascode_l
                 cascode_length=cascode_length / 1000, ratio=ratio, name=name).design
 
 
+def unit_size(cell, device):
+    """A unit's w and l in nm."""
+    try:
+        return tuple(round(scan_eng(str(device.params[key])) * 1e9) for key in ("w", "l"))
+    except (KeyError, ValueError) as error:
+        raise PlacementError(f"{cell}: {device.name} has no readable w and l ({error})") from None
+
+
 def build_cmim(netlist, name, rows):
     """An array of equal square cap_cmim units from T to VSS, in `rows` rows."""
     sch = schematic.read(netlist / f"{name}.spice", name)
@@ -71,11 +79,7 @@ def build_cmim(netlist, name, rows):
     for device in sch.devices:
         if device.model != "cap_cmim" or device.nodes != ["T", "VSS"]:
             raise PlacementError(f"{name}: {device.name} is not a cap_cmim with its top plate on T and its bottom on VSS")
-        try:
-            size = tuple(round(scan_eng(str(device.params[key])) * 1e9) for key in ("w", "l"))
-        except (KeyError, ValueError) as error:
-            raise PlacementError(f"{name}: {device.name} has no readable w and l ({error})") from None
-        sizes[size] += 1
+        sizes[unit_size(name, device)] += 1
     if len(sizes) != 1:
         raise PlacementError(f"{name}: the units differ in size, {dict(sizes)} (w, l in nm)")
     (width, length), units = sizes.popitem()
@@ -103,10 +107,7 @@ def rppd_units(sch):
     for device in sch.devices:
         if device.model != "rppd" or device.nodes[2] != "VSS":
             raise PlacementError(f"{sch.name}: {device.name} is not an rppd with its body on VSS")
-        try:
-            sizes[tuple(round(scan_eng(str(device.params[key])) * 1e9) for key in ("w", "l"))] += 1
-        except (KeyError, ValueError) as error:
-            raise PlacementError(f"{sch.name}: {device.name} has no readable w and l ({error})") from None
+        sizes[unit_size(sch.name, device)] += 1
         if str(device.params.get("b", "0")) != "0":
             raise PlacementError(f"{sch.name}: {device.name} is bent, and the array's units are straight")
         if device.nodes[:2] == ["VSS", "VSS"]:

@@ -68,10 +68,7 @@ def hv_mirror_p(fingers=6, cascode_fingers=2, length=3.0, cascode_length=1.0, ra
     interdigitated symmetrically with a dummy at each end. The ports are IN, the diode side, OUT,
     VCAS and VDD. The placement is the pattern of the main and the cascode row.
     """
-    name = name or _mirror_name("hv_mirror_p", fingers, cascode_fingers, ratio)
-    design, rows = primitives.hv_mirror.generate(name, fingers, cascode_fingers, tech.um(length),
-                                                 tech.um(cascode_length), "pmos", ratio)
-    return Cell(name, design, rows)
+    return _mirror("pmos", fingers, cascode_fingers, length, cascode_length, ratio, name)
 
 
 def hv_mirror_n(ratio=2, fingers=4, cascode_fingers=4, length=10.0, cascode_length=1.0, name=None):
@@ -82,15 +79,15 @@ def hv_mirror_n(ratio=2, fingers=4, cascode_fingers=4, length=10.0, cascode_leng
     interdigitated symmetrically with a dummy at each end. The ports are IN, the diode side, OUT,
     VCAS and VSS. The placement is the pattern of the main and the cascode row.
     """
-    name = name or _mirror_name("hv_mirror_n", fingers, cascode_fingers, ratio)
+    return _mirror("nmos", fingers, cascode_fingers, length, cascode_length, ratio, name)
+
+
+def _mirror(kind, fingers, cascode_fingers, length, cascode_length, ratio, name):
+    sizes = f"hv_mirror_{kind[0]}_{fingers}_{cascode_fingers}"
+    name = name or (sizes if ratio == 1 else f"{sizes}_1to{ratio}")
     design, rows = primitives.hv_mirror.generate(name, fingers, cascode_fingers, tech.um(length),
-                                                 tech.um(cascode_length), "nmos", ratio)
+                                                 tech.um(cascode_length), kind, ratio)
     return Cell(name, design, rows)
-
-
-def _mirror_name(base, fingers, cascode_fingers, ratio):
-    sizes = f"{base}_{fingers}_{cascode_fingers}"
-    return sizes if ratio == 1 else f"{sizes}_1to{ratio}"
 
 
 def cmim_array(rows=2, columns=1, size=25.88, name=None):

@@ -209,20 +209,17 @@ def header(words, number, where):
 
 def instance(words, where):
     """The nodes, subcircuit and parameters of an X instance."""
-    plain = []
-    for word in words:
-        if "=" in word or word.lower() == "params:":
-            break
-        plain.append(word)
     reference = words[0]
-    if len(plain) < 2:
-        raise SchematicError(f"{where}: {reference} names no device or subcircuit")
-    names(plain[:1], "instance name", where)
-    names(plain[1:-1], "node", where)
-    names(plain[-1:], "device or subcircuit", where)
-    rest = words[len(plain):]
+    try:
+        found = hbts.instance(words, where)
+    except hbts.NetlistError:
+        raise SchematicError(f"{where}: {reference} names no device or subcircuit") from None
+    names([reference], "instance name", where)
+    names(found.nodes, "node", where)
+    names([found.cell], "device or subcircuit", where)
+    rest = words[len(found.nodes) + 2:]
     params = parameters(rest[1:] if rest and rest[0].lower() == "params:" else rest, where, reference)
-    return plain[1:-1], plain[-1], params
+    return list(found.nodes), found.cell, params
 
 
 def element(words, where):

@@ -163,8 +163,9 @@ def read(paths):
                 if not stack:
                     raise NetlistError(f"{where}: .ends without .subckt")
                 done = stack.pop()
-                # Take a second definition that equals the first, as signoff writes the
-                # subcircuits that two cells share once for each cell.
+                # Take a second definition with the same ports, instances and wires, all that the
+                # walker reads, because signoff writes the subcircuits that two cells share once
+                # for each cell. Parameters are not compared.
                 earlier = subcircuits.get(done.name)
                 if earlier is None:
                     subcircuits[done.name] = done
