@@ -117,7 +117,7 @@ The unit is 2/20 um rather than 1/10 um, because the kit draws each unit's sheet
 
 guard_ring_p and guard_ring_n are the stand-alone rings of the plan's guard_ring. Each ring is four tap bars 1 um wide, the width that an ntap1 needs for the nBuLay that it draws (NBL.a), on a band of three tracks outside the box grown to whole pitches, with 350 nm between the bars and the box. The side bars stand between the end bars, and Metal1 along each side bar closes the ring's Metal1 at the corners. hv_mirror_p and rppd_array draw their rings with the same code (`virtloop.primitives.guard_ring`). The n-well of an ntap1 ring covers its box, so that pmos devices placed there sit in the ring's well. The port is labelled on the left bar.
 
-A lone ring's schematic holds its one port and no device, and its `.subckt` line gives the box as the parameters width and height, from which the build draws it. signoff reads ntap1 and ptap1 as wires, and its lvs fails any schematic of an analog configuration that holds no device, so the rings' lvs items stand in `signoff/pending` as tool rows. Their drc and pex pass, and the geometry check judges each ring closed round its box. The fault ring_gap of signoff/primitives.toml moves the right bar of guard_ring_p up by one grid step with tests/faults/open_ring.py, and the geometry check must then fail with "ring is open".
+A lone ring's schematic holds its one port and no device, and its `.subckt` line gives the box as the parameters width and height, from which the build draws it. signoff reads ntap1 and ptap1 as wires, and its lvs fails any schematic of an analog configuration that holds no device, so the rings' lvs items stand in `signoff/pending` as tool rows. Their drc and pex pass, and the geometry check judges each ring closed round its box. The fault ring_gap of signoff/primitives.toml builds guard_ring_p under tests/faults/ring_gap.patch, which moves the right bar of a ring up by one grid step, and the geometry check must then fail with "ring is open".
 
 ### Emitter straps of the hbt arrays
 
