@@ -209,11 +209,12 @@ def wiring(wires):
     return group
 
 
-def find(paths, top, prefix, ports):
+def find(paths, top, prefix, ports, required=True):
     """Lists every npn13G2 under the subcircuit top, instantiated as prefix in a bench.
 
     ports maps each port of top to the bench net it is tied to. Returns a list of Hbt in
-    netlist order, with instance paths and nets in lower case as ngspice names them.
+    netlist order, with instance paths and nets in lower case as ngspice names them. A top
+    without any fails unless required is false.
     """
     netlist = read(paths)
     top = top.lower()
@@ -261,6 +262,6 @@ def find(paths, top, prefix, ports):
                                    f"which is neither defined in {names} nor a device of the kit")
 
     walk(cell, prefix, {p: ports[p] for p in cell.ports}, {top})
-    if not found:
+    if not found and required:
         raise NetlistError(f"{names} holds no npn13G2 under {top}")
     return found

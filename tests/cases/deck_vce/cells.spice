@@ -14,3 +14,6 @@ XQ2 B B VSS VSS npn13G2 Nx=1
 Xc OUT IN MID VSS core
 Rw MID VSS 10
 .ends
+.subckt plain A B
+R1 A B 1k
+.ends
