@@ -6,6 +6,7 @@ loops V_CE over the error benches' points and the power-up ramps
 .param rise=1u
 Vdd vdd 0 DC {vdd} PWL(0 0 {rise} {vdd})
 Vsupply supply 0 DC 1 PWL(0 0 {rise} 1)
+Varrival arrival 0 DC 1 PWL(0 0 {rise + 20u} 0 {rise + 21u} 1)
 
 * One dc sweep of the point index k visits the points of the geomean bench (0 to 24, I1 and I2
 * over 1, 2, 4.5, 10 and 20 uA) and of the sqrecip bench (0 to 11), then holds the sqrecip loop
@@ -38,6 +39,15 @@ Vso s3 0 1.5
 Xgeo g1 g2 g3 gb vdd 0 geomean
 Xsq s1 s2 s3 sb vdd 0 sqrecip
 
+* A second squaring-reciprocal loop at I1 = 4 uA, whose I2 of 16 uA, the divisor of its core,
+* arrives 20 us after the supply, and whose output drives the IN pin of a copy_in as the input
+* of a following cell would.
+Bl1 l1 0 I = 4u*v(supply)*0.5*(1 + tanh((v(l1) - 0.15)/0.05))
+Bl2 l2 0 I = 16u*v(arrival)*0.5*(1 + tanh((v(l2) - 0.15)/0.05))
+Blb lb 0 I = 5u*v(supply)*0.5*(1 + tanh((v(lb) - 0.15)/0.05))
+Xlate l1 l2 l3 lb vdd 0 sqrecip
+Xload l3 lcas vdd 0 copy_in
+
 .option method=gear trtol=1
 
 * Save only the nets of the HBTs, the loop and the replica of each muldiv core, because with
@@ -47,6 +57,8 @@ Xsq s1 s2 s3 sb vdd 0 sqrecip
 + v(xgeo.xi3_core1.f) v(xgeo.xi3_core1.c4n) v(xgeo.xi3_core1.rpb)
 .save v(xsq.xi3_core1.c1n) v(xsq.xi3_core1.a) v(xsq.xi3_core1.e) v(xsq.xi3_core1.b)
 + v(xsq.xi3_core1.f) v(xsq.xi3_core1.c4n) v(xsq.xi3_core1.rpb)
+.save v(xlate.xi3_core1.c1n) v(xlate.xi3_core1.a) v(xlate.xi3_core1.e) v(xlate.xi3_core1.b)
++ v(xlate.xi3_core1.f) v(xlate.xi3_core1.c4n) v(xlate.xi3_core1.rpb)
 
 .control
 set num_threads=1
@@ -56,12 +68,12 @@ set appendwrite
 dc Vk 0 24 0.25
 write vce.raw
 
-* ramps at point 16, I1 = I2 = 10 uA in both loops
+* ramps at point 16, I1 = I2 = 10 uA in both loops, run on until 4 us after the late I2 arrives
 alter Vk dc = 16
 foreach rise 1u 20u
   alterparam rise = $rise
   reset
-  let stop = $rise + 20u
+  let stop = $rise + 25u
   tran 5n $&stop 0 10n
   write vce.raw
 end
