@@ -86,7 +86,7 @@ crossings: build
 		--at ibias=$(CROSSINGS_IBIAS) || true
 	$(PYTHON) -m virtloop.crossings build/crossings/runs --config crossings/muldiv.toml --ibias $(CROSSINGS_IBIAS) \
 		--report build/crossings/report.md
-	PDK=ihp-sg13g2 signoff sim signoff/muldiv.toml line wide mc -j $(JOBS) --out build/crossings/ibias \
+	PDK=ihp-sg13g2 signoff sim signoff/muldiv.toml line wide mc chained -j $(JOBS) --out build/crossings/ibias \
 		--at ibias=$(CROSSINGS_IBIAS_LIMITS) || true
 	$(PYTHON) -m virtloop.checks.table build/crossings/ibias/spec/table.md
 

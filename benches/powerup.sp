@@ -15,8 +15,9 @@ Bi3 i3 0 I = 10u*v(arrival)*0.5*(1 + tanh((v(i3) - 0.15)/0.05))
 Bbias ibias 0 I = {level}*((1 - late)*v(supply) + late*v(arrival))*0.5*(1 + tanh((v(ibias) - 0.15)/0.05))
 
 * Integrate by gear with a tight truncation tolerance, which shortens the steps as the tail
-* starts and lets them grow to 20 ns while nothing moves. The trapezoidal method and the
-* default tolerance stopped on a loop HBT at fast_hot or skew_fs on the extracted cell.
+* starts and lets them grow to 10 ns while nothing moves. The trapezoidal method and the
+* default tolerance stopped on a loop HBT at fast_hot or skew_fs on the extracted cell, and
+* steps of up to 20 ns stopped on one during the supply ramp at fast_devices_slow_passives.
 .option method=gear trtol=1
 
 Vout i4 0 1.5
@@ -34,7 +35,7 @@ foreach late 0 1
     alterparam late = $late
     alterparam level = $level
     reset
-    tran 5n 24u 0 20n
+    tran 5n 24u 0 10n
     let i4 = -i(vout)
     meas tran peak max i4
     meas tran settled avg i4 from=23u to=24u

@@ -92,8 +92,8 @@ XI3CB2 A VCAS N3O VDD sg13_hv_pmos w=10u l=0.5u ng=1
 XI3CB3 A VCAS N3O VDD sg13_hv_pmos w=10u l=0.5u ng=1
 XI3CB4 A VCAS N3O VDD sg13_hv_pmos w=10u l=0.5u ng=1
 
-* collector clamps of Q1 and Q4 with one gate bias
-XCL1 X VC C1N VSS sg13_hv_nmos w=100u l=1u ng=10
+* collector clamps of Q1 and Q4, Q4's with its gate from the replica below
+XCL1 X VC1 C1N VSS sg13_hv_nmos w=100u l=1u ng=10
 XCL4 I4 VC C4N VSS sg13_hv_nmos w=400u l=1u ng=40
 
 * follower from node X to the tail gate through XCG, then the wide tail at node E
@@ -123,6 +123,19 @@ XVB2 VBL VBL VSS VSS sg13_hv_nmos w=40u l=1u ng=4
 * clamp gate replica: one clamp-like diode over one npn13G2 diode standing on node F
 XRP1 VC VC RPB VSS sg13_hv_nmos w=20u l=1u ng=2
 XRPQ RPB RPB F VSS npn13G2 Nx=1
+
+* XCL1's gate VC1 follows the base of Q1 through a pmos source follower in an n-well of its own.
+* With I3 absent the tail can draw more than the input pin of a following cell carries, the I4
+* pin collapses, Q4 saturates and pulls node E towards ground, and C1N, held at a gate voltage
+* above ground, would leave Q1 the whole difference. Q1's base stays within a diode drop of
+* node E, so C1N follows node E down.
+XBP6 VC1 IBIAS VDD VDD sg13_hv_pmos w=4u l=2u ng=1
+XPA VSS A VC1 VC1 sg13_hv_pmos w=2u l=1u ng=1
+
+* Hold VC1 with the gate of an nmos as a capacitor of about 1 pF, because a step of I1 to 100 uA
+* kicks XCL1's gate through its gate-source capacitance faster than the follower's 0.4 IBIAS
+* recovers, and I4 then overshot by 18 % at slow_cold on the extracted cell.
+XDC VSS VC1 VSS VSS sg13_hv_nmos w=25u l=8u ng=1
 
 * bias from IBIAS: pmos diode and its copies
 XBP0 IBIAS IBIAS VDD VDD sg13_hv_pmos w=10u l=2u ng=1

@@ -30,8 +30,12 @@ NMOS_ROW = [["XCGR"], ["XCG"], ["XFOL"], ["XTAIL"], ["XCL1"], ["XCL4"], ["XRP1"]
 LIMIT_ROW = [["XTRR"], ["XBN1"]]
 # the upper left corner of the middle band, both rows facing the loop channel, XVW standing
 # beside it and XWV hanging from the pmos row's tap
-CORNER_PMOS = [["XWD"]]
+CORNER_PMOS = [["XWD"], ["XBP6"]]
 CORNER_NMOS = [["XKE"]]
+# below the corner's nmos row, in an n-well of its own on the follower's source, and the
+# capacitor on its source below it
+FOLLOWER = [["XPA"]]
+DECOUPLING = [["XDC"]]
 UPRIGHT = [["XVW"]]
 HANGING = [["XWV"]]
 
@@ -334,6 +338,10 @@ def generate(netlist, loop_design, mirror_design, caps):
     limit = row(pcells(sch, LIMIT_ROW, "nmos", placed), "clamps", "VSS", flip=True, routed=routed)
     corner_pmos = row(pcells(sch, CORNER_PMOS, "pmos", placed), "loop", "VDD", routed=routed)
     corner_nmos = row(pcells(sch, CORNER_NMOS, "nmos", placed), "loop", "VSS", routed=routed)
+    follower_device, = pcells(sch, FOLLOWER, "pmos", placed)
+    follower_well = follower_device.strips[0]
+    follower = row([follower_device], "loop", follower_well, routed=routed)
+    decoupling = row(pcells(sch, DECOUPLING, "nmos", placed), "loop", "VSS", routed=routed)
     upright, = pcells(sch, UPRIGHT, "nmos", placed)
     weak, = pcells(sch, HANGING, "pmos", placed)
     left = sorted(d.name for d in sch.devices
@@ -351,6 +359,8 @@ def generate(netlist, loop_design, mirror_design, caps):
     tap_anchor(limit, "VSS", "clamps")
     tap_anchor(corner_pmos, "VDD", "loop")
     tap_anchor(corner_nmos, "VSS", "loop")
+    tap_anchor(follower, follower_well, "loop", inset=tech.PITCH)
+    tap_anchor(decoupling, "VSS", "clamps")
 
     # The n-well of the trim row ends short of the island. Where the input row and the shared
     # tap reach on under the island, the island is lifted to keep the same clearance above
@@ -384,8 +394,22 @@ def generate(netlist, loop_design, mirror_design, caps):
         corner_x, (well_bottom - WELL_CLEARANCE - corner_nmos.height) // tech.PITCH * tech.PITCH)
     corner_well = corner_x + grid_up(corner_pmos.right) + 620
     limit = limit.moved(corner_x, limit.height)
+    follower_y = (corner_nmos.tap[1] - WELL_CLEARANCE - 620 - follower.height) // tech.PITCH * tech.PITCH
+    # right of XKE, whose terminals take every column over it
+    follower_x = corner_x + grid_up(corner_nmos.right) + 2 * tech.PITCH
+    follower = follower.moved(follower_x, follower_y)
+    follower_box = (follower_x - 620, follower.tap[1] - 620, follower_x + grid_up(follower.right) + 620,
+                    follower_y + follower.height + 620)
+    if follower_box[1] - WELL_CLEARANCE < limit.tap[3]:
+        raise PlacementError("the follower's n-well does not fit between the corner's nmos row and the limit row")
     weak_column = grid_up(corner_x + grid_up(limit.right) + WELL_CLEARANCE + 620 + weak.width // 2)
     hanging = upright_block(weak, weak_column, corner_y - 2 * TAP_GAP - TAP_HEIGHT, hanging=True)
+    decoupling_y = (follower_box[1] - WELL_CLEARANCE - BAR_POLY[1] - decoupling.height) // tech.PITCH * tech.PITCH
+    decoupling = decoupling.moved(corner_x, decoupling_y)
+    if decoupling.tap[1] < limit.tap[3] + 2 * tech.PITCH:
+        raise PlacementError("the capacitor on the follower's source does not fit above the limit row")
+    if corner_x + decoupling.right + WELL_CLEARANCE > weak_column - weak.width // 2 - 620:
+        raise PlacementError("the capacitor on the follower's source reaches the n-well of XWV")
     left_corridor = [grid_up(corner_well) + tech.PITCH * (k + 2) for k in range(CORRIDOR)]
     loop_x = left_corridor[-1] + 4 * tech.PITCH
     loop = Block()
@@ -442,7 +466,7 @@ def generate(netlist, loop_design, mirror_design, caps):
 
     # routing in x
     blocks = [mirror1, mirror2, trim, island, taps, inputs, caps, standing, resistor, corner_pmos,
-              corner_nmos, limit, hanging, loop, diode, clamps]
+              corner_nmos, follower, decoupling, limit, hanging, loop, diode, clamps]
     terminals = [t for b in blocks for t in b.terminals]
     corridor = left_corridor + right_corridor
     channels.columns(terminals, set(corridor))
@@ -470,7 +494,7 @@ def generate(netlist, loop_design, mirror_design, caps):
 
     placed = []
     for block, dy in ((clamps, clamps_y), (standing, band_y), (resistor, band_y), (corner_pmos, band_y),
-                      (corner_nmos, band_y), (limit, band_y), (hanging, band_y), (loop, band_y), (diode, band_y),
+                      (corner_nmos, band_y), (follower, band_y), (decoupling, band_y), (limit, band_y), (hanging, band_y), (loop, band_y), (diode, band_y),
                       (inputs, inputs_y), (taps, trim_y), (trim, trim_y), (island, trim_y + lift),
                       (mirror1, mirror_y), (mirror2, mirror_y), (caps, caps_y)):
         placed.append(block.moved(0, dy))
@@ -481,12 +505,13 @@ def generate(netlist, loop_design, mirror_design, caps):
            for block in placed if block is not caps for b in block.boxes):
         raise PlacementError("Metal5 of another block runs under the capacitors")
 
-    # n-wells of the pmos rows and their shared tap, and of the corner's pmos row
+    # n-wells of the pmos rows and their shared tap, of the corner's pmos row and of the follower
     wells = Block()
     wells.box("NWell", row_x - 620, inputs_y - inputs.height - 620, input_well, trim_y - TAP_GAP + 620)
     wells.box("NWell", row_x - 620, trim_y - TAP_GAP - TAP_HEIGHT, trim_well, trim_y + trim.height + 620)
     wells.box("NWell", corner_x - 620, band_y + well_bottom, corner_well,
               band_y + corner_y + corner_pmos.height + 620)
+    wells.box("NWell", follower_box[0], band_y + follower_box[1], follower_box[2], band_y + follower_box[3])
     wells.box("prBoundary", 0, 0, width, height)
 
     wiring = Block()
