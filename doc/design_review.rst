@@ -268,6 +268,12 @@ A review of the signed-off cell on its extracted netlist, outside the cases of i
      - high
      - The copy's gates reach the I3 pin through a 1/0.5 um pmos, whose resistance and the gates' capacitance delay the copy by some nanoseconds.
      - The step bench's cases 10 and 11. On the extracted cell case 11 overshoots at most 6.62 % (slow_cold_high) and case 10 0.04 %, against 30 to 40 % for case 11 before the fix.
+   * - 42
+     - Chained outputs let V_CE of Q1 pass 1.5 V.
+     - I3 absent, I4 into a copy_in: 1.568 V at slow_cold, chained bench on the previous layout.
+     - high
+     - XCL1's gate follows Q1's base through a pmos follower.
+     - vce_chained, fault clamp_gate_shared.
 
 Findings inside the budgets
 ---------------------------

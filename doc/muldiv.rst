@@ -3,7 +3,7 @@ Multiply-divide cell
 
 muldiv is a current-mode translinear cell of the IHP SG13G2 process. It sinks I4 = λ·I1·I2/I3 into its output pin, where I1, I2 and I3 are currents drawn out of its input pins and λ is set by a six-bit scale trim. At the default code 100000, λ = 1.
 
-Four npn13G2 junctions of 16 units each form an emitter-coupled loop in one common-centroid array. Q2 and Q3 are diodes on a common emitter node held near 0.4 to 0.7 V by a flipped voltage follower. Q1 and Q4 share a second emitter node, the drain of a wide sg13_hv_nmos tail that a follower from Q1's collector drives, so that Q1 carries I1. The loop's junction voltages then give V_BE3 - V_BE1 = V_BE2 - V_BE4, and Q4 carries I1·I2/I3. Low-voltage cascode sg13_hv_pmos mirrors take the inputs, sg13_hv_nmos clamps hold V_CE of Q1 and Q4 from one replica bias, and every internal bias is derived from IBIAS. The cell is drawn on laygo2 templates and signed off on its extracted netlist with the loop's base and emitter wiring.
+Four npn13G2 junctions of 16 units each form an emitter-coupled loop in one common-centroid array. Q2 and Q3 are diodes on a common emitter node held near 0.4 to 0.7 V by a flipped voltage follower. Q1 and Q4 share a second emitter node, the drain of a wide sg13_hv_nmos tail that a follower from Q1's collector drives, so that Q1 carries I1. The loop's junction voltages then give V_BE3 - V_BE1 = V_BE2 - V_BE4, and Q4 carries I1·I2/I3. Low-voltage cascode sg13_hv_pmos mirrors take the inputs, sg13_hv_nmos clamps hold V_CE of Q4 from a replica bias and of Q1 from its own base through a pmos follower, and every internal bias is derived from IBIAS. The cell is drawn on laygo2 templates and signed off on its extracted netlist with the loop's base and emitter wiring.
 
 Ports
 -----
@@ -102,7 +102,7 @@ The nine corners cross the process, supply and temperature ranges at their ends,
 
 .. include:: muldiv/crossings.rst
 
-The bias, ac, step, vce, divide and power-up benches take IBIAS = 4, 5 and 6 uA in the sign-off run. ``make crossings`` also runs the line, wide and mc benches, which the sign-off runs at 5 uA alone, at 4 and 6 uA at every corner, and the table gives signoff's verdict on their rows there. The wide bench prints x_headroom_v, the least VDD - V(X) with I1 and then I2 up to 100 uA.
+The bias, ac, step, vce, divide and power-up benches take IBIAS = 4, 5 and 6 uA in the sign-off run. ``make crossings`` also runs the line, wide, mc and chained benches, which the sign-off runs at 5 uA alone, at 4 and 6 uA at every corner, and the table gives signoff's verdict on their rows there. The wide bench prints x_headroom_v, the least VDD - V(X) with I1 and then I2 up to 100 uA.
 
 .. include:: muldiv/ibias.rst
 
@@ -114,7 +114,7 @@ Plots
 Outside the rated range
 -----------------------
 
-An input may fall to zero, at power-up or when its source is off. The emitter node of Q1 and Q4 then stays within about a diode drop of the bases, and no emitter-base junction sees more than reverse_veb's 0.9 V of reverse bias. The vce bench of the sign-off run at revision 51171e1 gives 0.437 V at worst, at fast_hot. When I3 is absent or arrives late, a limit on the tail bounds I4. In the power-up bench of the sign-off run at revision 51171e1, where I3 arrives 20 us after VDD, I1 and I2, I4 peaks at 856 uA at worst, under powerup_peak's 1 mA. When IBIAS is absent, node F and the bases stay near ground and the tail carries at most a few tens of microamperes.
+An input may fall to zero, at power-up or when its source is off. The emitter node of Q1 and Q4 then stays within about a diode drop of the bases, and no emitter-base junction sees more than reverse_veb's 0.9 V of reverse bias. The vce bench of the sign-off run at revision fb35c95 gives 0.437 V at worst, at fast_hot. When I3 is absent or arrives late, a limit on the tail bounds I4. In the power-up bench of the sign-off run at revision fb35c95, where I3 arrives 20 us after VDD, I1 and I2, I4 peaks at 856 uA at worst, under powerup_peak's 1 mA. When I4 drives the input of a following cell meanwhile, that input cannot carry the tail's limit, so the I4 pin collapses, Q4 saturates and node E falls towards ground. The clamp of Q1 follows Q1's base down, and in the chained bench of the same run, whose I4 drives a copy_in through the late arrival of I3 and its later fall to zero, the greatest V_CE of any HBT is 1.098 V, at fast_hot_high and -40 C, under vce_chained's 1.5 V. When IBIAS is absent, node F and the bases stay near ground and the tail carries at most a few tens of microamperes.
 
 Below 1.2 V on the output pin the cell still follows the law down to a knee between 0.59 and 0.87 V in the compliance run of the table below, where I4 has fallen 1 % below its value at VDD. Below the knee I4 collapses, and 0.1 to 0.25 V lower the pin reverses and sources current, some tens of microamperes at 0 V. A load that can pull the pin below 1.2 V should therefore not take I4 as a measure there. The specification holds no figure below 1.2 V. The table gives the compliance bench at three corners.
 

@@ -55,7 +55,7 @@ The specification is the set of `signoff/*.limits.toml` files, equal copies of t
 
 signoff's DRC leaves out the kit's antenna rules, so `make test` runs them on every built cell before the tests. `python -m virtloop.checks.antenna build/gds/*.gds` runs the kit's DRC script with `--antenna_only` on each layout in a folder of its own, reads the results database that it writes and fails on any violation, on a missing layout, on a missing or unreadable database and on a run that exits with an error but records no violation. In `python -m virtloop.checks.antenna build/gds/*.gds` at revision 633406a it found no violation on hbt_quad, hbt_loop, hv_mirror_p, hv_mirror_n, cmim_array and muldiv.
 
-Stretch rows gate nothing, and signoff prints a missed one as a note. A missed stretch row stands in `signoff/pending` under `virtloop:stretch:CELL_ROW` with its figure, a key of the project's own that signoff leaves to the project. In `signoff run signoff/muldiv.toml` of `.ci/run` at revision 20c7f94, on the extracted cell, bandwidth_low is 0.999 MHz at fast_hot_high against 5 MHz, because the node X loop slows with Q1's transconductance at I1 = 1 uA, and mismatch_untrimmed is -13.50 % to +16.97 % at 3σ over 40 samples against 4 %, as the plan expects from 16 units per junction before the trim. wide_range is met at 5.31 %.
+Stretch rows gate nothing, and signoff prints a missed one as a note. A missed stretch row stands in `signoff/pending` under `virtloop:stretch:CELL_ROW` with its figure, a key of the project's own that signoff leaves to the project. In `signoff run signoff/muldiv.toml -j 3` at revision fb35c95, on the extracted cell, bandwidth_low is 1.021 MHz at fast_hot_high against 5 MHz, because the node X loop slows with Q1's transconductance at I1 = 1 uA, and mismatch_untrimmed is -18.28 % to +16.78 % at 3σ over 40 samples against 4 %, as the plan expects from 16 units per junction before the trim. wide_range is met at 5.35 %.
 
 ## Cells
 
@@ -132,7 +132,7 @@ Each emitter net of hbt_quad and hbt_loop has a path on Metal4 and Metal5 in par
 
 Q1 to Q4 of hbt_loop form an emitter-coupled loop. Q2 and Q3 are diodes on node F, which a flipped voltage follower holds near 0.4 to 0.7 V. Q1 and Q4 share node E, the drain of an 80/1 um tail. Q1's collector current meets the I1 copy at node X, and node X drives the tail gate through an sg13_hv_nmos follower, which forces Q1's current to equal I1. A 10 kOhm rppd resistor in series with 2 pF of cap_cmim compensates node X.
 
-Both collectors of Q1 and Q4 have sg13_hv_nmos clamps of 100/1 and 400/1 um. Their common gate comes from a replica stack of one clamp-like nmos diode over one npn13G2 diode standing on node F, so each clamped collector sits near the base voltage of its device whatever node X and the I4 pin do.
+Both collectors of Q1 and Q4 have sg13_hv_nmos clamps of 100/1 and 400/1 um. The gate VC of Q4's clamp comes from a replica stack of one clamp-like nmos diode over one npn13G2 diode standing on node F, so the clamped collector sits near the base voltage of its device whatever node X and the I4 pin do. The gate VC1 of Q1's clamp is the source of a 2/1 um sg13_hv_pmos follower whose gate is node A, the base of Q1, and whose n-well is its own source, biased by 0.4·IBIAS and held by the gate of a 25/8 um sg13_hv_nmos of about 1 pF. C1N then follows the base of Q1 rather than a level fixed above ground. When I3 is absent and I4 drives the input of a following cell, the tail draws more than that input carries, the I4 pin collapses, and Q4 saturates and pulls node E towards ground. Q1's base stays within about a diode drop of node E, and C1N comes down with it. Q4's clamp keeps VC, because a gate that followed node E would let a saturated Q4 pull its own collector, and node E with it, further down.
 
 The input mirrors and the I3 input are low-voltage cascodes, and their common gate VCAS comes from a 0.5/10 um pmos diode fed by a 0.3/60 um nmos whose gate sits at VDD. VCAS then sits 1.7 to 2.2 V below VDD over the corners, low enough that the cascodes keep the mirror devices out of triode at 100 uA, so that an input pin stays above 1.3 V at slow_cold and 2.7 V, and high enough to leave node X its room. The inputs take and copy their currents whether IBIAS is present or not. The I3 input and its copy have cascodes of four fingers of 10/0.5 um, and the copy's gates reach the I3 pin through a 1/0.5 um pmos, whose resistance and the gates' capacitance delay the copy by some nanoseconds, so that a fast step of I3 does not lift node F faster than the flipped follower can hold it. The I3 copy is a fixed segment of 0.8 and six segments from 0.2 down to 0.00625 that all drain into the copy's cascode. A segment's gate follows I3 through a pmos switch while its TRIM bit is high and sits at VDD while the bit is low, so no switch carries the copied current, and λ runs from 1/1.2 to 1/0.8.
 
@@ -145,6 +145,7 @@ Without IBIAS, two weak currents from the VCAS line keep the cell defined. One l
 | an input at 0 | node E stays within about a diode drop of the bases, so no emitter-base junction is reverse biased by more than reverse_veb's limit | reverse_veb |
 | an input at 100 uA | the input pin stays at 1.2 V or more, the I4 pin's own compliance, so an output can drive an input | pin_transfer, pin_vce, pin_step, pin_wide and the other pin rows |
 | I3 absent or late | the tail limit bounds I4 at about 460 to 840 uA over IBIAS = 4 to 6 uA and the corners | powerup_peak |
+| I3 absent or late with I4 into the input of a following cell | the I4 pin collapses where the tail draws more than the input carries, Q4 saturates and node E falls, and Q1's clamp follows Q1's base down | vce_chained |
 | IBIAS absent or late | node F and the bases stay near ground and the tail carries at most a few tens of microamperes | reverse_veb, powerup_peak |
 
 ### Layout of the multiply-divide cell
@@ -157,10 +158,10 @@ Without IBIAS, two weak currents from the VCAS line keep the cell defined. One l
 | trim row | the trim segments XT5 to XT0, their gate switches XSW5 to XSW0 and pull-ups XPU5 to XPU0 and the inverter pmos XGP5 to XGP0, gates up; the inverter nmos XGN5 to XGN0 on their own ptap1 bar right of the trim row's n-well |
 | shared tap | one ntap1 bar under both pmos rows |
 | input row | the bias pmos XBPC and XBP0 to XBP5, the I3 input XI3A with its cascode XI3CA, the I3 copy's cascode XI3CB, the gate resistor XI3R and the copy's fixed segment XI3F, gates down |
-| middle | XVW and the rppd XRC upright at the left edge, XWD in its own n-well above XKE in the upper corner, XWV hanging in that n-well from XWD's tap, the tail limit's XTRR and XBN1 in a row of their own with gates down in the lower corner, a trunk corridor, hbt_loop, the replica diode XRPQ in its own ptap1 ring, and a second trunk corridor |
+| middle | XVW and the rppd XRC upright at the left edge, XWD and XBP6 in their own n-well above XKE in the upper corner, the follower XPA right of XKE in an n-well of its own with the capacitor XDC under it, XWV hanging in that n-well from XWD's tap, the tail limit's XTRR and XBN1 in a row of their own with gates down in the lower corner, a trunk corridor, hbt_loop, the replica diode XRPQ in its own ptap1 ring, and a second trunk corridor |
 | nmos row | XCGR, XCG, XFOL, XTAIL, XCL1, XCL4, XRP1, XVB1, XVB2, XFV1 and XFV2, gates up, over a ptap1 bar |
 
-Three routing channels lie under the mirrors, under the input row and under the middle band. Each row device has a gate bar of poly, contacts and Metal1 facing its channel. Strips on the row's supply reach its tap bar on Metal1, and every other strip that a net needs gets a local Metal2 wire over the device. Each terminal leaves on one Metal3 tap, at a free grid column, to its net's Metal2 track in the channel, and the tracks are packed by the left-edge rule. A net that reaches two or three channels gets a Metal3 trunk in one of the two corridors beside the loop array. VDD has Metal4 straps over the shared tap and the mirrors' source bands, joined down the left edge, and VSS straps over the two ptap1 bars, joined down the right edge. The two rows in the upper corner of the middle band face the channel under the input row, and their taps reach VDD and VSS through it. XVW (0.3/60 um) stands upright over its own ptap, with its gate bar along its right side. Its drain and gate go up to the channel under the input row, its tap down to the channel under the middle band. XWV (0.5/48 um) hangs upright from the tap bar of XWD's row, in the same n-well, with its source at the top. Its gate goes up to the channel under the input row and its drain down to the channel under the middle band. An ntap runs along XWV beside its gate bar, because its lower end would otherwise lie more than 20 um from a tap (LU.a). I1, I2, I3, IBIAS, TRIM5 to TRIM0 and I4 are labelled on their Metal2 tracks, VDD and VSS on their Metal4 straps.
+Three routing channels lie under the mirrors, under the input row and under the middle band. Each row device has a gate bar of poly, contacts and Metal1 facing its channel. Strips on the row's supply reach its tap bar on Metal1, and every other strip that a net needs gets a local Metal2 wire over the device. Each terminal leaves on one Metal3 tap, at a free grid column, to its net's Metal2 track in the channel, and the tracks are packed by the left-edge rule. A net that reaches two or three channels gets a Metal3 trunk in one of the two corridors beside the loop array. VDD has Metal4 straps over the shared tap and the mirrors' source bands, joined down the left edge, and VSS straps over the two ptap1 bars, joined down the right edge. The two rows in the upper corner of the middle band and the follower face the channel under the input row, and their taps reach VDD, VSS and VC1 through it. The capacitor XDC faces the same channel with its gate, and its tap reaches VSS through the channel under the middle band. XVW (0.3/60 um) stands upright over its own ptap, with its gate bar along its right side. Its drain and gate go up to the channel under the input row, its tap down to the channel under the middle band. XWV (0.5/48 um) hangs upright from the tap bar of XWD's row, in the same n-well, with its source at the top. Its gate goes up to the channel under the input row and its drain down to the channel under the middle band. An ntap runs along XWV beside its gate bar, because its lower end would otherwise lie more than 20 um from a tap (LU.a). I1, I2, I3, IBIAS, TRIM5 to TRIM0 and I4 are labelled on their Metal2 tracks, VDD and VSS on their Metal4 straps.
 
 cmim_array stands over the left mirror and the left ends of the trim row, the shared tap and the input row. The kit's deck has no rule that keeps a MIM off active devices, and the wiring under its Metal5 and TopMetal1 plates stays on Metal1 to Metal4, where the VDD straps are the only Metal4. The generator refuses any other block's Metal5 under the plates. Both terminals of the array come down on Metal3 into the channel under the input row, where XRC, which stands with its XC end up, meets the top plate.
 
@@ -170,7 +171,7 @@ XI3R sits between XI3CB and XI3F, so that its drain meets the copy's gates after
 
 XCG sits between XCGR and XFOL at the left end of the nmos row, so that node S runs on 2.25 um of one channel track from XCG's drain to XFOL's source. XTRR and XBN1 face these three across the channel under the middle band, and the tail limit's nets GR, G and VL meet in that channel, where XWV's drain joins VL. Only VL leaves it, on a trunk up to XBP4.
 
-The plan asks for interdigitated rows with dummies at both ends and an n-well guard ring round each pmos row. The rows here have neither: the matched devices of the cell sit in the mirror and loop primitives, and the trim row and the input row share one ntap1 bar. The two mirrors set the width. The cell is 126.9 um wide and 147.9 um tall, 18,774 um2 as `signoff run signoff/muldiv.toml --only drc,lvs` reports it (`muldiv.area_um2`), against the area row's 20,000 um2.
+The plan asks for interdigitated rows with dummies at both ends and an n-well guard ring round each pmos row. The rows here have neither: the matched devices of the cell sit in the mirror and loop primitives, and the trim row and the input row share one ntap1 bar. The two mirrors set the width. The cell is 126.9 um wide and 148.8 um tall, 18,888 um2 as `signoff run signoff/muldiv.toml --only drc,lvs` reports it (`muldiv.area_um2`), against the area row's 20,000 um2.
 
 The loop array's emitter bars of Q1 and Q4 are joined on Metal5 into one bar for node E, and those of Q2 and Q3 into one for node F.
 
@@ -195,7 +196,7 @@ The base paths run along the 200 nm channel tracks and trunks and carry only bas
 
 ### Faults of the cell
 
-Each fault is a patch in tests/faults whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project, rebuilds the cell with `python -m virtloop.build muldiv`, and expects the named check to fail. Two faults instead run one bench at the typical corner on the schematic with `signoff sim`, which must end on a missed row, because their rows over every extracted corner would take too long in CI's fault phase.
+Each fault is a patch in tests/faults whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project, rebuilds the cell with `python -m virtloop.build muldiv`, and expects the named check to fail. Three faults instead run one bench on the schematic with `signoff sim`, which must end on a missed row, because their rows over every extracted corner would take too long in CI's fault phase. Two of them run at the typical corner, and clamp_gate_shared runs at slow_cold and -40 C, where its row is missed furthest.
 
 | Fault | Patch | Check that must fail |
 |---|---|---|
@@ -206,6 +207,7 @@ Each fault is a patch in tests/faults whose first lines say that it is a deliber
 | spacing_cut | two Metal2 wires 100 nm apart under the replica diode | drc |
 | keepalive_unheld | XKE's gate on its own drain, so the keep-alive current no longer holds node E near the bases | `signoff sim` of the vce bench, row reverse_veb |
 | limit_reference_long | XTRR three times as long, so the tail limit lets about two and a half times the current through | `signoff sim` of the power-up bench, row powerup_peak |
+| clamp_gate_shared | XCL1's gate on VC, the gate of Q4's clamp, so that C1N no longer follows the base of Q1 | `signoff sim` of the chained bench at slow_cold and -40 C, row vce_chained |
 | cascode_gate_high | XBPC a third as long, so VCAS sits nearer VDD and the input mirrors fall into triode at 100 uA | spec:pin_wide |
 
 ### Benches
@@ -225,6 +227,7 @@ Each fault is a patch in tests/faults whose first lines say that it is a deliber
 | benches/step.sp | muldiv | overshoot_pct, the greatest overshoot of I4 over thirteen step cases and IBIAS, the last a step of I1 from zero to 10 uA | stability, pin_step |
 | benches/wide.sp | muldiv | error_pct with I1, then I2, from 10 nA to 100 uA | wide_range, pin_wide |
 | benches/powerup.sp | muldiv | peak_i4_ua, the greatest I4 while VDD, I1 and I2 rise from zero in 1 us and I3 arrives 20 us later, with IBIAS rising with VDD and with I3, over IBIAS, and settled_error_pct, I4 after I3 has arrived against 10 uA | powerup_peak, pin_powerup |
+| benches/chained.sp, run by `python -m virtloop.checks.deck_vce --run` | muldiv | max_v, the greatest V_CE of any HBT with I4 into the IN pin of a copy_in, while VDD, I1 = I2 = 10 uA and IBIAS rise from zero in 1 us, I3 arrives 20 us later and falls to zero again from 30 us | vce_chained |
 | `python -m virtloop.checks.vce` | muldiv | max_v, the greatest V_CE of any HBT, and loop_min_v, the least V_CE of the loop units where every input is from 1 to 100 uA and the I4 pin from 1.2 V to VDD, over IBIAS; reverse_veb_v, the greatest V_E - V_B of any HBT, also with inputs at zero and IBIAS absent; pin_min_v, the least input pin voltage | vce_max, loop_min_vce, reverse_veb, pin_vce |
 
 The vce command bench finds every HBT of the netlist that signoff simulates with `virtloop.checks.hbts` and reads V_CE and V_E - V_B from the node voltages. At IBIAS = 4, 5 and 6 uA it sweeps each input from 10 nA to 100 uA with the others at 10 uA, and the divide points, with the I4 pin at 1.0 and 1.2 V and VDD. A level of 1.5 V gave no worst case at any corner in `signoff sim signoff/muldiv.toml vce --schematic`, and it was left out to shorten the bench. This path starts and ends with every input at 10 uA, where the I4 pin steps from one level to the next, and ngspice may take 200 iterations at each of its points. Without these, the pin's step at I1 = 10 nA failed to converge at slow_cold_high, and the step where a rising I3 takes the tail off its limit at slow_devices_fast_passives. Each input then falls from 10 nA to zero in a sweep of its own, with the I4 pin at 1.0 V and at VDD, and without IBIAS the same inputs and the divide points are swept again with the pin at 1.0 V. In that schematic run no row's worst case lay on the sweeps without IBIAS, which at two pin levels were a third of the bench's steps. An absent IBIAS is taken as 1 nA, the leakage of a driver that is off, because at exactly zero the bias line floats and the dc solution on the extracted cell has no continuation that converges at every corner. Every sweep starts from a fresh operating point after a reset, and none leaves a zero point, where node X flips too steeply. The bench also prints loop_min_wide_v, the least loop V_CE over every nonzero point, which no row holds. A diode-connected Q3 at 10 nA and 125 C sits near 0.24 V, so only the rated range can hold 0.3 V.
@@ -279,20 +282,22 @@ The examples are the networks of Multiple-Input Translinear Element Networks, Se
 | benches/geomean.sp | geomean | error_pct, the greatest magnitude of I3/sqrt(I1·I2) - 1 over I1, I2 in {1, 2, 4.5, 10, 20} uA | geomean_error |
 | benches/sqrecip.sp | sqrecip | error_pct, the greatest magnitude of I3·I2/I1² - 1 over I1 from 2 to 20 uA at I2 = 10 uA and I2 from 5 to 20 uA at I1 = 10 uA | sqrecip_error |
 | benches/geomean_powerup.sp | geomean | settled_error_pct, the greatest magnitude of I3/10 uA - 1 20 us after VDD rises from zero in 1 us and in 20 us, and settling_us | powerup_error |
-| benches/loops_vce.sp | both | max_v, the greatest V_CE of any HBT over the points of both error benches and both ramps of both loops | vce_max |
+| benches/loops_vce.sp | both | max_v, the greatest V_CE of any HBT over the points of both error benches and both ramps of both loops, and of a third loop, a squaring-reciprocal one at I1 = 4 uA whose I2 of 16 uA arrives 20 us after the supply and whose output drives the IN pin of a copy_in | vce_max |
 
-In `signoff run signoff/loops.toml` at revision 6f70c7b, which took 73 s on six cores, every row was met on the schematics.
+In `signoff run signoff/loops.toml -j 2` at revision fb35c95, which took 325 s for its rows, every row was met on the schematics.
 
 | Row | Limit | Worst | Corner | Where |
 |---|---|---|---|---|
-| geomean_error | 5 % | 0.274 % | fast_hot | I1 = I2 = 1 uA |
-| sqrecip_error | 5 % | 1.009 % | fast_hot | I1 = 2 uA, I2 = 10 uA |
-| vce_max | 1.5 V | 1.108 V | slow_cold | a loop unit of the geometric-mean core, 4.8 us into the 1 us ramp |
-| powerup_error | 5 % | 0.042 % | fast_hot | both ramps |
+| geomean_error | 5 % | 0.296 % | fast_hot | I1 = I2 = 1 uA |
+| sqrecip_error | 5 % | 1.032 % | fast_hot | I1 = 2 uA, I2 = 10 uA |
+| vce_max | 1.5 V | 1.177 V | slow_cold | a Q4 unit of the squaring-reciprocal core, 0.97 us into the 1 us ramp |
+| powerup_error | 5 % | 0.064 % | fast_hot | both ramps |
 
-The geometric-mean loop divides by a copy of its own output, so zero output is also an operating point. powerup_error is the project's own row that holds the loop away from it. Its inputs are drawn by sinks that follow their currents only while the pins stay above about 0.2 V, as in the muldiv power-up bench. The outputs are held at 1.5 V in every bench.
+The geometric-mean loop divides by a copy of its own output, so zero output is also an operating point. powerup_error is the project's own row that holds the loop away from it. Its inputs are drawn by sinks that follow their currents only while the pins stay above about 0.2 V, as in the muldiv power-up bench. The outputs are held at 1.5 V in every bench but the late loop of the V_CE bench, whose output drives a copy_in.
 
-The vce bench saves only the nets of the HBTs of each core, and `python -m virtloop.checks.deck_vce DECK RAW` prints max_v as its post command. It finds the cells among the deck's instances, walks their netlist with `virtloop.checks.hbts`, and fails on a net that the raw file lacks or holds as not a number, and on a deck that instantiates none of the cells. tests/test_deck_vce.py checks that the bench saves every net that the walker finds in the built loops.
+The vce bench saves only the nets of the HBTs of each core, and `python -m virtloop.checks.deck_vce DECK RAW` prints max_v as its post command. It finds the cells among the deck's instances, walks their netlist with `virtloop.checks.hbts`, passes over a cell that holds no HBT, such as copy_in, and fails on a net that the raw file lacks or holds as not a number, and on a deck whose cells hold no HBT. tests/test_deck_vce.py checks that the bench saves every net that the walker finds in the built loops.
+
+The chained bench of the multiply-divide cell is a deck of the same kind, which `deck_vce --run` runs as signoff's command bench, because the extracted cell names its HBT nets differently from the schematic and a deck cannot list them for both. The command writes the deck into the run folder with the corner's header and the cell's netlist after its title, the deck's own includes taken from the deck's folder, and the header's parameters and a .save of every collector and emitter net before the control section. The header's parameters follow the deck's own, so that `--at ibias=4u` overrides the deck's default of 5 uA. It removes the raw files named on its command line, runs ngspice, fails on any error that ngspice reports, and then reads the raw files as the post command does. Its figure was simulated again with a plain ngspice deck that measures V(C4N) - V(E) of that unit with .meas, on the cells of the fast_hot_high run at -40 C of `signoff run signoff/muldiv.toml -j 3` at revision fb35c95. Both give 1.0980 V on the Q4 unit Q4_7_7, 20.65 us into the run, while I3 arrives.
 
 ## Views of the multiply-divide cell
 
@@ -331,14 +336,14 @@ The model draws each input current out of its pin through a diode law fitted to 
 | fixed_segment, trim_step | 0.8, 0.00625 | the I3 copy's fixed segment and the weight of TRIM0 |
 | pin_current, pin_threshold, pin_slope | 1.414 uA, 0.633 V, 1.44 | diode law of the I1, I2 and I3 pins |
 | bias_current | 0.367 uA | the same law's specific current on the IBIAS pin |
-| bandwidth | 7.52 MHz | the pole, bw_mhz of the ac bench at the typical corner |
+| bandwidth | 7.54 MHz | the pole, bw_mhz of the ac bench at the typical corner |
 | output_limit | 668 uA | the tail limit at bias_nominal |
 | output_knee, output_width | 0.62 V, 40 mV | the fall of I4 at a low pin voltage |
-| bias_nominal, supply_current, supply_fixed | 5 uA, 41.55 uA, 2.47 uA | the zero-signal supply current at bias_nominal, and its part that does not follow IBIAS |
+| bias_nominal, supply_current, supply_fixed | 5 uA, 43.58 uA, 2.46 uA | the zero-signal supply current at bias_nominal, and its part that does not follow IBIAS |
 
-The defaults are figures of the extracted cell at the typical corner, 3.3 V and 27 C, from `signoff sim signoff/muldiv.toml` of the transfer, ac and bias benches and from operating points of the same netlist in plain ngspice decks, which are not kept in the repository. The model follows no temperature, corner or mismatch, and it leaves out the cell's own transfer error and line sensitivity. It keeps its pole at small inputs, where the cell slows to 1.86 MHz at I1 = I2 = 1 uA, and below about 0.62 V its output current falls to zero, where the cell's I4 pin reverses and sources current. Without IBIAS its output is zero.
+The defaults are figures of the extracted cell at the typical corner, 3.3 V and 27 C, from `signoff sim signoff/muldiv.toml` of the transfer, ac and bias benches and from operating points of the same netlist in plain ngspice decks, which are not kept in the repository. bandwidth, supply_current and supply_fixed come from the ac and bias benches of `signoff run signoff/muldiv.toml -j 3` at revision fb35c95, and the others from the earlier layout before Q1's clamp took its own gate, which does not reach the inputs or the tail limit. The model follows no temperature, corner or mismatch, and it leaves out the cell's own transfer error and line sensitivity. It keeps its pole at small inputs, where the cell slows to 1.86 MHz at I1 = I2 = 1 uA, and below about 0.62 V its output current falls to zero, where the cell's I4 pin reverses and sources current. Without IBIAS its output is zero.
 
-`python -m virtloop.checks.model` checks the module's ports against the subcircuit's, runs the transfer bench's sweep on the model, runs `signoff sim signoff/muldiv.toml transfer --corner typical --at temp=27` on the signed-off extraction, and fails when I4 of the model and of the cell differ by more than 1 % at any point of the grid. `make test` runs it. Its cell run goes into build/model/cell, because signoff sim empties the folder it writes to. In `python -m virtloop.checks.model` at revision 321b52c the worst point is -0.274 %, at I1 = I2 = 1 uA and I3 = 10 uA, and in tests/test_model.py a copy of the model with the law 2 % high fails by 1.7 to 2.1 %.
+`python -m virtloop.checks.model` checks the module's ports against the subcircuit's, runs the transfer bench's sweep on the model, runs `signoff sim signoff/muldiv.toml transfer --corner typical --at temp=27` on the signed-off extraction, and fails when I4 of the model and of the cell differ by more than 1 % at any point of the grid. `make test` runs it. Its cell run goes into build/model/cell, because signoff sim empties the folder it writes to. In `python -m virtloop.checks.model` at revision fb35c95 with this page's defaults the worst point is -0.311 %, at I1 = I2 = 1 uA and I3 = 10 uA, and in tests/test_model.py a copy of the model with the law 2 % high fails by 1.7 to 2.1 %.
 
 ## Datasheet
 
@@ -348,9 +353,9 @@ doc/muldiv.rst is the cell's datasheet. Its specification table, its corner tabl
 
 `make mc` and `make crossings` run outside CI and write their reports into build/. Both take `JOBS`, the number of cores given to signoff.
 
-`make mc` runs the mc bench at the typical corner on the extracted cell over 300 samples into build/mc/300, and over the sign-off run's 40 samples into build/mc/40. `python -m virtloop.checks.samples` then reads each sample's figures from its run log, computes the mean, σ and 3σ of the trimmed and the untrimmed error, and checks that the 40-sample σ lies within the 99 % chi-square bounds that the 300-sample σ gives for 40 samples, and the 40-sample mean within 2.576 σ/√40 of the 300-sample mean. It writes build/mc/report.md and the samples as build/mc/samples.csv for the datasheet's histogram, and fails on a bound that is missed, a sample without a value and a log it cannot read. With the default seed the 40 samples repeat the first 40 of the 300, so the check tests how well 40 samples estimate the spread, not two independent draws. In `make mc` on four cores, on the cell as this revision draws it, which took 47 minutes, the trimmed 3σ was 2.77 % and the untrimmed 16.42 % over 300 samples, and both 40-sample figures lay within their bounds.
+`make mc` runs the mc bench at the typical corner on the extracted cell over 300 samples into build/mc/300, and over the sign-off run's 40 samples into build/mc/40. `python -m virtloop.checks.samples` then reads each sample's figures from its run log, computes the mean, σ and 3σ of the trimmed and the untrimmed error, and checks that the 40-sample σ lies within the 99 % chi-square bounds that the 300-sample σ gives for 40 samples, and the 40-sample mean within 2.576 σ/√40 of the 300-sample mean. It writes build/mc/report.md and the samples as build/mc/samples.csv for the datasheet's histogram, and fails on a bound that is missed, a sample without a value and a log it cannot read. With the default seed the 40 samples repeat the first 40 of the 300, so the check tests how well 40 samples estimate the spread, not two independent draws. In `make mc JOBS=3` at revision fb35c95, which took 27 minutes beside other runs, the trimmed 3σ was 2.63 % and the untrimmed 16.74 % over 300 samples, and both 40-sample figures lay within their bounds.
 
-`make crossings` runs the transfer bench through crossings/muldiv.toml at the crossings of the ranges that the nine corners do not hold, the HBTs against the MOS devices and the skewed MOS corners at 2.7 V, each at the rows' three temperatures and at IBIAS = 4, 5 and 6 uA through the deck's parameter ibias. `python -m virtloop.crossings` writes build/crossings/report.md with each figure, its margin to its row and VDD - V(X), and fails on a run without its figures. In `make crossings` on the cell as this revision draws it, every run met transfer_error and pin_transfer, and the least VDD - V(X) was 0.90 V at ss devices with bcs HBTs, -40 C and IBIAS = 6 uA. The target then runs the line, wide and mc benches, which CI runs at IBIAS = 5 uA alone, at 4 and 6 uA at every corner with `signoff sim signoff/muldiv.toml line wide mc --at ibias=4u,6u` into build/crossings/ibias, and `python -m virtloop.checks.table` fails it when signoff's spec/table.md of that run holds a missed binding row or a status it cannot read. The wide bench prints x_headroom_v up to an input of 100 uA there. The four crossings run the transfer bench alone, whose grid stops at 20 uA, so VDD - V(X) at 100 uA is measured at the nine corners but not at the crossings.
+`make crossings` runs the transfer bench through crossings/muldiv.toml at the crossings of the ranges that the nine corners do not hold, the HBTs against the MOS devices and the skewed MOS corners at 2.7 V, each at the rows' three temperatures and at IBIAS = 4, 5 and 6 uA through the deck's parameter ibias. `python -m virtloop.crossings` writes build/crossings/report.md with each figure, its margin to its row and VDD - V(X), and fails on a run without its figures. In `make crossings` on the cell as this revision draws it, every run met transfer_error and pin_transfer, and the least VDD - V(X) was 0.90 V at ss devices with bcs HBTs, -40 C and IBIAS = 6 uA. The target then runs the line, wide, mc and chained benches, which CI runs at IBIAS = 5 uA alone, at 4 and 6 uA at every corner, the chained bench also at its three temperatures, with `signoff sim signoff/muldiv.toml line wide mc chained --at ibias=4u,6u` into build/crossings/ibias, and `python -m virtloop.checks.table` fails it when signoff's spec/table.md of that run holds a missed binding row or a status it cannot read. The wide bench prints x_headroom_v up to an input of 100 uA there. The four crossings run the transfer bench alone, whose grid stops at 20 uA, so VDD - V(X) at 100 uA is measured at the nine corners but not at the crossings.
 
 ## Second extraction
 
