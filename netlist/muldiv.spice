@@ -112,8 +112,9 @@ XFV1B D VBF F VSS sg13_hv_nmos w=10u l=1u ng=1
 XFV1C D VBF F VSS sg13_hv_nmos w=10u l=1u ng=1
 XFV2 F D VSS VSS sg13_hv_nmos w=40u l=1u ng=4
 
-* A small current from the cascode gate line lifts D when IBIAS is absent, so that XFV2 holds
-* node F and with it the bases near ground, and no emitter-base junction is reverse biased.
+* A small current from the cascode gate line lifts D when IBIAS is absent, so that once VDD has
+* settled XFV2 holds node F and with it the bases near ground, and no emitter-base junction is
+* reverse biased.
 XWD D VCAS VDD VDD sg13_hv_pmos w=0.5u l=24u ng=1
 
 * gate of the flipped voltage follower: its upper device scaled to IBIAS, over a wide diode

@@ -138,7 +138,7 @@ The input mirrors and the I3 input are low-voltage cascodes, and their common ga
 
 The rest of the bias comes from IBIAS through sg13_hv_pmos and sg13_hv_nmos copies. A keep-alive current of 0.4·IBIAS reaches node E through an nmos follower whose gate is the clamp gate, so that the tail stays near its threshold at the smallest inputs and node E rises no higher than about the bases when an input falls to zero. The follower from node X reaches the tail gate through XCG, a copy of XCGR at 0.4 of its current, and XCGR stands on XTRR, a copy of the tail at about 1/110 that carries IBIAS. The tail gate can therefore rise no higher than XTRR's gate, and a missing I3 draws a bounded current instead of the milliamperes that Q4 could carry.
 
-Without IBIAS, two weak currents from the VCAS line keep the cell defined. One lifts the gate of the flipped follower's lower device, which then holds node F, and with it the bases, near ground. The other keeps the limit's reference up, so that the tail carries at most a few tens of microamperes.
+Without IBIAS, once VDD has settled, two weak currents from the VCAS line keep the cell defined. One lifts the gate of the flipped follower's lower device, which then holds node F, and with it the bases, near ground. The other keeps the limit's reference up, so that the tail carries at most a few tens of microamperes.
 
 | Condition | What the cell does | Row that holds it |
 |---|---|---|
@@ -146,7 +146,8 @@ Without IBIAS, two weak currents from the VCAS line keep the cell defined. One l
 | an input at 100 uA | the input pin stays at 1.2 V or more, the I4 pin's own compliance, so an output can drive an input | pin_transfer, pin_vce, pin_step, pin_wide and the other pin rows |
 | I3 absent or late | the tail limit bounds I4 at about 460 to 840 uA over IBIAS = 4 to 6 uA and the corners | powerup_peak |
 | I3 absent or late with I4 into the input of a following cell | the I4 pin collapses where the tail draws more than the input carries, Q4 saturates and node E falls, and Q1's clamp follows Q1's base down | vce_chained |
-| IBIAS absent or late | node F and the bases stay near ground and the tail carries at most a few tens of microamperes | reverse_veb, powerup_peak |
+| IBIAS absent, VDD settled | node F and the bases stay near ground and the tail carries at most a few tens of microamperes | reverse_veb |
+| IBIAS late during the supply ramp, the inputs present | the replica diode's emitter-base junction is reverse biased past reverse_veb's limit for part of a microsecond, as the datasheet's section Outside the rated range says | none, because reverse_veb is judged at DC |
 
 ### Layout of the multiply-divide cell
 
