@@ -356,7 +356,7 @@ doc/muldiv.rst is the cell's datasheet. Its specification table, its corner tabl
 
 `make mc` runs the mc bench at the typical corner on the extracted cell over 300 samples into build/mc/300, and over the sign-off run's 40 samples into build/mc/40. `python -m virtloop.checks.samples` then reads each sample's figures from its run log, computes the mean, σ and 3σ of the trimmed and the untrimmed error, and checks that the 40-sample σ lies within the 99 % chi-square bounds that the 300-sample σ gives for 40 samples, and the 40-sample mean within 2.576 σ/√40 of the 300-sample mean. It writes build/mc/report.md and the samples as build/mc/samples.csv for the datasheet's histogram, and fails on a bound that is missed, a sample without a value and a log it cannot read. With the default seed the 40 samples repeat the first 40 of the 300, so the check tests how well 40 samples estimate the spread, not two independent draws. In `make mc JOBS=3` at revision fb35c95, which took 27 minutes beside other runs, the trimmed 3σ was 2.63 % and the untrimmed 16.74 % over 300 samples, and both 40-sample figures lay within their bounds.
 
-`make crossings` runs the transfer bench through crossings/muldiv.toml at the crossings of the ranges that the nine corners do not hold, the HBTs against the MOS devices and the skewed MOS corners at 2.7 V, each at the rows' three temperatures and at IBIAS = 4, 5 and 6 uA through the deck's parameter ibias. `python -m virtloop.crossings` writes build/crossings/report.md with each figure, its margin to its row and VDD - V(X), and fails on a run without its figures. In `make crossings` on the cell as this revision draws it, every run met transfer_error and pin_transfer, and the least VDD - V(X) was 0.90 V at ss devices with bcs HBTs, -40 C and IBIAS = 6 uA. The target then runs the line, wide, mc and chained benches, which CI runs at IBIAS = 5 uA alone, at 4 and 6 uA at every corner, the chained bench also at its three temperatures, with `signoff sim signoff/muldiv.toml line wide mc chained --at ibias=4u,6u` into build/crossings/ibias, and `python -m virtloop.checks.table` fails it when signoff's spec/table.md of that run holds a missed binding row or a status it cannot read. The wide bench prints x_headroom_v up to an input of 100 uA there. The four crossings run the transfer bench alone, whose grid stops at 20 uA, so VDD - V(X) at 100 uA is measured at the nine corners but not at the crossings.
+`make crossings` runs the transfer bench through crossings/muldiv.toml at the crossings of the ranges that the nine corners do not hold, the HBTs against the MOS devices and the skewed MOS corners at 2.7 V, each at the rows' three temperatures and at IBIAS = 4, 5 and 6 uA through the deck's parameter ibias. `python -m virtloop.crossings` writes build/crossings/report.md with each figure, its margin to its row and VDD - V(X), and fails on a run without its figures. In `make crossings JOBS=4` at revision fb35c95, every run met transfer_error and pin_transfer, and the least VDD - V(X) was 0.90 V at ss devices with bcs HBTs, -40 C and IBIAS = 6 uA. The chained bench met vce_chained at IBIAS = 4 and 6 uA at every corner, with 1.108 V at worst, at fast_devices_slow_passives, IBIAS = 6 uA and -40 C. The target then runs the line, wide, mc and chained benches, which CI runs at IBIAS = 5 uA alone, at 4 and 6 uA at every corner, the chained bench also at its three temperatures, with `signoff sim signoff/muldiv.toml line wide mc chained --at ibias=4u,6u` into build/crossings/ibias, and `python -m virtloop.checks.table` fails it when signoff's spec/table.md of that run holds a missed binding row or a status it cannot read. The wide bench prints x_headroom_v up to an input of 100 uA there. The four crossings run the transfer bench alone, whose grid stops at 20 uA, so VDD - V(X) at 100 uA is measured at the nine corners but not at the crossings.
 
 ## Second extraction
 
