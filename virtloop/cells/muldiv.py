@@ -494,7 +494,8 @@ def generate(netlist, loop_design, mirror_design, caps):
 
     placed = []
     for block, dy in ((clamps, clamps_y), (standing, band_y), (resistor, band_y), (corner_pmos, band_y),
-                      (corner_nmos, band_y), (follower, band_y), (decoupling, band_y), (limit, band_y), (hanging, band_y), (loop, band_y), (diode, band_y),
+                      (corner_nmos, band_y), (follower, band_y), (decoupling, band_y), (limit, band_y),
+                      (hanging, band_y), (loop, band_y), (diode, band_y),
                       (inputs, inputs_y), (taps, trim_y), (trim, trim_y), (island, trim_y + lift),
                       (mirror1, mirror_y), (mirror2, mirror_y), (caps, caps_y)):
         placed.append(block.moved(0, dy))
