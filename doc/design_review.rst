@@ -255,7 +255,7 @@ A review of the signed-off cell on its extracted netlist, outside the cases of i
      - The bandgap feeds IBIAS as well as I3, so both can be late, while I1 and I2 are present. The keep-alive current is then zero and a tail limit biased from IBIAS is unbiased (reasoned in the review, not simulated).
      - high
      - Once VDD has settled, nothing of the cell's protection is lost without IBIAS. The inputs keep their own cascode bias, node F and the bases sit near ground, node E cannot rise above the bases, and the tail, whose drive comes through XCG, carries at most a few tens of microamperes. During a supply ramp with IBIAS late and the inputs present, the replica's emitter-base junction is reverse biased past 0.9 V for part of a microsecond.
-     - The vce bench's sweeps without IBIAS, and the power-up bench with IBIAS arriving with I3. Read with a scratch script from the raw files of ``signoff sim signoff/muldiv.toml vce`` on the extracted cell of this page's revision, the greatest V_E - V_B of any HBT but the dummies over the sweeps without IBIAS is -0.008 V (fast_hot), so no junction is reverse biased. The power-up bench's peak I4 with IBIAS arriving with I3 is at most 248 uA (fast_devices_slow_passives, IBIAS = 6 uA).
+     - The vce bench's sweeps without IBIAS, and the power-up bench with IBIAS arriving with I3. Read with a scratch script from the raw files of ``signoff run signoff/muldiv.toml`` at revision fb35c95, on the extracted cell, the greatest V_E - V_B of any HBT but the dummies over the sweeps without IBIAS is 0.034 V (slow_cold), far inside reverse_veb's 0.9 V. In the same run the power-up bench's peak I4 with IBIAS arriving with I3 is at most 756 uA (slow_cold_high, IBIAS = 6 uA), under powerup_peak's 1 mA, where the layout before Q1's clamp took its own gate gave 248 uA.
    * - 40
      - The mismatch bench's trim search stopped on some samples.
      - In a 300-sample run of the previous layout, samples 242 and 278 stopped in the dc sweep of the trim code at code 30.5, where several bits ramp at once, and signoff voided both runs and left both mismatch rows unmeasured. On the first schematic of this page's cell one sample of 40 stopped the same way, at code 51.5.
