@@ -29,6 +29,10 @@ Vin3 i3 i3s 0
 Vout i4 0 1.5
 Xdut i1 i2 i3 i4 ibias t5 t4 t3 t2 t1 t0 vdd 0 muldiv
 
+* Solve to a relative tolerance of 1e-4, because at the default the operating point at code 26
+* of sample 259 of 300 did not converge on the extracted cell at typical.
+.option reltol=1e-4
+
 .control
 set num_threads=1
 set filetype=ascii

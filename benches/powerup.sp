@@ -18,7 +18,9 @@ Bbias ibias 0 I = {level}*((1 - late)*v(supply) + late*v(arrival))*0.5*(1 + tanh
 * starts and lets them grow to 10 ns while nothing moves. The trapezoidal method and the
 * default tolerance stopped on a loop HBT at fast_hot or skew_fs on the extracted cell, and
 * steps of up to 20 ns stopped on one during the supply ramp at fast_devices_slow_passives.
-.option method=gear trtol=1
+* The relative tolerance is 1e-4, because at the default the schematic stopped on a Q1 unit at
+* 0.95 us into the ramp at typical.
+.option method=gear trtol=1 reltol=1e-4
 
 Vout i4 0 1.5
 Xdut i1 i2 i3 i4 ibias vdd 0 0 0 0 0 vdd 0 muldiv

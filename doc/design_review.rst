@@ -274,6 +274,12 @@ A review of the signed-off cell on its extracted netlist, outside the cases of i
      - high
      - XCL1's gate follows Q1's base through a pmos follower.
      - vce_chained, fault clamp_gate_shared.
+   * - 43
+     - The node X loop oscillated at I1 = 10 nA.
+     - Q1's clamp sat near conduction, giving -2.9 degrees of phase margin at slow_devices_fast_passives and -40 C.
+     - high
+     - XPA lengthened from 1 to 3 um.
+     - kick_error, fault clamp_follower_short.
 
 Findings inside the budgets
 ---------------------------

@@ -102,7 +102,7 @@ The nine corners cross the process, supply and temperature ranges at their ends,
 
 .. include:: muldiv/crossings.rst
 
-The bias, ac, step, vce, divide and power-up benches take IBIAS = 4, 5 and 6 uA in the sign-off run. ``make crossings`` also runs the line, wide, mc and chained benches, which the sign-off runs at 5 uA alone, at 4 and 6 uA at every corner, and the table gives signoff's verdict on their rows there. The wide bench prints x_headroom_v, the least VDD - V(X) with I1 and then I2 up to 100 uA.
+The bias, ac, step, vce, divide, kick and power-up benches take IBIAS = 4, 5 and 6 uA in the sign-off run. ``make crossings`` also runs the line, wide, mc and chained benches, which the sign-off runs at 5 uA alone, at 4 and 6 uA at every corner, and the table gives signoff's verdict on their rows there. The wide bench prints x_headroom_v, the least VDD - V(X) with I1 and then I2 up to 100 uA.
 
 .. include:: muldiv/ibias.rst
 

@@ -130,8 +130,11 @@ XRPQ RPB RPB F VSS npn13G2 Nx=1
 * pin collapses, Q4 saturates and pulls node E towards ground, and C1N, held at a gate voltage
 * above ground, would leave Q1 the whole difference. Q1's base stays within a diode drop of
 * node E, so C1N follows node E down.
+* XPA is 3 um long so that VC1 keeps XCL1 in triode while node X sits highest, at I1 = 10 nA.
+* At the edge of conduction XCL1 and the capacitance on C1N would put a pole under the crossover
+* of the node X loop.
 XBP6 VC1 IBIAS VDD VDD sg13_hv_pmos w=4u l=2u ng=1
-XPA VSS A VC1 VC1 sg13_hv_pmos w=2u l=1u ng=1
+XPA VSS A VC1 VC1 sg13_hv_pmos w=2u l=3u ng=1
 
 * Hold VC1 with the gate of an nmos as a capacitor of about 1 pF, because a step of I1 to 100 uA
 * kicks XCL1's gate through its gate-source capacitance faster than the follower's 0.4 IBIAS

@@ -290,7 +290,7 @@ def test_each_segment_steps_an_input_down_the_decades_to_zero():
     points = vce.input_points()
     assert points[26:] == vce.path_points()
     assert [k for k, point in enumerate(points) if 0.0 in point] == [5, 11, 17]
-    assert vce.exponents([1e-8, 0.0, 1e-5]) == [-8, -8, -5]
+    assert vce.exponents([1e-8, 0.0, 1e-5]) == [-8, -15, -5]
 
 
 def test_the_path_is_swept_at_each_bias_then_the_falls_and_the_segments():
@@ -342,7 +342,7 @@ def test_the_deck_resets_before_each_sweep_and_writes_base_nets_and_pins():
     assert ".param pin_level = 0\n.param bias_level = 0\nVk k 0 0\nVm m 0 {pin_level}\n" in text
     assert "Ibias ibiass 0 {bias_level}\n" in text
     assert "Bout i4 0 V = pwl(v(m), 0, 1, 1, 1.2, 2, 3)\n" in text
-    assert "Bi1 i1s 0 I = pow(10, pwl(v(k), 0, -4, 1, -5, 2, -6, 3, -7, 4, -8, 5, -8, 6, -5," in text
+    assert "Bi1 i1s 0 I = pow(10, pwl(v(k), 0, -4, 1, -5, 2, -6, 3, -7, 4, -8, 5, -15, 6, -5," in text
     assert ", 25, -6, 26, -5, 27, -4, 28, -5, 29, -5, 30, -5, 31, -5," in text
     assert "* pwl(v(k), 0, 1, 1, 1, 2, 1, 3, 1, 4, 1, 5, 0, 6, 1," in text
     assert "Bi2 i2s 0 I = pow(10, pwl(v(k), 0, -5, 1, -5, 2, -5, 3, -5, 4, -5, 5, -5, 6, -4, 7, -5, 8, -6," in text
@@ -477,12 +477,13 @@ def test_the_check_takes_the_currents_to_zero(tmp_path):
     assert line.startswith("reverse_veb_v is 2.7999 V on xdut.xrb, outside the loop, with ")
     assert ", IBIAS 1 nA and the I4 pin at " in line
 
-    # the I1 pin, 25 kohm below VDD, on the I1 fall at IBIAS 4 uA and at no bias
+    # the I1 pin, 25 kohm below VDD, on the I1 fall at IBIAS 4 uA and at no bias, where halfway
+    # down the current is half of 10^-11.5 A
     plots = raw.read(tmp_path / "vce.raw")
     for number, bias in ((3, 4e-6), (12, vce.ABSENT)):
         plot = plots[number]
         assert list(plot["v(k)"][::8]) == [4.0, 4.5, 5.0] and set(plot["v(m)"]) == {0.0}
-        assert list(plot["v(i1)"][::8]) == pytest.approx([3.0 - 25e3 * 10e-9, 3.0 - 25e3 * 5e-9, 3.0], abs=1e-6)
+        assert list(plot["v(i1)"][::8]) == pytest.approx([3.0 - 25e3 * 10e-9, 3.0 - 25e3 * 0.5 * 10**-11.5, 3.0], abs=1e-6)
         assert plot[vce.BIAS_METER] == pytest.approx(bias, abs=1e-12)
 
 

@@ -53,6 +53,11 @@ SEGMENT_PINS = (1.0,)
 
 SUBSTEPS = 16
 
+# Fall to a zero point through 1 fA, so that the last step to zero moves no node far. With the
+# exponent held at 10 nA, the step from 0.625 nA to zero on the I3 fall dropped node A by about
+# 0.4 V and did not converge on the extracted cell at skew_fs.
+ZERO_EXPONENT = -15
+
 # Step the segments without IBIAS four times as finely, because at 1/16 the I1 segment did not
 # converge between 100 nA and 10 nA on the extracted cell at typical.
 SEGMENT_SUBSTEPS = 64
@@ -245,11 +250,8 @@ def pwl(control, values):
 
 
 def exponents(values):
-    """log10 of each current, where a zero current keeps the exponent of the point before it."""
-    found = []
-    for value in values:
-        found.append(math.log10(value) if value > 0 else found[-1])
-    return found
+    """log10 of each current, where a zero current takes ZERO_EXPONENT."""
+    return [math.log10(value) if value > 0 else ZERO_EXPONENT for value in values]
 
 
 def current(values):
@@ -273,8 +275,8 @@ Vdd vdd 0 {vdd:.6g}
 * The control k takes the input points at its integer values and m the output pin voltages.
 * Between points k moves in steps of 1/{SUBSTEPS}, or of 1/{SEGMENT_SUBSTEPS} on the segments without
 * IBIAS, with the currents changing geometrically, so that each step converges from the last without
-* gmin stepping. A current falls to zero linearly, through a second factor that is 0 at its zero
-* points alone.
+* gmin stepping. A current falls to zero geometrically towards 1e{ZERO_EXPONENT} A and linearly
+* through a second factor that is 0 at its zero points alone.
 .param pin_level = 0
 .param bias_level = 0
 Vk k 0 0

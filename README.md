@@ -132,7 +132,7 @@ Each emitter net of hbt_quad and hbt_loop has a path on Metal4 and Metal5 in par
 
 Q1 to Q4 of hbt_loop form an emitter-coupled loop. Q2 and Q3 are diodes on node F, which a flipped voltage follower holds near 0.4 to 0.7 V. Q1 and Q4 share node E, the drain of an 80/1 um tail. Q1's collector current meets the I1 copy at node X, and node X drives the tail gate through an sg13_hv_nmos follower, which forces Q1's current to equal I1. A 10 kOhm rppd resistor in series with 2 pF of cap_cmim compensates node X.
 
-Both collectors of Q1 and Q4 have sg13_hv_nmos clamps of 100/1 and 400/1 um. The gate VC of Q4's clamp comes from a replica stack of one clamp-like nmos diode over one npn13G2 diode standing on node F, so the clamped collector sits near the base voltage of its device whatever node X and the I4 pin do. The gate VC1 of Q1's clamp is the source of a 2/1 um sg13_hv_pmos follower whose gate is node A, the base of Q1, and whose n-well is its own source, biased by 0.4·IBIAS and held by the gate of a 25/8 um sg13_hv_nmos of about 1 pF. C1N then follows the base of Q1 rather than a level fixed above ground. When I3 is absent and I4 drives the input of a following cell, the tail draws more than that input carries, the I4 pin collapses, and Q4 saturates and pulls node E towards ground. Q1's base stays within about a diode drop of node E, and C1N comes down with it. Q4's clamp keeps VC, because a gate that followed node E would let a saturated Q4 pull its own collector, and node E with it, further down.
+Both collectors of Q1 and Q4 have sg13_hv_nmos clamps of 100/1 and 400/1 um. The gate VC of Q4's clamp comes from a replica stack of one clamp-like nmos diode over one npn13G2 diode standing on node F, so the clamped collector sits near the base voltage of its device whatever node X and the I4 pin do. The gate VC1 of Q1's clamp is the source of a 2/3 um sg13_hv_pmos follower whose gate is node A, the base of Q1, and whose n-well is its own source, biased by 0.4·IBIAS and held by the gate of a 25/8 um sg13_hv_nmos of about 1 pF. C1N then follows the base of Q1 rather than a level fixed above ground. The follower is long so that VC1 stands high enough above node X to keep the clamp in triode where node X sits highest, at I1 = 10 nA. A clamp at the edge of conduction there would put a pole, its resistance against the capacitance on C1N, under the crossover of the node X loop. When I3 is absent and I4 drives the input of a following cell, the tail draws more than that input carries, the I4 pin collapses, and Q4 saturates and pulls node E towards ground. Q1's base stays within about a diode drop of node E, and C1N comes down with it. Q4's clamp keeps VC, because a gate that followed node E would let a saturated Q4 pull its own collector, and node E with it, further down.
 
 The input mirrors and the I3 input are low-voltage cascodes, and their common gate VCAS comes from a 0.5/10 um pmos diode fed by a 0.3/60 um nmos whose gate sits at VDD. VCAS then sits 1.7 to 2.2 V below VDD over the corners, low enough that the cascodes keep the mirror devices out of triode at 100 uA, so that an input pin stays above 1.3 V at slow_cold and 2.7 V, and high enough to leave node X its room. The inputs take and copy their currents whether IBIAS is present or not. The I3 input and its copy have cascodes of four fingers of 10/0.5 um, and the copy's gates reach the I3 pin through a 1/0.5 um pmos, whose resistance and the gates' capacitance delay the copy by some nanoseconds, so that a fast step of I3 does not lift node F faster than the flipped follower can hold it. The I3 copy is a fixed segment of 0.8 and six segments from 0.2 down to 0.00625 that all drain into the copy's cascode. A segment's gate follows I3 through a pmos switch while its TRIM bit is high and sits at VDD while the bit is low, so no switch carries the copied current, and λ runs from 1/1.2 to 1/0.8.
 
@@ -145,6 +145,7 @@ Without IBIAS, once VDD has settled, two weak currents from the VCAS line keep t
 | an input at 0 | node E stays within about a diode drop of the bases, so no emitter-base junction is reverse biased by more than reverse_veb's limit | reverse_veb |
 | an input at 100 uA | the input pin stays at 1.2 V or more, the I4 pin's own compliance, so an output can drive an input | pin_transfer, pin_vce, pin_step, pin_wide and the other pin rows |
 | I3 absent or late | the tail limit bounds I4 at about 460 to 840 uA over IBIAS = 4 to 6 uA and the corners | powerup_peak |
+| I1 at 10 nA, the least rated input | node X sits highest and Q1's clamp stays in triode, so the node X loop keeps its phase margin | kick_error |
 | I3 absent or late with I4 into the input of a following cell | the I4 pin collapses where the tail draws more than the input carries, Q4 saturates and node E falls, and Q1's clamp follows Q1's base down | vce_chained |
 | IBIAS absent, VDD settled | node F and the bases stay near ground and the tail carries at most a few tens of microamperes | reverse_veb |
 | IBIAS late during the supply ramp, the inputs present | the replica diode's emitter-base junction is reverse biased past reverse_veb's limit for part of a microsecond, as the datasheet's section Outside the rated range says | none, because reverse_veb is judged at DC |
@@ -197,7 +198,7 @@ The base paths run along the 200 nm channel tracks and trunks and carry only bas
 
 ### Faults of the cell
 
-Each fault is a patch in tests/faults whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project, rebuilds the cell with `python -m virtloop.build muldiv`, and expects the named check to fail. Three faults instead run one bench on the schematic with `signoff sim`, which must end on a missed row, because their rows over every extracted corner would take too long in CI's fault phase. Two of them run at the typical corner, and clamp_gate_shared runs at slow_cold and -40 C, where its row is missed furthest.
+Each fault is a patch in tests/faults whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project, rebuilds the cell with `python -m virtloop.build muldiv`, and expects the named check to fail. Four faults instead run one bench with `signoff sim`, which must end on a missed row, because their rows over every extracted corner would take too long in CI's fault phase. Three run on the schematic, two of them at the typical corner and clamp_gate_shared at slow_cold and -40 C, where its row is missed furthest. clamp_follower_short rebuilds the cell and runs the kick bench on the extracted cell at slow_devices_fast_passives and -40 C, because the schematic carries too little capacitance on C1N to show the oscillation.
 
 | Fault | Patch | Check that must fail |
 |---|---|---|
@@ -209,6 +210,7 @@ Each fault is a patch in tests/faults whose first lines say that it is a deliber
 | keepalive_unheld | XKE's gate on its own drain, so the keep-alive current no longer holds node E near the bases | `signoff sim` of the vce bench, row reverse_veb |
 | limit_reference_long | XTRR three times as long, so the tail limit lets about two and a half times the current through | `signoff sim` of the power-up bench, row powerup_peak |
 | clamp_gate_shared | XCL1's gate on VC, the gate of Q4's clamp, so that C1N no longer follows the base of Q1 | `signoff sim` of the chained bench at slow_cold and -40 C, row vce_chained |
+| clamp_follower_short | XPA 1 um long, so that VC1 stands too low to hold XCL1 in triode at I1 = 10 nA | `signoff sim` of the kick bench on the extracted cell at slow_devices_fast_passives and -40 C, row kick_error |
 | cascode_gate_high | XBPC a third as long, so VCAS sits nearer VDD and the input mirrors fall into triode at 100 uA | spec:pin_wide |
 
 ### Benches
@@ -227,11 +229,12 @@ Each fault is a patch in tests/faults whose first lines say that it is a deliber
 | benches/ac.sp | muldiv | bw_mhz and bw_low_mhz, the least -3 dB frequency of I4 over IBIAS for a small signal on I1 | bandwidth, bandwidth_low, pin_ac |
 | benches/step.sp | muldiv | overshoot_pct, the greatest overshoot of I4 over thirteen step cases and IBIAS, the last a step of I1 from zero to 10 uA | stability, pin_step |
 | benches/wide.sp | muldiv | error_pct with I1, then I2, from 10 nA to 100 uA | wide_range, pin_wide |
+| benches/kick.sp | muldiv | error_pct, the greatest magnitude of I4/(I1·I2/I3) - 1 from 100 to 110 us after I1 = 10 nA is kicked by 20 % for 0.2 us, at I2 = I3 = 10 uA, over IBIAS | kick_error, pin_kick |
 | benches/powerup.sp | muldiv | peak_i4_ua, the greatest I4 while VDD, I1 and I2 rise from zero in 1 us and I3 arrives 20 us later, with IBIAS rising with VDD and with I3, over IBIAS, and settled_error_pct, I4 after I3 has arrived against 10 uA | powerup_peak, pin_powerup |
 | benches/chained.sp, run by `python -m virtloop.checks.deck_vce --run` | muldiv | max_v, the greatest V_CE of any HBT with I4 into the IN pin of a copy_in, while VDD, I1 = I2 = 10 uA and IBIAS rise from zero in 1 us, I3 arrives 20 us later and falls to zero again from 30 us | vce_chained |
 | `python -m virtloop.checks.vce` | muldiv | max_v, the greatest V_CE of any HBT, and loop_min_v, the least V_CE of the loop units where every input is from 1 to 100 uA and the I4 pin from 1.2 V to VDD, over IBIAS; reverse_veb_v, the greatest V_E - V_B of any HBT, also with inputs at zero and IBIAS absent; pin_min_v, the least input pin voltage | vce_max, loop_min_vce, reverse_veb, pin_vce |
 
-The vce command bench finds every HBT of the netlist that signoff simulates with `virtloop.checks.hbts` and reads V_CE and V_E - V_B from the node voltages. At IBIAS = 4, 5 and 6 uA it sweeps each input from 10 nA to 100 uA with the others at 10 uA, and the divide points, with the I4 pin at 1.0 and 1.2 V and VDD. A level of 1.5 V gave no worst case at any corner in `signoff sim signoff/muldiv.toml vce --schematic`, and it was left out to shorten the bench. This path starts and ends with every input at 10 uA, where the I4 pin steps from one level to the next, and ngspice may take 200 iterations at each of its points. Without these, the pin's step at I1 = 10 nA failed to converge at slow_cold_high, and the step where a rising I3 takes the tail off its limit at slow_devices_fast_passives. Each input then falls from 10 nA to zero in a sweep of its own, with the I4 pin at 1.0 V and at VDD, and without IBIAS the same inputs and the divide points are swept again with the pin at 1.0 V. In that schematic run no row's worst case lay on the sweeps without IBIAS, which at two pin levels were a third of the bench's steps. An absent IBIAS is taken as 1 nA, the leakage of a driver that is off, because at exactly zero the bias line floats and the dc solution on the extracted cell has no continuation that converges at every corner. Every sweep starts from a fresh operating point after a reset, and none leaves a zero point, where node X flips too steeply. The bench also prints loop_min_wide_v, the least loop V_CE over every nonzero point, which no row holds. A diode-connected Q3 at 10 nA and 125 C sits near 0.24 V, so only the rated range can hold 0.3 V.
+The vce command bench finds every HBT of the netlist that signoff simulates with `virtloop.checks.hbts` and reads V_CE and V_E - V_B from the node voltages. At IBIAS = 4, 5 and 6 uA it sweeps each input from 10 nA to 100 uA with the others at 10 uA, and the divide points, with the I4 pin at 1.0 and 1.2 V and VDD. A level of 1.5 V gave no worst case at any corner in `signoff sim signoff/muldiv.toml vce --schematic`, and it was left out to shorten the bench. This path starts and ends with every input at 10 uA, where the I4 pin steps from one level to the next, and ngspice may take 200 iterations at each of its points. Without these, the pin's step at I1 = 10 nA failed to converge at slow_cold_high, and the step where a rising I3 takes the tail off its limit at slow_devices_fast_passives. Each input then falls from 10 nA to zero in a sweep of its own, geometrically towards 1 fA and linearly to zero on the same steps, with the I4 pin at 1.0 V and at VDD, and without IBIAS the same inputs and the divide points are swept again with the pin at 1.0 V. In that schematic run no row's worst case lay on the sweeps without IBIAS, which at two pin levels were a third of the bench's steps. An absent IBIAS is taken as 1 nA, the leakage of a driver that is off, because at exactly zero the bias line floats and the dc solution on the extracted cell has no continuation that converges at every corner. Every sweep starts from a fresh operating point after a reset, and none leaves a zero point, where node X flips too steeply. The bench also prints loop_min_wide_v, the least loop V_CE over every nonzero point, which no row holds. A diode-connected Q3 at 10 nA and 125 C sits near 0.24 V, so only the rated range can hold 0.3 V.
 
 Two of the vce bench's figures were simulated again at one point each with a plain ngspice deck, on Magic's netlist of the typical corner from `signoff run signoff/muldiv.toml` on the layout before the wiring was counted. reverse_veb_v is 0.2936 V on a unit of Q4 with I1 at 0, I2 = I3 = 10 uA, IBIAS = 6 uA and the I4 pin at 3.3 V, and the plain deck, which lowers I1 from 10 nA to 0 in steps of 0.25 nA, gives V_E - V_B = 0.2941 V on Q4 and on Q1. pin_min_v is 2.0409 V on the I1 pin at I1 = 100 uA, IBIAS = 5 uA, and the plain deck's operating point gives the same 2.0409 V. A fresh operating point at I1 = 0 finds another solution, with node E 0.47 V below the bases, so the bench reaches every zero point by a fall, which here gives the higher reading.
 
