@@ -114,7 +114,7 @@ Plots
 Outside the rated range
 -----------------------
 
-An input may fall to zero, at power-up or when its source is off. The emitter node of Q1 and Q4 then stays within about a diode drop of the bases, and no emitter-base junction sees more than reverse_veb's 0.9 V of reverse bias. The vce bench of the sign-off run at revision fb35c95 gives 0.437 V at worst, at fast_hot. When I3 is absent or arrives late, a limit on the tail bounds I4. In the power-up bench of the sign-off run at revision fb35c95, where I3 arrives 20 us after VDD, I1 and I2, I4 peaks at 856 uA at worst, under powerup_peak's 1 mA. When I4 drives the input of a following cell meanwhile, that input cannot carry the tail's limit, so the I4 pin collapses, Q4 saturates and node E falls towards ground. The clamp of Q1 follows Q1's base down, and in the chained bench of the same run, whose I4 drives a copy_in through the late arrival of I3 and its later fall to zero, the greatest V_CE of any HBT is 1.098 V, at fast_hot_high and -40 C, under vce_chained's 1.5 V. When IBIAS is absent once VDD has settled, node F and the bases stay near ground and the tail carries at most a few tens of microamperes. A supply ramp with IBIAS late and the inputs present is not held so. The input copies, whose cascodes take their bias from VCAS and not from IBIAS, push current into the loop before the follower biased from IBIAS can sink it, and the emitter-base junction of the replica diode XRPQ is reverse biased past reverse_veb's 0.9 V for part of a microsecond. That case fails the row, which the specification judges at DC.
+An input may fall to zero, at power-up or when its source is off. The emitter node of Q1 and Q4 then stays within about a diode drop of the bases, and no emitter-base junction sees more than reverse_veb's 0.9 V of reverse bias. The vce bench of the sign-off run at revision f113b49 gives 0.437 V at worst, at fast_hot. When I3 is absent or arrives late, a limit on the tail bounds I4. In the power-up bench of the sign-off run at revision f113b49, where I3 arrives 20 us after VDD, I1 and I2, I4 peaks at 856 uA at worst, under powerup_peak's 1 mA. When I4 drives the input of a following cell meanwhile, that input cannot carry the tail's limit, so the I4 pin collapses, Q4 saturates and node E falls towards ground. The clamp of Q1 follows Q1's base down, and in the chained bench of the same run, whose I4 drives a copy_in through the late arrival of I3 and its later fall to zero, the greatest V_CE of any HBT is 1.098 V, at fast_hot_high and -40 C, under vce_chained's 1.5 V. When IBIAS is absent once VDD has settled, node F and the bases stay near ground and the tail carries at most a few tens of microamperes. A supply ramp with IBIAS late and the inputs present is not held so. The input copies, whose cascodes take their bias from VCAS and not from IBIAS, push current into the loop before the follower biased from IBIAS can sink it, and the emitter-base junction of the replica diode XRPQ is reverse biased past reverse_veb's 0.9 V for part of a microsecond. That case fails the row, which the specification judges at DC.
 
 Below 1.2 V on the output pin the cell still follows the law down to a knee between 0.59 and 0.87 V in the compliance run of the table below, where I4 has fallen 1 % below its value at VDD. Below the knee I4 collapses, and 0.1 to 0.25 V lower the pin reverses and sources current, some tens of microamperes at 0 V. A load that can pull the pin below 1.2 V should therefore not take I4 as a measure there. The specification holds no figure below 1.2 V. The table gives the compliance bench at three corners.
 

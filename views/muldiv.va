@@ -22,14 +22,14 @@ module muldiv(I1, I2, I3, I4, IBIAS, TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, V
     parameter real bias_current = 3.67e-7 from (0:inf);
 
     // output
-    parameter real bandwidth = 7.54e6 from (0:inf);
+    parameter real bandwidth = 7.51e6 from (0:inf);
     parameter real output_limit = 668e-6 from (0:inf);
     parameter real output_knee = 0.62;
     parameter real output_width = 0.04 from (0:inf);
 
     // supply
     parameter real bias_nominal = 5e-6 from (0:inf);
-    parameter real supply_current = 43.58e-6 from [0:inf);
+    parameter real supply_current = 43.57e-6 from [0:inf);
     parameter real supply_fixed = 2.46e-6 from [0:inf);
 
     parameter real input_floor = 1e-12 from (0:inf);

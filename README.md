@@ -55,7 +55,7 @@ The specification is the set of `signoff/*.limits.toml` files, equal copies of t
 
 signoff's DRC leaves out the kit's antenna rules, so `make test` runs them on every built cell before the tests. `python -m virtloop.checks.antenna build/gds/*.gds` runs the kit's DRC script with `--antenna_only` on each layout in a folder of its own, reads the results database that it writes and fails on any violation, on a missing layout, on a missing or unreadable database and on a run that exits with an error but records no violation. In `python -m virtloop.checks.antenna build/gds/*.gds` at revision 633406a it found no violation on hbt_quad, hbt_loop, hv_mirror_p, hv_mirror_n, cmim_array and muldiv.
 
-Stretch rows gate nothing, and signoff prints a missed one as a note. A missed stretch row stands in `signoff/pending` under `virtloop:stretch:CELL_ROW` with its figure, a key of the project's own that signoff leaves to the project. In `signoff run signoff/muldiv.toml -j 3` at revision fb35c95, on the extracted cell, bandwidth_low is 1.021 MHz at fast_hot_high against 5 MHz, because the node X loop slows with Q1's transconductance at I1 = 1 uA, and mismatch_untrimmed is -18.28 % to +16.78 % at 3σ over 40 samples against 4 %, as the plan expects from 16 units per junction before the trim. wide_range is met at 5.35 %.
+Stretch rows gate nothing, and signoff prints a missed one as a note. A missed stretch row stands in `signoff/pending` under `virtloop:stretch:CELL_ROW` with its figure, a key of the project's own that signoff leaves to the project. In `signoff run signoff/muldiv.toml -j 5` at revision f113b49, on the extracted cell, bandwidth_low is 0.977 MHz at fast_hot_high against 5 MHz, because the node X loop slows with Q1's transconductance at I1 = 1 uA, and mismatch_untrimmed is -18.38 % to +16.72 % at 3σ over 40 samples against 4 %, as the plan expects from 16 units per junction before the trim. wide_range is met at 5.27 %.
 
 ## Cells
 
@@ -340,14 +340,14 @@ The model draws each input current out of its pin through a diode law fitted to 
 | fixed_segment, trim_step | 0.8, 0.00625 | the I3 copy's fixed segment and the weight of TRIM0 |
 | pin_current, pin_threshold, pin_slope | 1.414 uA, 0.633 V, 1.44 | diode law of the I1, I2 and I3 pins |
 | bias_current | 0.367 uA | the same law's specific current on the IBIAS pin |
-| bandwidth | 7.54 MHz | the pole, bw_mhz of the ac bench at the typical corner |
+| bandwidth | 7.51 MHz | the pole, bw_mhz of the ac bench at the typical corner |
 | output_limit | 668 uA | the tail limit at bias_nominal |
 | output_knee, output_width | 0.62 V, 40 mV | the fall of I4 at a low pin voltage |
-| bias_nominal, supply_current, supply_fixed | 5 uA, 43.58 uA, 2.46 uA | the zero-signal supply current at bias_nominal, and its part that does not follow IBIAS |
+| bias_nominal, supply_current, supply_fixed | 5 uA, 43.57 uA, 2.46 uA | the zero-signal supply current at bias_nominal, and its part that does not follow IBIAS |
 
-The defaults are figures of the extracted cell at the typical corner, 3.3 V and 27 C, from `signoff sim signoff/muldiv.toml` of the transfer, ac and bias benches and from operating points of the same netlist in plain ngspice decks, which are not kept in the repository. bandwidth, supply_current and supply_fixed come from the ac and bias benches of `signoff run signoff/muldiv.toml -j 3` at revision fb35c95, and the others from the earlier layout before Q1's clamp took its own gate, which does not reach the inputs or the tail limit. The model follows no temperature, corner or mismatch, and it leaves out the cell's own transfer error and line sensitivity. It keeps its pole at small inputs, where the cell slows to 1.86 MHz at I1 = I2 = 1 uA, and below about 0.62 V its output current falls to zero, where the cell's I4 pin reverses and sources current. Without IBIAS its output is zero.
+The defaults are figures of the extracted cell at the typical corner, 3.3 V and 27 C, from `signoff sim signoff/muldiv.toml` of the transfer, ac and bias benches and from operating points of the same netlist in plain ngspice decks, which are not kept in the repository. bandwidth, supply_current and supply_fixed come from the ac and bias benches of `signoff run signoff/muldiv.toml -j 5` at revision f113b49, and the others from the earlier layout before Q1's clamp took its own gate, which does not reach the inputs or the tail limit. The model follows no temperature, corner or mismatch, and it leaves out the cell's own transfer error and line sensitivity. It keeps its pole at small inputs, where the cell slows to 1.79 MHz at I1 = I2 = 1 uA and IBIAS = 5 uA, and below about 0.62 V its output current falls to zero, where the cell's I4 pin reverses and sources current. Without IBIAS its output is zero.
 
-`python -m virtloop.checks.model` checks the module's ports against the subcircuit's, runs the transfer bench's sweep on the model, runs `signoff sim signoff/muldiv.toml transfer --corner typical --at temp=27` on the signed-off extraction, and fails when I4 of the model and of the cell differ by more than 1 % at any point of the grid. `make test` runs it. Its cell run goes into build/model/cell, because signoff sim empties the folder it writes to. In `python -m virtloop.checks.model` at revision fb35c95 with this page's defaults the worst point is -0.311 %, at I1 = I2 = 1 uA and I3 = 10 uA, and in tests/test_model.py a copy of the model with the law 2 % high fails by 1.7 to 2.1 %.
+`python -m virtloop.checks.model` checks the module's ports against the subcircuit's, runs the transfer bench's sweep on the model, runs `signoff sim signoff/muldiv.toml transfer --corner typical --at temp=27` on the signed-off extraction, and fails when I4 of the model and of the cell differ by more than 1 % at any point of the grid. `make test` runs it. Its cell run goes into build/model/cell, because signoff sim empties the folder it writes to. In `python -m virtloop.checks.model` on the cell of revision f113b49 with this page's defaults the worst point is -0.269 %, at I1 = I2 = 1 uA and I3 = 10 uA, and in tests/test_model.py a copy of the model with the law 2 % high fails by 1.7 to 2.1 %.
 
 ## Datasheet
 
@@ -357,9 +357,9 @@ doc/muldiv.rst is the cell's datasheet. Its specification table, its corner tabl
 
 `make mc` and `make crossings` run outside CI and write their reports into build/. Both take `JOBS`, the number of cores given to signoff.
 
-`make mc` runs the mc bench at the typical corner on the extracted cell over 300 samples into build/mc/300, and over the sign-off run's 40 samples into build/mc/40. `python -m virtloop.checks.samples` then reads each sample's figures from its run log, computes the mean, σ and 3σ of the trimmed and the untrimmed error, and checks that the 40-sample σ lies within the 99 % chi-square bounds that the 300-sample σ gives for 40 samples, and the 40-sample mean within 2.576 σ/√40 of the 300-sample mean. It writes build/mc/report.md and the samples as build/mc/samples.csv for the datasheet's histogram, and fails on a bound that is missed, a sample without a value and a log it cannot read. With the default seed the 40 samples repeat the first 40 of the 300, so the check tests how well 40 samples estimate the spread, not two independent draws. In `make mc JOBS=3` at revision fb35c95, which took 27 minutes beside other runs, the trimmed 3σ was 2.63 % and the untrimmed 16.74 % over 300 samples, and both 40-sample figures lay within their bounds.
+`make mc` runs the mc bench at the typical corner on the extracted cell over 300 samples into build/mc/300, and over the sign-off run's 40 samples into build/mc/40. `python -m virtloop.checks.samples` then reads each sample's figures from its run log, computes the mean, σ and 3σ of the trimmed and the untrimmed error, and checks that the 40-sample σ lies within the 99 % chi-square bounds that the 300-sample σ gives for 40 samples, and the 40-sample mean within 2.576 σ/√40 of the 300-sample mean. It writes build/mc/report.md and the samples as build/mc/samples.csv for the datasheet's histogram, and fails on a bound that is missed, a sample without a value and a log it cannot read. With the default seed the 40 samples repeat the first 40 of the 300, so the check tests how well 40 samples estimate the spread, not two independent draws. In the commands of `make mc` with two jobs at revision f113b49, which took 40 minutes beside other runs, the trimmed 3σ was 2.73 % and the untrimmed 16.67 % over 300 samples, and both 40-sample figures lay within their bounds.
 
-`make crossings` runs the transfer bench through crossings/muldiv.toml at the crossings of the ranges that the nine corners do not hold, the HBTs against the MOS devices and the skewed MOS corners at 2.7 V, each at the rows' three temperatures and at IBIAS = 4, 5 and 6 uA through the deck's parameter ibias. `python -m virtloop.crossings` writes build/crossings/report.md with each figure, its margin to its row and VDD - V(X), and fails on a run without its figures. In `make crossings JOBS=4` at revision fb35c95, every run met transfer_error and pin_transfer, and the least VDD - V(X) was 0.90 V at ss devices with bcs HBTs, -40 C and IBIAS = 6 uA. The chained bench met vce_chained at IBIAS = 4 and 6 uA at every corner, with 1.108 V at worst, at fast_devices_slow_passives, IBIAS = 6 uA and -40 C. The target then runs the line, wide, mc and chained benches, which CI runs at IBIAS = 5 uA alone, at 4 and 6 uA at every corner, the chained bench also at its three temperatures, with `signoff sim signoff/muldiv.toml line wide mc chained --at ibias=4u,6u` into build/crossings/ibias, and `python -m virtloop.checks.table` fails it when signoff's spec/table.md of that run holds a missed binding row or a status it cannot read. The wide bench prints x_headroom_v up to an input of 100 uA there. The four crossings run the transfer bench alone, whose grid stops at 20 uA, so VDD - V(X) at 100 uA is measured at the nine corners but not at the crossings.
+`make crossings` runs the transfer bench through crossings/muldiv.toml at the crossings of the ranges that the nine corners do not hold, the HBTs against the MOS devices and the skewed MOS corners at 2.7 V, each at the rows' three temperatures and at IBIAS = 4, 5 and 6 uA through the deck's parameter ibias. `python -m virtloop.crossings` writes build/crossings/report.md with each figure, its margin to its row and VDD - V(X), and fails on a run without its figures. In the commands of `make crossings`, run at revision f113b49 with two and three jobs, every run met transfer_error and pin_transfer, and the least VDD - V(X) was 0.90 V at ss devices with bcs HBTs, -40 C and IBIAS = 6 uA. The chained bench met vce_chained at IBIAS = 4 and 6 uA at every corner, with 1.109 V at worst, at fast_hot_high, IBIAS = 6 uA and -40 C. The target then runs the line, wide, mc and chained benches, which CI runs at IBIAS = 5 uA alone, at 4 and 6 uA at every corner, the chained bench also at its three temperatures, with `signoff sim signoff/muldiv.toml line wide mc chained --at ibias=4u,6u` into build/crossings/ibias, and `python -m virtloop.checks.table` fails it when signoff's spec/table.md of that run holds a missed binding row or a status it cannot read. The wide bench prints x_headroom_v up to an input of 100 uA there. The four crossings run the transfer bench alone, whose grid stops at 20 uA, so VDD - V(X) at 100 uA is measured at the nine corners but not at the crossings.
 
 ## Second extraction
 
