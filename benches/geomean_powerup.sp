@@ -13,8 +13,10 @@ Bi2 i2 0 I = 10u*v(supply)*0.5*(1 + tanh((v(i2) - 0.15)/0.05))
 Bbias ibias 0 I = 5u*v(supply)*0.5*(1 + tanh((v(ibias) - 0.15)/0.05))
 
 * Integrate by gear with a tight truncation tolerance and steps of at most 10 ns, because with
-* 20 ns the 1 us ramp stopped on a loop HBT at typical as the output left zero.
-.option method=gear trtol=1
+* 20 ns the 1 us ramp stopped on a loop HBT at typical as the output left zero. The relative
+* tolerance is 1e-4, because at the default the ramp stopped on the replica diode of the I3 core
+* at slow_cold.
+.option method=gear trtol=1 reltol=1e-4
 
 Vout i3 0 1.5
 Xdut i1 i2 i3 ibias vdd 0 geomean
